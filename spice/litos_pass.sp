@@ -1,0 +1,20 @@
+* litos pass device with its compensation network
+.subckt litos_pass vin gate vout vss ng=60 rzl=40u
+
+* 10 um fingers, L at the kit minimum for the least gate charge per mA
+xmp vout gate vin vin sg13_hv_pmos w={ng*10u} l=0.4u ng={ng}
+
+* rz puts the zero below crossover, its pole with the gate capacitance above it
+xrz gate comp vss rppd w=2u l={rzl}
+
+* cc as nine 75 um squares, about 76 pF together
+xcc1 comp vout cap_cmim w=75u l=75u
+xcc2 comp vout cap_cmim w=75u l=75u
+xcc3 comp vout cap_cmim w=75u l=75u
+xcc4 comp vout cap_cmim w=75u l=75u
+xcc5 comp vout cap_cmim w=75u l=75u
+xcc6 comp vout cap_cmim w=75u l=75u
+xcc7 comp vout cap_cmim w=75u l=75u
+xcc8 comp vout cap_cmim w=75u l=75u
+xcc9 comp vout cap_cmim w=75u l=75u
+.ends litos_pass
