@@ -1,0 +1,15 @@
+* supplies and bench bias
+vvin vin 0 {vdd}
+vvlogic vlogic 0 {vlogic}
+iibias vin ibias 5u
+
+* reference through its 10 kohm source
+vrefsrc refsrc 0 0.6
+rrefsrc refsrc ref 10k
+
+* bondwire, esl, esr and the capacitor off chip
+lbond vout pad 1n
+rbond pad n1 0.9m
+lesl n1 n2 2n
+resr n2 n3 {esr}
+cload n3 0 1u

@@ -1,0 +1,88 @@
+LITOS loop gain, phase margin and crossover, loop broken at the divider top
+
+.param iload=20m esr=0.01 code=16 runlevel=0
+.include spice/litos_core.sp
+.include benches/board.inc
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+xcore vin 0 vlogic ibias ref vout sense t4 t3 t2 t1 t0 run cmp vin_ok litos_core
+
+* load on the die node
+rload vout 0 {1.2/iload}
+
+* loop break, voltage injected between vout and the divider top
+* vout is a few ohms against the divider's 120 kohm, so the injection point is sound
+vinject sense vout dc 0 ac 1
+
+* trim code and run from kit buffers on vlogic
+vc4 c4 0 {vlogic*(floor(code/16)-2*floor(code/32))}
+vc3 c3 0 {vlogic*(floor(code/8)-2*floor(code/16))}
+vc2 c2 0 {vlogic*(floor(code/4)-2*floor(code/8))}
+vc1 c1 0 {vlogic*(floor(code/2)-2*floor(code/4))}
+vc0 c0 0 {vlogic*(code-2*floor(code/2))}
+vcr cr 0 {vlogic*runlevel}
+xb4 t4 c4 vlogic 0 sg13g2_buf_1
+xb3 t3 c3 vlogic 0 sg13g2_buf_1
+xb2 t2 c2 vlogic 0 sg13g2_buf_1
+xb1 t1 c1 vlogic 0 sg13g2_buf_1
+xb0 t0 c0 vlogic 0 sg13g2_buf_1
+xbr run cr vlogic 0 sg13g2_buf_1
+xbc cmpbuf cmp vlogic 0 sg13g2_buf_1
+
+.control
+set num_threads=1
+
+* polarity in comparator mode: out2 must sit at opposite rails for the two end codes
+alterparam code=0
+reset
+op
+let out2_code0 = v(xcore.out2)
+set out2_code0 = "$&out2_code0"
+alterparam code=31
+reset
+op
+let out2_code31 = v(xcore.out2)
+let out2_code0 = $out2_code0
+let supply = v(vin)
+let polarity_ok = (out2_code0 lt 0.25*supply) and (out2_code31 gt 0.75*supply)
+echo "out2_code0_v = $&out2_code0"
+echo "out2_code31_v = $&out2_code31"
+echo "polarity_ok = $&polarity_ok"
+
+* closed loop at mid code
+alterparam code=16
+alterparam runlevel=1
+reset
+op
+let vout_v = v(vout)
+let cap_v = v(n3)
+let gate_v = v(xcore.gate)
+let sre_v = v(xcore.xamp.sense)
+echo "vout_op_v = $&vout_v"
+echo "cap_op_v = $&cap_v"
+echo "gate_v = $&gate_v"
+echo "sre_sense_v = $&sre_v"
+
+ac dec 40 1 100meg
+let loop = -v(vout)/v(sense)
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+let stage2 = mag(v(xcore.gate)/v(xcore.load_a))
+let stage1 = mag(v(xcore.load_a)/(v(xcore.fb)-v(ref)))
+meas ac fc_hz when loop_db=0 fall=1
+meas ac phase_fc find loop_deg at=fc_hz
+meas ac a0_db find loop_db at=1
+meas ac a2_lin find stage2 at=1
+meas ac a1_lin find stage1 at=1
+
+let pm_deg = 180 + phase_fc
+let fc_khz = fc_hz/1000
+let a2_db = db(a2_lin)
+let a1_db = db(a1_lin)
+echo "pm_deg = $&pm_deg"
+echo "fc_khz = $&fc_khz"
+echo "loop_gain_db = $&a0_db"
+echo "a1_db = $&a1_db"
+echo "a2_db = $&a2_db"
+.endc
+.end

@@ -1,0 +1,45 @@
+LITOS power-up from enable, with the calibration logic in d_cosim
+
+.param iload=1m esr=0.01
+.include spice/litos_core.sp
+.include benches/board.inc
+.include benches/logic.inc
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+xcore vin 0 vlogic ibias ref vout vout t4 t3 t2 t1 t0 run cmp vin_ok litos_core
+rload vout 0 {1.2/iload}
+
+* enable at 2 us, supplies settled
+ven en 0 pwl(0 0 2u 0 2.01u {vlogic})
+
+.options method=gear
+.control
+set num_threads=1
+save vout vvin#branch vvlogic#branch ready run en xcore.gate
+tran 10n 130u 0 50n
+
+let band = abs(v(vout) - 1.2) - 0.012
+meas tran t_enable when v(en)=0.6 rise=1
+meas tran t_ready when v(ready)=0.6 rise=1
+meas tran t_band when band=0 cross=last
+meas tran vout_v avg v(vout) from=120u to=130u
+meas tran vout_peak max v(vout) from=2u to=130u
+let supply_ma = -i(vvin)*1000
+meas tran peak_supply_ma max supply_ma from=2u to=130u
+
+* ground current with the clock stopped: supply less load, plus vlogic
+let ground = -i(vvin) - v(vout)/@rload[resistance] - i(vvlogic)
+meas tran ground_a avg ground from=110u to=130u
+
+let t_settle_us = (t_band - t_enable)*1e6
+let t_ready_us = (t_ready - t_enable)*1e6
+let iq_ua = ground_a*1e6
+let overshoot_mv = (vout_peak - vout_v)*1000
+echo "vout_v = $&vout_v"
+echo "t_settle_us = $&t_settle_us"
+echo "t_ready_us = $&t_ready_us"
+echo "iq_ua = $&iq_ua"
+echo "overshoot_mv = $&overshoot_mv"
+echo "peak_supply_ma = $&peak_supply_ma"
+.endc
+.end

@@ -1,0 +1,41 @@
+* litos regulator core
+* sense is the divider top, tied to vout on the board side of every bench except
+* the loop bench, which breaks the loop there
+.subckt litos_core vin vss vlogic ibias ref vout sense trim4 trim3 trim2 trim1 trim0
++ run cmp vin_ok
+
+* bias and vin-ok
+xbias vin vss ibias pbias nbias vinok litos_bias
+
+* amplifier, pass device and divider
+xamp vin vss pbias nbias ref fb out2 gate load_a load_b runh runhb litos_erramp
+xpass vin gate vout vss litos_pass
+xdiv sense fb vss litos_divider
+
+* trim dac and its level shifters
+xdac vss nbias load_a load_b b4 b4b b3 b3b b2 b2b b1 b1b b0 b0b litos_trimdac
+xup4 vin vss vlogic trim4 b4 b4b litos_upshift
+xup3 vin vss vlogic trim3 b3 b3b litos_upshift
+xup2 vin vss vlogic trim2 b2 b2b litos_upshift
+xup1 vin vss vlogic trim1 b1 b1b litos_upshift
+xup0 vin vss vlogic trim0 b0 b0b litos_upshift
+xuprun vin vss vlogic run runh runhb litos_upshift
+
+* comparator and vin-ok to the logic
+xdncmp vin vss vlogic nbias out2 runhb cmp litos_downshift
+xdnok vin vss vlogic nbias vinok vin vin_ok litos_downshift
+
+* estimated wire loads, about 0.1 ff/um of routed length
+cwgate gate vss 40f
+cwout2 out2 vss 10f
+cwfb fb vss 20f
+cwref ref vss 20f
+cwloada load_a vss 15f
+cwloadb load_b vss 15f
+cwnbias nbias vss 30f
+cwpbias pbias vss 30f
+cwvout vout vss 50f
+cwsense sense vss 20f
+cwrunh runh vss 30f
+cwrunhb runhb vss 30f
+.ends litos_core

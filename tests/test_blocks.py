@@ -1,0 +1,120 @@
+import pytest
+
+from blockrun import BlockRunError, run
+
+
+def test_upshift():
+    result = run("upshift_tb.sp")
+
+    # vin up without vlogic, then vlogic lost while out was high
+    assert result["out_no_vlogic"] < 0.1
+    assert result["outb_no_vlogic"] > 0.9
+    assert result["out_lost"] < 0.1
+    assert result["outb_lost"] > 0.9
+    assert 0 < result["lost_settle_ns"] < 2000
+    assert result["ivin_no_vlogic_na"] < 100
+    assert result["ivin_lost_na"] < 100
+
+    # levels as fractions of vin
+    assert result["out_in_high"] > 0.9
+    assert result["outb_in_high"] < 0.1
+    assert result["out_in_low"] < 0.1
+    assert result["outb_in_low"] > 0.9
+
+    # edges into 50 fF
+    for name in ("edge_out_rise_ns", "edge_outb_fall_ns", "edge_out_fall_ns", "edge_outb_rise_ns"):
+        assert 0 < result[name] < 100, name
+
+    # quiescent current with vlogic present
+    assert result["iq_in_high_na"] < 100
+    assert result["iq_in_low_na"] < 100
+
+
+def test_downshift():
+    result = run("downshift_tb.sp")
+
+    # trip level against the pass device at 1.2 V drain
+    assert 5 < result["ipass_trip_ma"] < 15
+    assert abs(result["trip_offset_mv"]) < 150
+
+    # polarity, as fractions of vlogic
+    assert result["out_in_high"] > 0.9
+    assert result["out_in_low"] < 0.1
+    assert result["out_en_low"] < 0.1
+    assert result["out_vlogic_off_v"] < 0.05
+
+    # vin current with en high, static and at the trip point
+    assert result["ivin_in_low_ua"] <= 5
+    assert result["ivin_in_high_ua"] < 0.1
+    assert result["ivin_peak_ua"] < 8
+    assert result["ivin_en_low_ua"] < 0.1
+
+    assert 0 < result["delay_fall_ns"] < 500
+    assert 0 < result["delay_rise_ns"] < 500
+
+
+def test_trimdac():
+    result = run("trimdac_tb.sp")
+
+    assert 15 < result["unit_na"] < 22
+
+    # code 0, 16 and 31 in units
+    assert result["ia_code0_units"] < 0.01
+    assert result["ib_code0_units"] == pytest.approx(31, abs=0.05)
+    assert result["ia_code16_units"] == pytest.approx(16, abs=0.05)
+    assert result["ib_code16_units"] == pytest.approx(15, abs=0.05)
+    assert result["ia_code31_units"] == pytest.approx(31, abs=0.05)
+    assert result["ib_code31_units"] < 0.01
+    assert result["moved_units"] == pytest.approx(31, abs=0.05)
+    assert abs(result["total_change_pct"]) < 0.1
+
+
+def test_divider():
+    result = run("divider_tb.sp")
+
+    assert abs(result["ratio_error_pct"]) < 0.2
+    assert 110 < result["total_kohm"] < 130
+
+
+GARBLED = """garbled figure
+r1 a 0 1k
+v1 a 0 1
+.control
+op
+echo "gain = twelve"
+.endc
+.end
+"""
+
+UNDEFINED = """figure of a vector that does not exist
+r1 a 0 1k
+v1 a 0 1
+.control
+op
+echo "gain = $&no_such_vector"
+.endc
+.end
+"""
+
+FAILED_MEASURE = """measure that cannot be taken
+r1 a 0 1k
+v1 a 0 pulse(0 1 1u 1n 1n 1u 2u)
+.control
+tran 10n 3u
+meas tran gain find v(a) when v(a)=5
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("text", [GARBLED, UNDEFINED, FAILED_MEASURE], ids=["garbled", "undefined", "failed_measure"])
+def test_run_refuses_bad_decks(text, tmp_path):
+    deck = tmp_path / "bad_tb.sp"
+    deck.write_text(text)
+    with pytest.raises(BlockRunError):
+        run(deck)
+
+
+def test_run_refuses_missing_deck(tmp_path):
+    with pytest.raises(BlockRunError, match="no deck"):
+        run(tmp_path / "no_such_tb.sp")
