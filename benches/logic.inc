@@ -10,7 +10,7 @@ aclock_gate [clock_d ready_n_d] clock_g_d gate_and
 * d_cosim maps vector bits msb first
 acal [cmp_d vin_ok_d en_d clock_g_d]
 + [ready_d run_d trim4_d trim3_d trim2_d trim1_d trim0_d] litos_cal
-.model litos_cal d_cosim simulation="build/cosim/litos_cal_cosim.so"
+.model litos_cal d_cosim simulation="$ROOT/build/cosim/litos_cal_cosim.so"
 
 aout [ready_d run_d trim4_d trim3_d trim2_d trim1_d trim0_d]
 + [ready runl c4 c3 c2 c1 c0] from_logic

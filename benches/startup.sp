@@ -15,7 +15,7 @@ ven en 0 pwl(0 0 2u 0 2.01u {vlogic})
 .options method=gear
 .control
 set num_threads=1
-save vout vvin#branch vvlogic#branch ready run en xcore.gate
+save vout vvin#branch vvlogic#branch ready run en t4 t3 t2 t1 t0
 tran 10n 130u 0 50n
 
 let band = abs(v(vout) - 1.2) - 0.012
@@ -31,11 +31,18 @@ meas tran peak_supply_ma max supply_ma from=2u to=130u
 let ground = -i(vvin) - v(vout)/@rload[resistance] - i(vvlogic)
 meas tran ground_a avg ground from=110u to=130u
 
+meas tran bit4 find v(t4) at=125u
+meas tran bit3 find v(t3) at=125u
+meas tran bit2 find v(t2) at=125u
+meas tran bit1 find v(t1) at=125u
+meas tran bit0 find v(t0) at=125u
+let code = 16*(bit4 gt 0.6) + 8*(bit3 gt 0.6) + 4*(bit2 gt 0.6) + 2*(bit1 gt 0.6) + (bit0 gt 0.6)
 let t_settle_us = (t_band - t_enable)*1e6
 let t_ready_us = (t_ready - t_enable)*1e6
 let iq_ua = ground_a*1e6
 let overshoot_mv = (vout_peak - vout_v)*1000
 echo "vout_v = $&vout_v"
+echo "code = $&code"
 echo "t_settle_us = $&t_settle_us"
 echo "t_ready_us = $&t_ready_us"
 echo "iq_ua = $&iq_ua"

@@ -1,0 +1,29 @@
+PYTHON ?= python3
+CONFIG := signoff/litos.toml
+CORNER ?= tt
+
+.PHONY: all size bench sweep cal check clean
+
+all: logic
+
+size:
+	$(PYTHON) -m litos.size --vout 1.2 --iload 20m --cload 1u
+
+bench: logic
+	@test -n "$(B)" || { echo "usage: make bench B=loop CORNER=ss_cold"; exit 2; }
+	signoff sim $(CONFIG) $(B) --corner $(CORNER)
+
+sweep: logic
+	@test -n "$(P)" || { echo "usage: make sweep P=rz"; exit 2; }
+	$(PYTHON) -m litos.sweep $(P)
+
+cal: logic
+	signoff sim $(CONFIG) startup --corner $(CORNER) --at iload=1e-3
+
+check: logic
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build
+
+include mk/logic.mk
