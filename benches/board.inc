@@ -1,5 +1,4 @@
-* supplies and bench bias
-vvin vin 0 {vdd}
+* logic supply and bench bias
 vvlogic vlogic 0 {vlogic}
 iibias vin ibias 5u
 

@@ -3,6 +3,8 @@ LITOS loop gain, phase margin and crossover, loop broken at the divider top
 .param iload=20m esr=0.01 code=16 runlevel=0
 .include spice/litos_core.sp
 .include benches/board.inc
+.include benches/fixed.inc
+vvin vin 0 {vdd}
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 xcore vin 0 vlogic ibias ref vout sense t4 t3 t2 t1 t0 run cmp vin_ok litos_core
@@ -13,21 +15,6 @@ rload vout 0 {1.2/iload}
 * loop break, voltage injected between vout and the divider top
 * vout is a few ohms against the divider's 120 kohm, so the injection point is sound
 vinject sense vout dc 0 ac 1
-
-* trim code and run from kit buffers on vlogic
-vc4 c4 0 {vlogic*(floor(code/16)-2*floor(code/32))}
-vc3 c3 0 {vlogic*(floor(code/8)-2*floor(code/16))}
-vc2 c2 0 {vlogic*(floor(code/4)-2*floor(code/8))}
-vc1 c1 0 {vlogic*(floor(code/2)-2*floor(code/4))}
-vc0 c0 0 {vlogic*(code-2*floor(code/2))}
-vcr cr 0 {vlogic*runlevel}
-xb4 t4 c4 vlogic 0 sg13g2_buf_1
-xb3 t3 c3 vlogic 0 sg13g2_buf_1
-xb2 t2 c2 vlogic 0 sg13g2_buf_1
-xb1 t1 c1 vlogic 0 sg13g2_buf_1
-xb0 t0 c0 vlogic 0 sg13g2_buf_1
-xbr run cr vlogic 0 sg13g2_buf_1
-xbc cmpbuf cmp vlogic 0 sg13g2_buf_1
 
 .control
 set num_threads=1

@@ -3,6 +3,7 @@ LITOS output error over line and load with the code found by the search
 .param iload=1m esr=0.01 hold=0 code=16
 .include spice/litos_core.sp
 .include benches/board.inc
+vvin vin 0 {vdd}
 .include benches/hold.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 

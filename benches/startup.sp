@@ -3,6 +3,7 @@ LITOS power-up from enable, with the calibration logic in d_cosim
 .param iload=1m esr=0.01
 .include spice/litos_core.sp
 .include benches/board.inc
+vvin vin 0 {vdd}
 .include benches/logic.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 

@@ -1,0 +1,32 @@
+LITOS load step from 1 to 20 mA with a 1 us edge
+
+.param iload=1m esr=0.01 code=16 runlevel=1
+.include spice/litos_core.sp
+.include benches/board.inc
+.include benches/fixed.inc
+vvin vin 0 {vdd}
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+xcore vin 0 vlogic ibias ref vout vout t4 t3 t2 t1 t0 run cmp vin_ok litos_core
+
+* 1 ma resistive load, 19 ma more from 5 us with a 1 us edge, back at 35 us
+rload vout 0 1.2k
+istep vout 0 pwl(0 0 5u 0 6u 19m 35u 19m 36u 0)
+
+.options method=gear
+.control
+set num_threads=1
+save vout n3
+tran 5n 60u 0 20n
+meas tran before avg v(vout) from=3u to=5u
+meas tran low min v(vout) from=5u to=35u
+meas tran high max v(vout) from=35u to=60u
+meas tran settled avg v(vout) from=30u to=35u
+let undershoot_mv = (before - low)*1000
+let overshoot_mv = (high - settled)*1000
+let load_regulation_mv = (before - settled)*1000
+echo "undershoot_mv = $&undershoot_mv"
+echo "release_overshoot_mv = $&overshoot_mv"
+echo "load_regulation_mv = $&load_regulation_mv"
+.endc
+.end

@@ -1,0 +1,22 @@
+LITOS output noise from 10 Hz to 100 kHz, estimated from .noise
+
+.param iload=1m esr=0.01 code=16 runlevel=1
+.include spice/litos_core.sp
+.include benches/board.inc
+.include benches/fixed.inc
+vvin vin 0 dc {vdd} ac 1
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+xcore vin 0 vlogic ibias ref vout vout t4 t3 t2 t1 t0 run cmp vin_ok litos_core
+rload vout 0 {1.2/iload}
+
+* klu breaks .noise
+.options sparse
+.control
+set num_threads=1
+noise v(vout) vvin dec 20 10 100k
+setplot noise2
+let vn_uvrms = onoise_total*1e6
+echo "vn_uvrms = $&vn_uvrms"
+.endc
+.end

@@ -1,0 +1,32 @@
+LITOS supply rejection at 20 mA
+
+.param iload=20m esr=0.01 code=16 runlevel=1
+.include spice/litos_core.sp
+.include benches/board.inc
+.include benches/fixed.inc
+vvin vin 0 dc {vdd} ac 1
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+xcore vin 0 vlogic ibias ref vout vout t4 t3 t2 t1 t0 run cmp vin_ok litos_core
+rload vout 0 {1.2/iload}
+
+.control
+set num_threads=1
+op
+let vout_op = v(vout)
+let cap_op = v(n3)
+echo "vout_op_v = $&vout_op"
+echo "cap_op_v = $&cap_op"
+ac dec 20 100 10meg
+let ripple_db = db(v(vout))
+meas ac ripple_1k find ripple_db at=1k
+meas ac ripple_100k find ripple_db at=100k
+meas ac ripple_worst max ripple_db from=100 to=10meg
+let psrr_1k_db = -ripple_1k
+let psrr_100k_db = -ripple_100k
+let psrr_worst_db = -ripple_worst
+echo "psrr_1k_db = $&psrr_1k_db"
+echo "psrr_100k_db = $&psrr_100k_db"
+echo "psrr_worst_db = $&psrr_worst_db"
+.endc
+.end
