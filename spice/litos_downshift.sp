@@ -26,4 +26,10 @@ xmn2 buffered inverted vss vss sg13_hv_nmos w=0.3u l=20u ng=1
 * output inverter on vlogic, pmos wide for 1.08 v at -40 c
 xmp3 out buffered vlogic vlogic sg13_hv_pmos w=1u l=0.4u ng=1
 xmn3 out buffered vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+
+* vin-absent detector on vlogic
+* without vin every vin-domain node sits at 0 and the output inverter would read high
+xmpz absent vss vlogic vlogic sg13_hv_pmos w=0.3u l=40u ng=1
+xmnz absent vin vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xmnx out absent vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 .ends litos_downshift
