@@ -17,19 +17,20 @@ CG_MAX = 1.3e-12
 
 # loop
 BETA = 0.5
-FC_TARGET = 400e3
+ZERO_RATIO = 3.0
 LIGHT_LOAD = 1e-3
 CC = 9 * 75e-6 * 75e-6 * 1.5e-3
 RPPD_SHEET = 260.0
 RZ_WIDTH = 2e-6
 POLE_RATIO = 3.0
 
-# error amplifier, as drawn in litos_erramp (fingers of 10 um)
-TAIL = 10e-6
-STAGE2 = 50e-6
-PAIR = {"fingers": 8, "length": 1e-6, "vds": 0.9}
-MIRROR = {"fingers": 2, "length": 2e-6, "vds": 0.6}
-DRIVER = {"fingers": 1, "length": 1e-6}
+# error amplifier, as drawn in litos_erramp
+TAIL = 40e-6
+STAGE2 = 2.5e-6
+PAIR = {"width": 40e-6, "length": 1e-6, "vds": 0.85}
+MIRROR = {"width": 8e-6, "length": 4e-6, "vds": 1.1}
+DRIVER = {"width": 1e-6, "length": 4e-6}
+LOAD = {"width": 2e-6, "length": 2e-6}
 
 # trim DAC
 DIODE_CURRENT = 5e-6
@@ -49,6 +50,12 @@ class SizeError(Exception):
 
 def rz_for_crossover(fc, beta, a1, gm2, gm_p, cload):
     return 2 * math.pi * cload * fc / (beta * a1 * gm2 * gm_p)
+
+
+def rz_for_zero_ratio(ratio, beta, a1, gm2, gm_p, cload, cc):
+    """Rz that puts the Rz*Cc zero a factor ratio below the crossover; fc grows with Rz, the zero falls."""
+    slope = beta * a1 * gm2 * gm_p / (2 * math.pi * cload)
+    return math.sqrt(ratio / (2 * math.pi * slope * cc))
 
 
 def crossover(rz, beta, a1, gm2, gm_p, cload):
@@ -90,16 +97,23 @@ def pass_point(tables, corner, ng, vout, current):
 
 # error amplifier
 
+def scaled_point(table, device, current, vds):
+    """Operating point of a drawn device from the table of one 10 um finger, scaled by width."""
+    units = device["width"] / gmid.WIDTH
+    vds = min(max(vds, gmid.VDS[0]), gmid.VDS[-1])
+    point = table.operating_point(current / units, device["length"], vds)
+    return {"vgs": point["vgs"], **{name: units * point[name] for name in ("id", "gm", "gds", "cgg")}}
+
+
 def amplifier(tables, corner, gate):
     pmos, nmos = tables["sg13_hv_pmos", corner], tables["sg13_hv_nmos", corner]
     side = TAIL / 2
-    pair = pmos.operating_point(side / PAIR["fingers"], PAIR["length"], PAIR["vds"])
-    mirror = nmos.operating_point(side / MIRROR["fingers"], MIRROR["length"], MIRROR["vds"])
-    vds = min(max(gate, gmid.VDS[0]), gmid.VDS[-1])
-    driver = nmos.operating_point(STAGE2 / DRIVER["fingers"], DRIVER["length"], vds)
-    gm1 = PAIR["fingers"] * pair["gm"]
-    gds = PAIR["fingers"] * pair["gds"] + MIRROR["fingers"] * mirror["gds"]
-    return {"gm1": gm1, "a1": gm1 / gds, "gm2": DRIVER["fingers"] * driver["gm"]}
+    pair = scaled_point(pmos, PAIR, side, PAIR["vds"])
+    mirror = scaled_point(nmos, MIRROR, side, MIRROR["vds"])
+    driver = scaled_point(nmos, DRIVER, STAGE2, gate)
+    load = scaled_point(pmos, LOAD, STAGE2, VIN[corner] - gate)
+    return {"gm1": pair["gm"], "a1": pair["gm"] / (pair["gds"] + mirror["gds"]),
+            "gm2": driver["gm"], "a2": driver["gm"] / (driver["gds"] + load["gds"])}
 
 
 # trim DAC
@@ -154,8 +168,9 @@ def size(vout, iload, cload, table_folder=None):
     figures["a1_tt"] = typical["a1"]
     figures["gm1_tt_us"] = typical["gm1"] * 1e6
     figures["gm2_tt_us"] = typical["gm2"] * 1e6
+    figures["a2_tt"] = typical["a2"]
     figures["gm_pass_tt_ms"] = heavy["tt"]["gm"] * 1e3
-    rz_wanted = rz_for_crossover(FC_TARGET, BETA, typical["a1"], typical["gm2"], heavy["tt"]["gm"], cload)
+    rz_wanted = rz_for_zero_ratio(ZERO_RATIO, BETA, typical["a1"], typical["gm2"], light["tt"]["gm"], cload, CC)
     rzl = round(length_of_rz(rz_wanted) * 1e7) / 1e7
     rz = rz_of_length(rzl)
     figures["rzl_um"] = rzl * 1e6

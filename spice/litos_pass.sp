@@ -1,5 +1,5 @@
 * litos pass device with its compensation network
-.subckt litos_pass vin gate vout vss ng=60 rzl=460u
+.subckt litos_pass vin gate vout vss ng=55 rzl=386.6u
 
 * 10 um fingers, L at the kit minimum for the least gate charge per mA
 xmp vout gate vin vin sg13_hv_pmos w={ng*10u} l=0.4u ng={ng}

@@ -1,6 +1,6 @@
 * litos trim dac, 31 unit sinks in binary groups steered between load_a and load_b
 .subckt litos_trimdac vss nbias load_a load_b b4 b4b b3 b3b b2 b2b b1 b1b b0 b0b
-+ lu=10.5u
++ lu=8.7u
 
 * units are 0.5 um wide, so lu alone sets 15 to 22 na each from the 5 ua bias diode
 * switches carry 0.35 ua at most, so minimum size is enough

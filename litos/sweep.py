@@ -1,0 +1,394 @@
+import argparse
+import csv
+import math
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import gmid, size
+from .subckt_params import ParamError, format_number, parse_number, read_params, write_params
+
+ROOT = Path(__file__).resolve().parent.parent
+SIGNOFF = ("signoff",)
+CONFIG = "signoff/litos.toml"
+BENCH = "loop"
+FIGURES = ("pm_deg", "fc_khz")
+COPIED = ("spice", "benches", "signoff", "rtl")
+OPTIONAL = ("build/cosim",)
+CORNERS = ("ss_cold", "ff_hot")
+LOADS = (1e-3, 20e-3)
+FACTORS = (0.5, 0.75, 1.0, 1.5, 2.0, 2.5, 3.0)
+VOUT = 1.2
+MOST_WORKERS = 4
+RUN_TIMEOUT = 7200
+PLOT_SIZE = (8.0, 5.0)
+PLOT_DPI = 100
+
+
+class SweepError(Exception):
+    pass
+
+
+# reading signoff sim
+
+BENCH_LINE = re.compile(r"^(\w+) (\w+(?: [\w.+-]+=[^\s:]+)*)( mismatch)?: (.*)$")
+ROW_LINE = re.compile(r"^row (\S+), (met|missed|measured|not measured)(?: on the schematic)?: ")
+WORD = re.compile(r"(\w+)=(\S+)")
+RUNS_IN = re.compile(r"runs in (\S+)\s*$", re.MULTILINE)
+
+
+def parse_point(label):
+    """The corner and the conditions of a point label such as 'ss_cold esr=0.01 iload=0.02'."""
+    corner, *words = label.split()
+    conditions = {}
+    for word in words:
+        name, _, value = word.partition("=")
+        try:
+            conditions[name] = parse_number(value)
+        except ParamError:
+            conditions[name] = value
+    return corner, conditions
+
+
+def parse_sim(text, bench=BENCH, figures=FIGURES):
+    """{point label: {figure: value}} from what 'signoff sim' printed, for the named figures."""
+    points = {}
+    for line in text.splitlines():
+        match = BENCH_LINE.match(line.strip())
+        if not match or match[1] != bench:
+            row = ROW_LINE.match(line.strip())
+            if row and row[2] == "not measured":
+                raise SweepError(f"row {row[1]} was not measured: {line.strip()}")
+            continue
+        label, summary = match[2], match[4]
+        if match[3]:
+            raise SweepError(f"{label}: a mismatch run, where one plain run was expected")
+        if label in points:
+            raise SweepError(f"{label} is printed twice")
+        words = [word.strip() for word in re.sub(r" and \d+ more$", "", summary).split(",")]
+        found = {}
+        for word in words:
+            pair = WORD.fullmatch(word)
+            if not pair:
+                raise SweepError(f"{bench} {label} failed: {summary}")
+            found[pair[1]] = pair[2]
+        values = {}
+        for name in figures:
+            if name not in found:
+                raise SweepError(f"{bench} {label} printed no {name} (only {', '.join(found) or 'nothing'})")
+            try:
+                values[name] = float(found[name])
+            except ValueError:
+                raise SweepError(f"{bench} {label}: {name}={found[name]} is not one number") from None
+            if not math.isfinite(values[name]):
+                raise SweepError(f"{bench} {label}: {name}={found[name]} is not finite")
+        points[label] = values
+    if not points:
+        raise SweepError(f"no line of bench {bench} was printed")
+    return points
+
+
+def spec_rows(folder, config=CONFIG, bench=BENCH):
+    """{row name: row} for the [[spec]] rows of the configuration and its includes that the bench measures."""
+    rows, pending, seen = {}, [Path(config)], set()
+    while pending:
+        path = pending.pop()
+        if path in seen:
+            continue
+        seen.add(path)
+        try:
+            with open(Path(folder) / path, "rb") as stream:
+                settings = tomllib.load(stream)
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise SweepError(f"cannot read {path}: {error}") from None
+        include = settings.get("include", [])
+        pending += [Path(name) for name in ([include] if isinstance(include, str) else include)]
+        for row in settings.get("spec", []):
+            if str(row.get("figure", "")).rpartition(".")[0] == bench:
+                rows[row["name"]] = row
+    return rows
+
+
+def quantity(row):
+    return row["figure"].rpartition(".")[2].lower()
+
+
+def read_values(path, rows):
+    """{point label: {figure: value}} from a spec/values.csv, for the given rows."""
+    found = {}
+    with open(path, newline="") as stream:
+        reader = csv.DictReader(stream)
+        if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise SweepError(f"{path} has no row, where and value columns")
+        for number, line in enumerate(reader, 2):
+            if line["row"] not in rows:
+                continue
+            try:
+                value = float(line["value"])
+            except (TypeError, ValueError):
+                raise SweepError(f"{path}:{number}: {line['value']!r} is not a number") from None
+            found.setdefault(line["where"], {})[quantity(rows[line["row"]])] = value
+    return found
+
+
+def merge_values(printed, table, source="values.csv"):
+    """Take the full-precision values of the table where the printed five digits agree with them."""
+    merged = {label: dict(values) for label, values in printed.items()}
+    for label, values in table.items():
+        if label not in merged:
+            raise SweepError(f"{source} has {label}, which the run did not print")
+        for name, value in values.items():
+            if name not in merged[label]:
+                continue
+            if not math.isclose(value, merged[label][name], rel_tol=1e-4, abs_tol=1e-9):
+                raise SweepError(f"{source} has {name}={value:g} at {label}, the run printed {merged[label][name]:g}")
+            merged[label][name] = value
+    return merged
+
+
+# one folder per rz
+
+def folder_name(rzl):
+    return f"rz_{format_number(rzl)}"
+
+
+def prepare(root, folder, rzl):
+    root, folder = Path(root), Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    for name in COPIED + OPTIONAL:
+        source = root / name
+        if source.is_dir():
+            shutil.copytree(source, folder / name, symlinks=False)
+        elif name not in OPTIONAL:
+            raise SweepError(f"{source} is missing")
+    write_params(folder / "spice" / "litos_pass.sp", "litos_pass", {"rzl": rzl})
+
+
+def run_point(folder, corner, load, command=None):
+    """Records of one signoff sim run at a corner and load, inside the copy."""
+    folder = Path(folder)
+    name = f"{folder.name} {corner} iload={format_number(load)}"
+    arguments = [*(command or SIGNOFF), "sim", CONFIG, BENCH, "-j", "1", "--corner", corner, "--at", f"iload={load:g}"]
+    log = folder / f"sweep_{corner}_{format_number(load)}.log"
+    try:
+        result = subprocess.run(arguments, cwd=folder, capture_output=True, text=True, timeout=RUN_TIMEOUT)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise SweepError(f"{name}: {error}") from None
+    log.write_text(result.stdout + result.stderr)
+
+    # signoff sim exits 1 when a row is missed, which a sweep expects
+    if result.returncode not in (0, 1):
+        raise SweepError(f"{name}: signoff sim exited with {result.returncode}, see {log}")
+    try:
+        points = parse_sim(result.stdout)
+        spec = RUNS_IN.search(result.stdout)
+        values = Path(folder, spec[1], "values.csv") if spec else None
+        if values and values.is_file():
+            points = merge_values(points, read_values(values, spec_rows(folder)), str(values))
+    except (SweepError, OSError) as error:
+        raise SweepError(f"{name}: {error}, see {log}") from None
+
+    records = []
+    for label, figures in points.items():
+        where, conditions = parse_point(label)
+        if where != corner or not math.isclose(conditions.get("iload", math.nan), load, rel_tol=1e-6):
+            raise SweepError(f"{name}: the run printed {label}, not {corner} at iload={load:g}")
+        records.append({"corner": corner, "iload": load, "point": label, **figures})
+    return records
+
+
+def run_rz(root, folder, rzl, corners=CORNERS, loads=LOADS, command=None):
+    prepare(root, folder, rzl)
+    records = []
+    for corner in corners:
+        for load in loads:
+            records += [{"rzl": rzl, **record} for record in run_point(folder, corner, load, command)]
+    return records
+
+
+def sweep(root, lengths, workers=MOST_WORKERS, corners=CORNERS, loads=LOADS, command=None):
+    """Every record, in the order of lengths. Each failed folder is named in one SweepError."""
+    out = Path(root) / "build" / "sweep"
+    with ThreadPoolExecutor(max_workers=max(1, min(workers, MOST_WORKERS))) as pool:
+        futures = [pool.submit(run_rz, root, out / folder_name(rzl), rzl, corners, loads, command) for rzl in lengths]
+    records, failures = [], []
+    for future in futures:
+        try:
+            records += future.result()
+        except (SweepError, ParamError, OSError) as error:
+            failures.append(str(error))
+    if failures:
+        raise SweepError("\n".join(failures))
+    return records
+
+
+# results
+
+def lengths_around(default, factors=FACTORS):
+    """Lengths on a 0.1 um grid, with the default itself in place of its rounded value."""
+    return sorted({default if factor == 1 else round(default * factor * 1e7) / 1e7 for factor in factors})
+
+
+def worst_points(records):
+    """{(rzl, corner, iload): the record with the least phase margin there}."""
+    worst = {}
+    for record in records:
+        key = (record["rzl"], record["corner"], record["iload"])
+        if key not in worst or record["pm_deg"] < worst[key]["pm_deg"]:
+            worst[key] = record
+    return worst
+
+
+def check_complete(records, lengths, corners=CORNERS, loads=LOADS):
+    have = worst_points(records)
+    missing = [f"{folder_name(rzl)} {corner} iload={format_number(load)}"
+               for rzl in lengths for corner in corners for load in loads if (rzl, corner, load) not in have]
+    if missing:
+        raise SweepError(f"no result for {', '.join(missing)}")
+
+
+def best_length(records):
+    """The rzl whose least phase margin, over every corner, load and condition, is the greatest."""
+    least = {}
+    for record in records:
+        least[record["rzl"]] = min(least.get(record["rzl"], math.inf), record["pm_deg"])
+    if not least:
+        raise SweepError("no records")
+    return max(sorted(least), key=lambda rzl: least[rzl]), least
+
+
+def write_csv(path, records):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(["rzl_um", "rz_kohm", "corner", "iload_ma", "point", "pm_deg", "fc_khz"])
+        for record in records:
+            writer.writerow([f"{record['rzl'] * 1e6:.4g}", f"{size.rz_of_length(record['rzl']) * 1e-3:.5g}",
+                             record["corner"], f"{record['iload'] * 1e3:g}", record["point"],
+                             f"{record['pm_deg']:.6g}", f"{record['fc_khz']:.6g}"])
+
+
+def table(records, default=None):
+    lines = [f"{'rzl_um':>8} {'rz_kohm':>8}  {'corner':<8} {'iload_ma':>8} {'pm_deg':>8} {'fc_khz':>9}"]
+    for key, record in sorted(worst_points(records).items(), key=lambda item: item[0][0]):
+        rzl, corner, load = key
+        mark = "  default" if default is not None and math.isclose(rzl, default) else ""
+        lines.append(f"{rzl * 1e6:8.4g} {size.rz_of_length(rzl) * 1e-3:8.4g}  {corner:<8} {load * 1e3:8.3g} "
+                     f"{record['pm_deg']:8.4g} {record['fc_khz']:9.4g}{mark}")
+    return "\n".join(lines)
+
+
+def gate_capacitance(ng, corners=CORNERS, loads=LOADS, table_folder=None):
+    """{corner: the largest pass gate capacitance over the loads} from the gm/ID tables."""
+    found = {}
+    for corner in corners:
+        pmos = {("sg13_hv_pmos", corner): gmid.load("sg13_hv_pmos", corner, table_folder)}
+        found[corner] = max(size.pass_point(pmos, corner, ng, VOUT, load)["cg"] for load in loads)
+    return found
+
+
+def plot(path, records, default=None, gate=None, pm_limit=None):
+    from matplotlib.backends.backend_agg import FigureCanvasAgg
+    from matplotlib.figure import Figure
+
+    worst = worst_points(records)
+    lengths = sorted({key[0] for key in worst})
+    corners = list(dict.fromkeys(key[1] for key in worst))
+    loads = sorted({key[2] for key in worst})
+    resistance = [size.rz_of_length(rzl) for rzl in lengths]
+    kohm = [value * 1e-3 for value in resistance]
+    colours = {corner: f"C{index}" for index, corner in enumerate(corners)}
+    styles = {load: ("o--", "s-")[index == len(loads) - 1] for index, load in enumerate(loads)}
+
+    figure = Figure(figsize=PLOT_SIZE, dpi=PLOT_DPI)
+    FigureCanvasAgg(figure)
+    margin, crossover = figure.subplots(2, 1, sharex=True)
+    for corner in corners:
+        for load in loads:
+            points = [worst.get((rzl, corner, load)) for rzl in lengths]
+            shown = dict(color=colours[corner], markersize=4, label=f"{corner} {load * 1e3:g} mA")
+            margin.plot(kohm, [point["pm_deg"] if point else math.nan for point in points], styles[load], **shown)
+            crossover.plot(kohm, [point["fc_khz"] if point else math.nan for point in points], styles[load], **shown)
+
+    fine = [resistance[0] * (resistance[-1] / resistance[0]) ** (step / 40) for step in range(41)]
+    fine_kohm = [value * 1e-3 for value in fine]
+    crossover.plot(fine_kohm, [size.pole(value, size.CC) * 1e-3 for value in fine], "k-.", linewidth=1, label="zero, Rz Cc")
+    for corner, capacitance in (gate or {}).items():
+        crossover.plot(fine_kohm, [size.pole(value, capacitance) * 1e-3 for value in fine], ":",
+                       color=colours.get(corner, "grey"), linewidth=1.5, label=f"pole Rz Cg, {corner}")
+    if pm_limit is not None:
+        margin.axhline(pm_limit, color="red", linewidth=0.8, label=f"limit {pm_limit:g} deg")
+    if default is not None:
+        for axes in (margin, crossover):
+            axes.axvline(size.rz_of_length(default) * 1e-3, color="grey", linewidth=1, label=f"default {format_number(default)}")
+
+    margin.set_ylabel("phase margin (deg)")
+    crossover.set_ylabel("frequency (kHz)")
+    crossover.set_yscale("log")
+    crossover.set_xlabel(f"Rz at {size.RPPD_SHEET:g} ohm/sq (kohm)")
+    for axes in (margin, crossover):
+        axes.grid(True, alpha=0.3)
+        axes.legend(fontsize=6, loc="center left", bbox_to_anchor=(1.01, 0.5))
+    margin.set_title("Loop against Rz, least phase margin over the other conditions", fontsize=9)
+    figure.subplots_adjust(left=0.09, right=0.78, top=0.93, bottom=0.1, hspace=0.12)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path)
+    return path
+
+
+def phase_margin_limit(root):
+    rows = spec_rows(root).values()
+    return max((row["min"] for row in rows if quantity(row) == "pm_deg" and "min" in row), default=None)
+
+
+def pass_defaults(path):
+    params = read_params(path).get("litos_pass")
+    if params is None or not {"ng", "rzl"} <= params.keys():
+        raise SweepError(f"{path} has no litos_pass with ng and rzl")
+    return round(parse_number(params["ng"])), parse_number(params["rzl"])
+
+
+# command line
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m litos.sweep", description="Sweep a design value and run the loop bench at each.")
+    parser.add_argument("parameter", choices=["rz"])
+    parser.add_argument("--workers", type=int, default=MOST_WORKERS, choices=range(1, MOST_WORKERS + 1))
+    parser.add_argument("--root", type=Path, default=ROOT, help="project folder to copy from and write into")
+    parser.add_argument("--tables", type=Path, help="folder of the gm/ID tables (default build/gmid)")
+    args = parser.parse_args(argv)
+    root = args.root.resolve()
+
+    try:
+        ng, default = pass_defaults(root / "spice" / "litos_pass.sp")
+        lengths = lengths_around(default)
+        records = sweep(root, lengths, args.workers)
+        check_complete(records, lengths)
+        write_csv(root / "build" / "sweep" / "rz.csv", records)
+        try:
+            gate = gate_capacitance(ng, table_folder=args.tables)
+        except (gmid.TableError, OSError) as error:
+            gate = None
+            print(f"note: the Rz*Cg pole is not marked: {error}", file=sys.stderr)
+        plot(root / "doc" / "plots" / "rz_sweep.png", records, default, gate, phase_margin_limit(root))
+        best, least = best_length(records)
+    except (SweepError, ParamError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    print(table(records, default))
+    print(f"default rzl = {format_number(default)}, least phase margin {least[default]:.4g} deg")
+    print(f"best rzl = {format_number(best)}, least phase margin {least[best]:.4g} deg")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
