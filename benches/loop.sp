@@ -16,6 +16,10 @@ rload vout 0 {1.2/iload}
 * vout is a few ohms against the divider's 120 kohm, so the injection point is sound
 vinject sense vout dc 0 ac 1
 
+* the closed-loop operating point can fail over to a transient one, with the
+* capacitor still charging, unless the output network starts near 1.2 v
+.nodeset v(vout)=1.2 v(sense)=1.2 v(pad)=1.2 v(n1)=1.2 v(n2)=1.2 v(n3)=1.2 v(xcore.fb)=0.6
+
 .control
 set num_threads=1
 
@@ -47,6 +51,8 @@ let gate_v = v(xcore.gate)
 let sre_v = v(xcore.xamp.sense)
 echo "vout_op_v = $&vout_v"
 echo "cap_op_v = $&cap_v"
+let op_ok = (abs(cap_v - vout_v) lt 1m) and (abs(vout_v - 1.2) lt 50m)
+echo "op_ok = $&op_ok"
 echo "gate_v = $&gate_v"
 echo "sre_sense_v = $&sre_v"
 

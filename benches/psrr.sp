@@ -10,6 +10,9 @@ vvin vin 0 dc {vdd} ac 1
 xcore vin 0 vlogic ibias ref vout vout t4 t3 t2 t1 t0 run cmp vin_ok litos_core
 rload vout 0 {1.2/iload}
 
+* the closed-loop operating point can fail over to a transient one, with the
+* capacitor still charging, unless the output network starts near 1.2 v
+.nodeset v(vout)=1.2 v(pad)=1.2 v(n1)=1.2 v(n2)=1.2 v(n3)=1.2 v(xcore.fb)=0.6
 .control
 set num_threads=1
 op
@@ -17,6 +20,8 @@ let vout_op = v(vout)
 let cap_op = v(n3)
 echo "vout_op_v = $&vout_op"
 echo "cap_op_v = $&cap_op"
+let op_ok = (abs(cap_op - vout_op) lt 1m) and (abs(vout_op - 1.2) lt 50m)
+echo "op_ok = $&op_ok"
 ac dec 20 100 10meg
 let ripple_db = db(v(vout))
 meas ac ripple_1k find ripple_db at=1k
