@@ -12,8 +12,9 @@ rload vout 0 {1.2/iload}
 
 * klu breaks .noise
 * the closed-loop operating point can fail over to a transient one, with the
-* capacitor still charging, unless the output network starts near 1.2 v
-.nodeset v(vout)=1.2 v(pad)=1.2 v(n1)=1.2 v(n2)=1.2 v(n3)=1.2 v(xcore.fb)=0.6
+* capacitor still charging, unless the output network starts near 1.2 v and
+* the vin-ok line near its settled level
+.nodeset v(vout)=1.2 v(pad)=1.2 v(n1)=1.2 v(n2)=1.2 v(n3)=1.2 v(xcore.fb)=0.6 v(vin_ok)={vlogic}
 .options sparse
 .control
 set num_threads=1
