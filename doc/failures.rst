@@ -1,0 +1,87 @@
+Design failures
+===============
+
+Each entry is a failure met while the first transistor-level regulator was
+built, with its cause and the fix. Figures name the command that gave them.
+
+VIN-ok trip too high at ss_cold
+-------------------------------
+
+The first detector put two PMOS diodes in series, both with their wells on
+VIN. A DC sweep of litos_bias alone gave a trip of 2.96 V at ss and -40 C,
+above the 2.7 V minimum supply, so EN tied high would never have calibrated
+there. The body effect of the second diode was the cause. It now sits in its
+own well (source and body tied), and the same sweep gives 2.61 V at ss and
+-40 C, 2.30 V at tt and 27 C and 1.86 V at ff and 125 C. With IBIAS absent,
+vinok stays below 1 uV at every corner and temperature of that sweep.
+
+Loop crossover far below the zero
+---------------------------------
+
+The first amplifier had a 10 uA tail and a 52 kOhm rppd across the mirror to
+hold A1 near the 30 dB of the loop budget. A loop run at tt gave a crossover
+of 8.4 kHz at 1 mA against a Rz*Cc zero near 70 kHz, and 17 degrees of phase
+margin. The pair gave about 41 uS of gm1 and the pass device 8.8 mS of gm at
+1 mA, a third of the weak-inversion estimates, so A1*gm2*Rz was far too small.
+The plan's 50 uA second stage was not tried: with 76 pF of Cc the zero needs
+Rz near 50 kOhm, and the crossover then asks for gm2 of some tens of uS, which
+a 50 uA driver exceeds many times over. The second stage now runs at 2.5 uA,
+the resistor is gone (A1 is near 48 dB), and the tail is 40 uA so that the
+first-stage pole sits near 3 MHz. `make size` sets Rz to put the zero a
+factor 3 below the 1 mA crossover at tt. The loop bench gives 50.8 to 73.7
+degrees over all three corners (`signoff sim signoff/litos.toml loop` at tt,
+ss_cold and ff_hot).
+
+Closed-loop operating point on a false branch
+---------------------------------------------
+
+With the loop closed through a 1 TH inductor, a current-source load and no
+hints, ngspice's operating point failed over to a transient one at ss_cold,
+20 mA and 100 mOhm. It returned vout at 0.71 V with the gate at 0.15 V and the
+output capacitor still charging, and the bench printed a phase margin for
+that state. The loop is now broken by a voltage source between vout and the
+divider top, the loads are resistors, and the output network and the vin_ok
+line get nodesets. The loop and psrr benches print op_ok, which is 1 only if
+the capacitor node equals vout within 1 mV and vout is within 50 mV of 1.2 V,
+and a row holds it at 1 at every corner.
+
+Held-code operating points at ss_cold
+-------------------------------------
+
+The reg bench first took line and load error from lone operating points after
+alterparam and reset. At ss_cold the point at 3.6 V and 1 mA failed with
+trouble on vin_ok, and 7 of 10 mismatch samples failed in the same way
+(`signoff sim signoff/litos.toml reg --corner ss_cold`). A DC sweep of VIN
+from 1 V did not converge either. Reg and drift now take every figure from
+transients: the search and regulation with the found code, VIN and load
+stepped in plateaus, and held-code power-ups for the untrimmed offset and the
+LSB.
+
+Down-shifter output high without VIN
+------------------------------------
+
+The sequences bench showed ready rising 3.5 us into a 50 us VIN ramp with EN
+tied high. With VIN near 0 V every VIN-domain node of litos_downshift sits at
+0 V, so its VLOGIC inverter read high and vin_ok went high. The block now has
+a VIN-absent detector on VLOGIC (a weak long PMOS against an NMOS whose gate
+is VIN) that pulls the output low. After the fix ready rises once, at
+46.5 us, and the output regulates at 1.2000 V.
+
+Bench slips
+-----------
+
+- The kit buffer sg13g2_buf_1 has its pins in the order X A VDD VSS. The
+  first decks wired it as A VDD VSS X, and the trim input sat at 0.48 V.
+- A B-source written with brace expressions, `{hold*...} + {1-hold}*v(s4)`,
+  evaluated to a constant 1 V in ngspice 45. The selector is now written
+  without braces.
+- The sequences deck stopped at its first time point with VIN at 0 V
+  (timestep too small on pbias). It runs with rshunt=1e12 on every node.
+
+Open
+----
+
+- litos.size estimates the DAC unit at 29.9 nA for lu = 8.7 um at tt, while
+  the unit's own deck gives 22.8 nA. Its tables are of 10 um wide devices,
+  and a 0.5 um unit is weaker per micrometre than that. The LSB at tt is
+  0.22 mV (reg bench), under the 0.25 to 0.45 mV of the accuracy budget.
