@@ -1,6 +1,7 @@
 * logic supply and bench bias
 vvlogic vlogic 0 {vlogic}
 iibias vin ibias 5u
+cibias ibias 0 1p
 
 * reference through its 10 kohm source
 vrefsrc refsrc 0 0.6

@@ -13,6 +13,8 @@ xcore vin 0 vlogic ibias ref vout vout t4 t3 t2 t1 t0 run cmp vin_ok litos_core
 rload vout 0 1.2k
 istep vout 0 pwl(0 0 50u 0 51u 19m)
 
+* every run starts from rest with the supplies applied, because a lone operating
+* point at ss_cold can fail over to a transient one and stop
 .options method=gear
 .control
 set num_threads=1
@@ -20,7 +22,7 @@ set num_threads=1
 * search alone at 27 c
 option temp=27
 save ready t4 t3 t2 t1 t0
-tran 10n 15u 0 50n
+tran 10n 15u 0 50n uic
 meas tran bit4 find v(t4) at=14.5u
 meas tran bit3 find v(t3) at=14.5u
 meas tran bit2 find v(t2) at=14.5u
@@ -36,7 +38,7 @@ alterparam code=$found
 reset
 option temp=-40
 save vout
-tran 10n 80u 0 50n
+tran 10n 80u 0 50n uic
 meas tran cold_light avg v(vout) from=45u to=50u
 meas tran cold_heavy avg v(vout) from=75u to=80u
 set cold_light = "$&cold_light"
@@ -44,7 +46,7 @@ set cold_heavy = "$&cold_heavy"
 reset
 option temp=125
 save vout
-tran 10n 80u 0 50n
+tran 10n 80u 0 50n uic
 meas tran hot_light avg v(vout) from=45u to=50u
 meas tran hot_heavy avg v(vout) from=75u to=80u
 

@@ -21,21 +21,23 @@ vinject sense vout dc 0 ac 1
 * the vin-ok line near its settled level
 .nodeset v(vout)=1.2 v(sense)=1.2 v(pad)=1.2 v(n1)=1.2 v(n2)=1.2 v(n3)=1.2 v(xcore.fb)=0.6 v(vin_ok)={vlogic}
 
+.options method=gear
 .control
 set num_threads=1
 
 * polarity in comparator mode: out2 must sit at opposite rails for the two end codes
+* read at the end of a short transient, which settles where a lone operating point can fail
 alterparam code=0
 reset
-op
-let out2_code0 = v(xcore.out2)
+tran 1n 10u 0 50n
+meas tran out2_code0 find v(xcore.out2) at=10u
 set out2_code0 = "$&out2_code0"
 alterparam code=31
 reset
-op
-let out2_code31 = v(xcore.out2)
+tran 1n 10u 0 50n
+meas tran out2_code31 find v(xcore.out2) at=10u
+meas tran supply find v(vin) at=10u
 let out2_code0 = $out2_code0
-let supply = v(vin)
 let polarity_ok = (out2_code0 lt 0.25*supply) and (out2_code31 gt 0.75*supply)
 echo "out2_code0_v = $&out2_code0"
 echo "out2_code31_v = $&out2_code31"

@@ -15,13 +15,15 @@ vvin vin 0 pwl(0 {vdd} 80u {vdd} 81u 2.7 110u 2.7 111u 3.6 170u 3.6 171u 2.7)
 rload vout 0 1.2k
 istep vout 0 pwl(0 0 140u 0 141u 19m)
 
+* every run starts from rest with the supplies applied, because a lone operating
+* point at ss_cold can fail over to a transient one and stop
 .options method=gear
 .control
 set num_threads=1
 save vout ready t4 t3 t2 t1 t0 ref xcore.fb
 
 * search, then regulation with the found code held by the logic
-tran 10n 200u 0 50n
+tran 10n 200u 0 50n uic
 meas tran bit4 find v(t4) at=70u
 meas tran bit3 find v(t3) at=70u
 meas tran bit2 find v(t2) at=70u
@@ -53,14 +55,14 @@ alterparam hold=1
 alterparam code=16
 reset
 save vout ref xcore.fb
-tran 10n 70u 0 50n
+tran 10n 70u 0 50n uic
 let offset = (v(xcore.fb) - v(ref))*1000
 meas tran offset_mid avg offset from=65u to=70u
 set offset_mid = "$&offset_mid"
 alterparam code=15
 reset
 save vout ref xcore.fb
-tran 10n 70u 0 50n
+tran 10n 70u 0 50n uic
 let offset = (v(xcore.fb) - v(ref))*1000
 meas tran offset_below avg offset from=65u to=70u
 

@@ -1,12 +1,14 @@
-LITOS power sequences: en tied high while VIN ramps, a VIN dip, VIN without VLOGIC, re-enable
+LITOS power sequences: en tied high while VIN ramps, a VIN dip, VIN without VLOGIC, re-enable, REF late
 
 .param iload=1m esr=0.01
 .param ramp=50u dip_at=1 dip_level=0 logic_on=1 en_start=0 en_on=5u en_off=1 en_again=2
+.param ref_start=1 ref_at=1
 .include spice/litos_core.sp
 
 * bench bias, reference and output network as in every bench, with vlogic switchable
 iibias vin ibias 5u
-vrefsrc refsrc 0 0.6
+cibias ibias 0 1p
+vrefsrc refsrc 0 pwl(0 {0.6*ref_start} {ref_at} {0.6*ref_start} {ref_at+1u} 0.6)
 rrefsrc refsrc ref 10k
 lbond vout pad 1n
 rbond pad n1 0.9m
@@ -83,5 +85,24 @@ meas tran reenable_vout_v avg v(vout) from=180u to=190u
 echo "first_vout_v = $&first_vout_v"
 echo "off_vout_v = $&off_vout_v"
 echo "reenable_vout_v = $&reenable_vout_v"
+
+* en tied high, vin up in 10 us, ref only at 60 us
+alterparam ramp=10u
+alterparam en_start=1
+alterparam en_off=1
+alterparam en_again=2
+alterparam ref_start=0
+alterparam ref_at=60u
+reset
+tran 10n 160u 0 50n
+meas tran ref_late_vout_v avg v(vout) from=150u to=160u
+meas tran late4 find v(t4) at=155u
+meas tran late3 find v(t3) at=155u
+meas tran late2 find v(t2) at=155u
+meas tran late1 find v(t1) at=155u
+meas tran late0 find v(t0) at=155u
+let ref_late_code = 16*(late4 gt 0.6) + 8*(late3 gt 0.6) + 4*(late2 gt 0.6) + 2*(late1 gt 0.6) + (late0 gt 0.6)
+echo "ref_late_vout_v = $&ref_late_vout_v"
+echo "ref_late_code = $&ref_late_code"
 .endc
 .end

@@ -1,0 +1,163 @@
+Design review
+=============
+
+The plan was reviewed against the specification before design work began,
+and again by a second reading of the plan and the specification. The table
+keeps each finding, its severity, the fix taken, and the bench, case or run
+that covers it with its result today. Figures are from the schematic, in the
+whole run `signoff run signoff/litos.toml` of 2026-12-25 unless another
+command is named.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 25 38
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result today
+   * - R1
+     - fb on the inverting side of out2 makes the loop positive and latches
+       the output at a rail
+     - high
+     - fb drives the pair device on the mirror's output side; the mux is on
+       the fb input; cmp sign and DAC steering follow
+     - loop bench, row loop_polarity: out2 at R1_CODE0 for code 00000 and
+       R1_CODE31 for code 11111 at tt, met at all three corners
+   * - R2
+     - Rz*Cg pole at only 2*fc(20 mA) leaves about 25 degrees at 20 mA and
+       10 mOhm
+     - high
+     - Rz*Cg pole at least 3*fc(20 mA), first-stage and switch poles at
+       least 8*fc(20 mA)
+     - row phase_margin at every corner, 1, 4.5 and 20 mA, 10 and 100 mOhm:
+       R2_PM. `make size` puts the Rz*Cg pole at 3.55 to 3.72 MHz against
+       fc(20 mA) of 0.42 to 0.72 MHz
+   * - R3
+     - Cc/Cg of 18 cannot span the spread of crossover over load and corner
+     - high
+     - Cg at most 1.3 pF, Cc about 76 pF, fc windows per corner
+     - `make sweep P=rz` at ss_cold and ff_hot, 1 and 20 mA: R3_SWEEP.
+       Cg from `make size` is 0.89 pF
+   * - R4
+     - comparator trips at 0.6 V of out2 while regulation holds it at
+       2.5 to 3 V, leaving 0.2 to 0.4% of error
+     - medium
+     - down-shifter input is a replica of a pass finger at mid-load density;
+       A1*A2 at least 65 dB
+     - block deck of litos_downshift: trips at 7.7 mA of pass current at tt
+       (7.3 mA ss_cold, 8.0 mA ff_hot) against 10 mA aimed. reg bench
+       offset_residual_mv: R4_RESIDUAL. The trip term at ss_cold and ff_hot
+       is not shown yet (pending)
+   * - R5
+     - LSB fixed at tt is too coarse hot or the range too small cold
+     - medium
+     - unit current near 0.2 mV*gm1 at ff_hot; pair and mirror sized for
+       sigma of at most 0.9 mV
+     - reg bench code and lsb_mv: R5_LSB. Offsets over 10 seeds at tt:
+       R5_OFFSET. Mismatch runs at ss_cold and ff_hot are not made yet
+       (pending)
+   * - R6
+     - EN high before VIN: the search runs on an unpowered amplifier
+     - high
+     - vin_ok from litos_bias; the logic treats vin_ok low as en low
+     - sequences bench, rows en_tied_high_ramp and vin_dip_clock_stopped at
+       tt: R6_RESULT
+   * - R7
+     - VIN without VLOGIC: shifters undefined, the output may rise
+     - high
+     - run = 0 is the safe state; the hold PMOS is on unless run is asserted;
+       up-shifters settle low without VLOGIC
+     - sequences bench, row no_vlogic at tt: R7_RESULT. The cases at ss_cold
+       and ff_hot are not run yet (pending)
+   * - R8
+     - a start state with a biased pull-up inside the loop leaves negative
+       phase margin
+     - high
+     - no start state; a slew-rate enhancer that conducts only out of the
+       linear range
+     - loop bench sre_sense_v: the enhancer's sense node at R8_SENSE at the
+       operating point, so its pull-up is off. startup bench overshoot_mv:
+       R8_OVERSHOOT
+   * - R9
+     - start-up too slow at ss_cold, or overshoot at ff_hot and 1 mA
+     - high
+     - pass device sized for at least 60 mA at ss_cold with the gate at
+       0.2 V; slew-rate enhancer
+     - row startup_time at every corner: R9_TIME. Overshoot and peak supply
+       current: R9_PEAK
+   * - R10
+     - en falling and rising again must return to off and search again
+     - medium
+     - asynchronous reset to off
+     - sequences bench, row reenable at tt: R10_RESULT. tests/test_logic.py
+       toggles en mid-search and in regulation
+   * - R11
+     - driver in triode at a 0.4 V gate floor at ss_cold cuts A2 and
+       supply rejection
+     - high
+     - pass device carries 20 mA at ss_cold with VSG at most 1.8 V
+     - loop bench at ss_cold and 20 mA: R11_GATE. Rows psrr_1k and
+       psrr_100k: R11_PSRR
+   * - R12
+     - the start state was missing from the start-up sum
+     - high
+     - no start state; every state has a line in the budget
+     - startup bench t_ready_us (sync and search) and t_settle_us: R12_RESULT
+   * - R13
+     - about 850 core-minutes for one signoff run
+     - high
+     - only startup runs the whole power-up; search-alone benches; the
+       Verilator library built once
+     - .ci/run prints the run's time and count of bench runs: R13_RESULT
+   * - R14
+     - the booked DAC current gives an LSB of 1.0 to 1.3 mV
+     - medium
+     - unit current taken from the bias by a fixed ratio; divider
+       resistors 1 um wide
+     - reg bench lsb_mv: R14_LSB. The range at ss_cold is not shown yet
+       (pending)
+   * - R15
+     - fc(1 mA) and fc(20 mA) windows cannot both hold; undershoot bound
+       depends on fc(1 mA)
+     - medium
+     - fc windows of the plan's loop budget; loadstep bench decides
+     - row undershoot at every corner: R15_UNDERSHOOT. loop bench fc_khz at
+       1 and 20 mA: R15_FC
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 33
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result today
+   * - C1
+     - VLOGIC rises after VIN with EN tied high: the logic wakes at random,
+       possibly in regulate with any code, and is never reset
+     - high
+     - a VLOGIC power-on reset that holds litos_cal in off until VLOGIC is
+       valid
+     - not built yet; the rule is in the README's operation section and the
+       case is in signoff/pending
+   * - C2
+     - a brown-out with the clock stopped leaves the output off for good
+     - high
+     - ready falls asynchronously with run (as litos_cal already did); the
+       clock must run whenever en is high and ready is low
+     - sequences bench, row vin_dip_clock_stopped at tt: C2_RESULT
+   * - C3
+     - REF rising after VIN lets the search run with both inputs near 0 V
+       and keep a wrong code
+     - high
+     - let vin_ok rise only with REF above about 0.5 V
+     - not fixed yet; the case is in signoff/pending

@@ -1,0 +1,92 @@
+# LITOS
+
+LITOS is a 1.2 V, 20 mA low-dropout regulator for IHP SG13G2. A PMOS pass
+device on sg13_hv runs from a 2.7 to 3.6 V rail between -40 and 125 C and
+drives a 1 uF capacitor off chip through its bondwire. The output holds
+within 1% without fuses: at every enable, a successive-approximation search
+in SystemVerilog, clocked at 1 MHz, trims the error amplifier's offset through
+a 5-bit current DAC. The compensation is a series Rz and Cc from the pass gate
+to the output, whose zero sits below crossover and whose pole with the gate
+capacitance sits well above it, from 1 to 20 mA.
+
+```
+ IBIAS ─► litos_bias ──► pbias, nbias                       VIN
+             └─ vinok ─► litos_downshift ─► vin_ok ─┐         │
+                                                    │    hold PMOS (run = 0)
+ REF ─ 10 kΩ ─► ref ─┐                              ▼         │
+                     ├─► litos_erramp ─ out2 ─ gate switch ─ gate ─► litos_pass ─► vout ─┬─ 1 nH ─ 2 nH ─ ESR ─ 1 µF
+ fb (run = 1) ───────┘      ▲   load_a, load_b      │                  (Rz, Cc to vout)    ├─ load, 1 to 20 mA
+  or ref (run = 0)          │                       └─► litos_downshift ─► cmp             └─ litos_divider ─► fb
+                    litos_trimdac ◄─ litos_upshift × 5 ◄─ trim[4:0]
+ clock, en, cmp, vin_ok ─► litos_cal (VLOGIC) ─► trim[4:0], run ─► litos_upshift ─► run, runb (VIN)
+```
+
+## Results
+
+All figures are from the schematic (transistors with estimated wire loads,
+no layout), from the whole run `signoff run signoff/litos.toml` of
+2026-12-25 on this tree. Corners are tt (3.3 V, 27 C), ss_cold (2.7 V,
+-40 C, worst-case passives) and ff_hot (3.6 V, 125 C, best-case passives).
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+| --- | --- | --- | --- | --- | --- |
+RESULTS_TABLE
+
+Rows not listed above (the model, the logic bench and the flow) are not built
+yet and stand in signoff/pending with every other open item.
+
+## Use
+
+Two commands set up and check the design:
+
+```
+make cal      # enable, calibration and regulation with the logic in d_cosim
+make check    # unit and block tests (python3 -m pytest -q tests)
+```
+
+`make cal` prints the code found, the output voltage and the time from enable
+to within 1%. Further targets:
+
+| Target | Does |
+| --- | --- |
+| `make size` | builds sg13_hv gm/ID tables with ngspice in build/ and writes the pass, Rz and DAC sizes into spice/ |
+| `make bench B=loop CORNER=ss_cold` | runs one bench through `signoff sim` |
+| `make sweep P=rz` | maps phase margin and crossover against Rz at 1 and 20 mA, ss_cold and ff_hot, into doc/plots/rz_sweep.png |
+| `make logic` | builds the Verilator library of the calibration logic for d_cosim, once |
+
+The project needs `signoff`, the sign-off command installed on the runner,
+with ngspice, Verilator, Icarus Verilog and Yosys. Its last line decides:
+only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed stands in signoff/pending. Python packages are in requirements.txt.
+
+## Layout of the tree
+
+| Folder | Contents |
+| --- | --- |
+| spice/ | one hand-written subcircuit a block; litos_core only instantiates them |
+| rtl/ | litos_cal, the synchroniser, search and sequencer, and its d_cosim wrapper |
+| benches/ | ngspice decks, one for each figure group of the specification, and their shared parts |
+| litos/ | sizing and sweep scripts |
+| signoff/ | the configuration, the locked limits and the pending list |
+| tests/ | unit and block tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| doc/ | the design review table and the record of design failures |
+
+## Operation
+
+| State | Entered | run | trim | Duration |
+| --- | --- | --- | --- | --- |
+| off | en or vin_ok low (asynchronous) | 0 | 10000 | while either is low |
+| sync | en and vin_ok high | 0 | 10000 | 2 clocks |
+| search | after sync | 0 | bit 4 to bit 0 | 10 clocks |
+| regulate | after bit 0 | 1 | found | until en or vin_ok falls |
+
+ready rises with run and falls with it, asynchronously, when en or vin_ok
+falls. The clock must run whenever en is high and ready is low; it may stop
+once ready is high. A brown-out that takes vin_ok low therefore drops ready,
+and the search runs again as soon as the clock does. The benches gate the
+clock with ready in this way.
+
+VIN-ok rises with IBIAS present and VIN above 2.30 V at tt (2.61 V at ss and
+-40 C, 1.86 V at ff and 125 C). With VLOGIC at 0 V the up-shifters hold run
+low and the output stays off. litos_cal must also be held in off until VLOGIC
+is valid, by a power-on reset that is not built yet (see signoff/pending).
