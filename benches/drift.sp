@@ -4,7 +4,7 @@ LITOS output error at -40 and 125 C with the code found at 27 C
 .include spice/litos_core.sp
 .include benches/board.inc
 .include benches/hold.inc
-vvin vin 0 {vdd}
+vvin vin 0 pwl(0 0 2u {vdd})
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 xcore vin 0 vlogic ibias ref vout vout t4 t3 t2 t1 t0 run cmp vin_ok litos_core
@@ -13,21 +13,22 @@ xcore vin 0 vlogic ibias ref vout vout t4 t3 t2 t1 t0 run cmp vin_ok litos_core
 rload vout 0 1.2k
 istep vout 0 pwl(0 0 50u 0 51u 19m)
 
-* every run starts from rest with the supplies applied, because a lone operating
-* point at ss_cold can fail over to a transient one and stop
-.options method=gear
+* every run powers up from vin at 0 v, because a lone operating point with the
+* supplies up can fail over to a transient one and stop; the shunt lets the
+* first time point start with vin at 0 v
+.options method=gear rshunt=1e12
 .control
 set num_threads=1
 
 * search alone at 27 c
 option temp=27
 save ready t4 t3 t2 t1 t0
-tran 10n 15u 0 50n uic
-meas tran bit4 find v(t4) at=14.5u
-meas tran bit3 find v(t3) at=14.5u
-meas tran bit2 find v(t2) at=14.5u
-meas tran bit1 find v(t1) at=14.5u
-meas tran bit0 find v(t0) at=14.5u
+tran 10n 20u 0 50n
+meas tran bit4 find v(t4) at=19.5u
+meas tran bit3 find v(t3) at=19.5u
+meas tran bit2 find v(t2) at=19.5u
+meas tran bit1 find v(t1) at=19.5u
+meas tran bit0 find v(t0) at=19.5u
 let code = 16*(bit4 gt 0.6) + 8*(bit3 gt 0.6) + 4*(bit2 gt 0.6) + 2*(bit1 gt 0.6) + (bit0 gt 0.6)
 set found = "$&code"
 echo "code = $&code"
@@ -38,7 +39,7 @@ alterparam code=$found
 reset
 option temp=-40
 save vout
-tran 10n 80u 0 50n uic
+tran 10n 80u 0 50n
 meas tran cold_light avg v(vout) from=45u to=50u
 meas tran cold_heavy avg v(vout) from=75u to=80u
 set cold_light = "$&cold_light"
@@ -46,7 +47,7 @@ set cold_heavy = "$&cold_heavy"
 reset
 option temp=125
 save vout
-tran 10n 80u 0 50n uic
+tran 10n 80u 0 50n
 meas tran hot_light avg v(vout) from=45u to=50u
 meas tran hot_heavy avg v(vout) from=75u to=80u
 

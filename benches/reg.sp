@@ -8,22 +8,23 @@ LITOS output error over line and load with the code found by the search
 
 xcore vin 0 vlogic ibias ref vout vout t4 t3 t2 t1 t0 run cmp vin_ok litos_core
 
-* line: the corner's vin, then 2.7 v, then 3.6 v, each step with a 1 us edge
-vvin vin 0 pwl(0 {vdd} 80u {vdd} 81u 2.7 110u 2.7 111u 3.6 170u 3.6 171u 2.7)
+* line: vin up in 2 us to the corner's value, then 2.7 v, then 3.6 v, each step with a 1 us edge
+vvin vin 0 pwl(0 0 2u {vdd} 80u {vdd} 81u 2.7 110u 2.7 111u 3.6 170u 3.6 171u 2.7)
 
 * load: 1 ma, and 20 ma from 140 us
 rload vout 0 1.2k
 istep vout 0 pwl(0 0 140u 0 141u 19m)
 
-* every run starts from rest with the supplies applied, because a lone operating
-* point at ss_cold can fail over to a transient one and stop
-.options method=gear
+* every run powers up from vin at 0 v, because a lone operating point with the
+* supplies up can fail over to a transient one and stop; the shunt lets the
+* first time point start with vin at 0 v
+.options method=gear rshunt=1e12
 .control
 set num_threads=1
 save vout ready t4 t3 t2 t1 t0 ref xcore.fb
 
 * search, then regulation with the found code held by the logic
-tran 10n 200u 0 50n uic
+tran 10n 200u 0 50n
 meas tran bit4 find v(t4) at=70u
 meas tran bit3 find v(t3) at=70u
 meas tran bit2 find v(t2) at=70u
@@ -55,14 +56,14 @@ alterparam hold=1
 alterparam code=16
 reset
 save vout ref xcore.fb
-tran 10n 70u 0 50n uic
+tran 10n 70u 0 50n
 let offset = (v(xcore.fb) - v(ref))*1000
 meas tran offset_mid avg offset from=65u to=70u
 set offset_mid = "$&offset_mid"
 alterparam code=15
 reset
 save vout ref xcore.fb
-tran 10n 70u 0 50n uic
+tran 10n 70u 0 50n
 let offset = (v(xcore.fb) - v(ref))*1000
 meas tran offset_below avg offset from=65u to=70u
 
