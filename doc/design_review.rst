@@ -26,8 +26,8 @@ Findings of the first review
      - high
      - fb drives the pair device on the mirror's output side; the mux is on
        the fb input; cmp sign and DAC steering follow
-     - loop bench, row loop_polarity: out2 at R1_CODE0 for code 00000 and
-       R1_CODE31 for code 11111 at tt, met at all three corners
+     - loop bench, row loop_polarity: out2 at 0.097 V for code 00000 and
+       3.30 V for code 11111 at tt, met at all three corners
    * - R2
      - Rz*Cg pole at only 2*fc(20 mA) leaves about 25 degrees at 20 mA and
        10 mOhm
@@ -35,7 +35,7 @@ Findings of the first review
      - Rz*Cg pole at least 3*fc(20 mA), first-stage and switch poles at
        least 8*fc(20 mA)
      - row phase_margin at every corner, 1, 4.5 and 20 mA, 10 and 100 mOhm:
-       R2_PM. `make size` puts the Rz*Cg pole at 3.55 to 3.72 MHz against
+       at least 57.8 degrees at tt, 50.8 at ss_cold and 52.1 at ff_hot, met. `make size` puts the Rz*Cg pole at 3.55 to 3.72 MHz against
        fc(20 mA) of 0.42 to 0.72 MHz
    * - R3
      - Cc/Cg of 18 cannot span the spread of crossover over load and corner
@@ -51,28 +51,28 @@ Findings of the first review
        A1*A2 at least 65 dB
      - block deck of litos_downshift: trips at 7.7 mA of pass current at tt
        (7.3 mA ss_cold, 8.0 mA ff_hot) against 10 mA aimed. reg bench
-       offset_residual_mv: R4_RESIDUAL. The trip term at ss_cold and ff_hot
+       offset_residual_mv: 0.016 mV at tt, 0.009 mV at ss_cold, 0.015 mV at ff_hot. The trip term at ss_cold and ff_hot
        is not shown yet (pending)
    * - R5
      - LSB fixed at tt is too coarse hot or the range too small cold
      - medium
      - unit current near 0.2 mV*gm1 at ff_hot; pair and mirror sized for
        sigma of at most 0.9 mV
-     - reg bench code and lsb_mv: R5_LSB. Offsets over 10 seeds at tt:
-       R5_OFFSET. Mismatch runs at ss_cold and ff_hot are not made yet
+     - reg bench code and lsb_mv: code 01111 at every corner, LSB 0.22 mV at tt, 0.17 mV at ss_cold and 0.30 mV at ff_hot. Offsets over 10 seeds at tt:
+       untrimmed -2.48 to 4.25 mV, residual at most 0.88 mV (the 4.25 mV seed runs out of range at code 11111). Mismatch runs at ss_cold and ff_hot are not made yet
        (pending)
    * - R6
      - EN high before VIN: the search runs on an unpowered amplifier
      - high
      - vin_ok from litos_bias; the logic treats vin_ok low as en low
      - sequences bench, rows en_tied_high_ramp and vin_dip_clock_stopped at
-       tt: R6_RESULT
+       tt: 1.2000 V after a 50 us ramp with ready at 46.5 us; 1.2000 V after a 5 us dip to 1.5 V, met
    * - R7
      - VIN without VLOGIC: shifters undefined, the output may rise
      - high
      - run = 0 is the safe state; the hold PMOS is on unless run is asserted;
        up-shifters settle low without VLOGIC
-     - sequences bench, row no_vlogic at tt: R7_RESULT. The cases at ss_cold
+     - sequences bench, row no_vlogic at tt: 0.28 mV, met. The cases at ss_cold
        and ff_hot are not run yet (pending)
    * - R8
      - a start state with a biased pull-up inside the loop leaves negative
@@ -80,54 +80,54 @@ Findings of the first review
      - high
      - no start state; a slew-rate enhancer that conducts only out of the
        linear range
-     - loop bench sre_sense_v: the enhancer's sense node at R8_SENSE at the
+     - loop bench sre_sense_v: the enhancer's sense node at 4.2 to 6.8 mV at the three corners at the
        operating point, so its pull-up is off. startup bench overshoot_mv:
-       R8_OVERSHOOT
+       at most 16.5 mV (ff_hot, 1 mA)
    * - R9
      - start-up too slow at ss_cold, or overshoot at ff_hot and 1 mA
      - high
      - pass device sized for at least 60 mA at ss_cold with the gate at
        0.2 V; slew-rate enhancer
-     - row startup_time at every corner: R9_TIME. Overshoot and peak supply
-       current: R9_PEAK
+     - row startup_time at every corner: at most 35.0 us at tt, 43.1 us at ss_cold and 35.9 us at ff_hot, met. Overshoot and peak supply
+       current: overshoot at most 16.5 mV; peak supply current 63.7 mA at ss_cold and 107.8 mA at ff_hot
    * - R10
      - en falling and rising again must return to off and search again
      - medium
      - asynchronous reset to off
-     - sequences bench, row reenable at tt: R10_RESULT. tests/test_logic.py
+     - sequences bench, row reenable at tt: 1.2000 V, met. tests/test_logic.py
        toggles en mid-search and in regulation
    * - R11
      - driver in triode at a 0.4 V gate floor at ss_cold cuts A2 and
        supply rejection
      - high
      - pass device carries 20 mA at ss_cold with VSG at most 1.8 V
-     - loop bench at ss_cold and 20 mA: R11_GATE. Rows psrr_1k and
-       psrr_100k: R11_PSRR
+     - loop bench at ss_cold and 20 mA: gate at 1.08 V, A2 45.2 dB. Rows psrr_1k and
+       psrr_100k: at least 68.4 dB at 1 kHz and 34.4 dB at 100 kHz over the three corners, met
    * - R12
      - the start state was missing from the start-up sum
      - high
      - no start state; every state has a line in the budget
-     - startup bench t_ready_us (sync and search) and t_settle_us: R12_RESULT
+     - startup bench t_ready_us (sync and search) and t_settle_us: ready 11.5 us after enable, within 1% by 35.0 us (tt) and 43.1 us (ss_cold, 20 mA)
    * - R13
      - about 850 core-minutes for one signoff run
      - high
      - only startup runs the whole power-up; search-alone benches; the
        Verilator library built once
-     - .ci/run prints the run's time and count of bench runs: R13_RESULT
+     - .ci/run prints the run's time and count of bench runs: 5 min 56 s on 8 cores and 85 bench runs in the whole run
    * - R14
      - the booked DAC current gives an LSB of 1.0 to 1.3 mV
      - medium
      - unit current taken from the bias by a fixed ratio; divider
        resistors 1 um wide
-     - reg bench lsb_mv: R14_LSB. The range at ss_cold is not shown yet
+     - reg bench lsb_mv: 0.17 to 0.30 mV over the three corners. The range at ss_cold is not shown yet
        (pending)
    * - R15
      - fc(1 mA) and fc(20 mA) windows cannot both hold; undershoot bound
        depends on fc(1 mA)
      - medium
      - fc windows of the plan's loop budget; loadstep bench decides
-     - row undershoot at every corner: R15_UNDERSHOOT. loop bench fc_khz at
-       1 and 20 mA: R15_FC
+     - row undershoot at every corner: at most 8.5 mV at tt, 6.5 mV at ss_cold, 20.6 mV at ff_hot, met. loop bench fc_khz at
+       1 and 20 mA: 109 kHz and 445 kHz at tt, 146 and 551 kHz at ss_cold, 73 and 294 kHz at ff_hot (10 mOhm)
 
 Cases of the second review
 --------------------------
@@ -154,10 +154,13 @@ Cases of the second review
      - high
      - ready falls asynchronously with run (as litos_cal already did); the
        clock must run whenever en is high and ready is low
-     - sequences bench, row vin_dip_clock_stopped at tt: C2_RESULT
+     - sequences bench, row vin_dip_clock_stopped at tt: 1.2000 V after the dip, the search ran again 16.5 us after it, met. tests/test_logic.py shows run and ready falling with the clock stopped
    * - C3
      - REF rising after VIN lets the search run with both inputs near 0 V
        and keep a wrong code
      - high
      - let vin_ok rise only with REF above about 0.5 V
-     - not fixed yet; the case is in signoff/pending
+     - sequences bench, row ref_late at tt (REF 50 us after VIN): 1.2005 V
+       with code 01110 against 01111 with REF present, within the row there.
+       The fix is not built and the case is in signoff/pending; the error at
+       ff_hot is not run yet

@@ -30,10 +30,28 @@ no layout), from the whole run `signoff run signoff/litos.toml` of
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 | --- | --- | --- | --- | --- | --- |
-RESULTS_TABLE
+| Output after enable and calibration, 1 and 20 mA (V) | 1.188 to 1.212 | 1.2000 | 1.2000 | 1.2001 | met |
+| Output error over line and load (%) | at most 1.0 | 0.003 | 0.002 | 0.015 | met |
+| Output error, 10 mismatch seeds at tt (%) | at most 1.0 | 0.21 | | | met |
+| Output error at -40 and 125 C, code from 27 C (%) | at most 1.0 | 0.019 | 0.063 | 0.025 | met |
+| The same, 10 mismatch seeds at tt (%) | at most 1.0 | 0.36 | | | met |
+| Input offset before trim, 10 seeds at tt (mV) | reported | -2.48 to 4.25 | | | reported |
+| Residual offset after trim, 10 seeds at tt (mV) | at most 1.0 (stretch) | 0.88 | | | met |
+| Phase margin, 1 to 20 mA, 10 and 100 mOhm (deg) | at least 45 | 57.8 | 50.8 | 52.1 | met |
+| Supply rejection at 1 kHz, 20 mA (dB) | at least 50 | 70.4 | 71.1 | 68.4 | met |
+| Supply rejection at 100 kHz, 20 mA (dB) | at least 25 | 38.1 | 40.4 | 34.4 | met |
+| Undershoot, 1 to 20 mA in 1 us (mV) | at most 50 | 8.5 | 6.5 | 20.6 | met |
+| Enable to within 1%, 1 and 20 mA (us) | at most 100 | 35.0 | 43.1 | 35.9 | met |
+| Ground current at 1 mA, clock stopped (uA) | at most 150 | 74.9 | | | met |
+| Output noise, 10 Hz to 100 kHz, from .noise (uVrms) | at most 60 (stretch) | 38.1 | 33.1 | 44.4 | met |
 
-Rows not listed above (the model, the logic bench and the flow) are not built
-yet and stand in signoff/pending with every other open item.
+Each figure is the worst of its runs at that corner. Mismatch rows run at tt
+only. The startup bench also prints the code found (01111 at every corner),
+the overshoot after release (at most 16.5 mV, ff_hot, 1 mA) and the peak
+supply current during the ramp (63.7 mA at ss_cold, 107.8 mA at ff_hot). The
+whole run took 5 min 56 s on 8 cores and made 85 bench runs. Rows of the
+model, the logic bench and the flow are not built yet and stand in
+signoff/pending with every other open item.
 
 ## Use
 
