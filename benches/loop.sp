@@ -17,9 +17,10 @@ rload vout 0 {1.2/iload}
 vinject sense vout dc 0 ac 1
 
 * the closed-loop operating point can fail over to a transient one, with the
-* capacitor still charging, unless the output network starts near 1.2 v and
-* the vin-ok line near its settled level
+* capacitor still charging, unless the output network starts near 1.2 v, the
+* vin-ok line near its settled level and the gate near its vsg for the load
 .nodeset v(vout)=1.2 v(sense)=1.2 v(pad)=1.2 v(n1)=1.2 v(n2)=1.2 v(n3)=1.2 v(xcore.fb)=0.6 v(vin_ok)={vlogic}
++ v(xcore.gate)={vdd-0.8-40*iload} v(xcore.out2)={vdd-0.8-40*iload}
 
 .options method=gear
 .control
@@ -44,6 +45,9 @@ echo "out2_code31_v = $&out2_code31"
 echo "polarity_ok = $&polarity_ok"
 
 * closed loop at mid code
+* when its operating point fails, ngspice falls back to a transient of 10 us,
+* too short to charge 1 uF; 200 us in 10 ns steps reaches regulation
+optran 1 1 1 10n 200u 0
 alterparam code=16
 alterparam runlevel=1
 reset

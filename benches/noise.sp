@@ -12,12 +12,17 @@ rload vout 0 {1.2/iload}
 
 * klu breaks .noise
 * the closed-loop operating point can fail over to a transient one, with the
-* capacitor still charging, unless the output network starts near 1.2 v and
-* the vin-ok line near its settled level
+* capacitor still charging, unless the output network starts near 1.2 v, the
+* vin-ok line near its settled level and the gate near its vsg for the load
 .nodeset v(vout)=1.2 v(pad)=1.2 v(n1)=1.2 v(n2)=1.2 v(n3)=1.2 v(xcore.fb)=0.6 v(vin_ok)={vlogic}
++ v(xcore.gate)={vdd-0.8-40*iload} v(xcore.out2)={vdd-0.8-40*iload}
 .options sparse
 .control
 set num_threads=1
+
+* when an operating point fails, ngspice falls back to a transient of 10 us,
+* too short to charge 1 uF; 200 us in 10 ns steps reaches regulation
+optran 1 1 1 10n 200u 0
 noise v(vout) vvin dec 20 10 100k
 setplot noise2
 let vn_uvrms = onoise_total*1e6

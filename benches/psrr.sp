@@ -11,11 +11,16 @@ xcore vin 0 vlogic ibias ref vout vout t4 t3 t2 t1 t0 run cmp vin_ok litos_core
 rload vout 0 {1.2/iload}
 
 * the closed-loop operating point can fail over to a transient one, with the
-* capacitor still charging, unless the output network starts near 1.2 v and
-* the vin-ok line near its settled level
+* capacitor still charging, unless the output network starts near 1.2 v, the
+* vin-ok line near its settled level and the gate near its vsg for the load
 .nodeset v(vout)=1.2 v(pad)=1.2 v(n1)=1.2 v(n2)=1.2 v(n3)=1.2 v(xcore.fb)=0.6 v(vin_ok)={vlogic}
++ v(xcore.gate)={vdd-0.8-40*iload} v(xcore.out2)={vdd-0.8-40*iload}
 .control
 set num_threads=1
+
+* when an operating point fails, ngspice falls back to a transient of 10 us,
+* too short to charge 1 uF; 200 us in 10 ns steps reaches regulation
+optran 1 1 1 10n 200u 0
 op
 let vout_op = v(vout)
 let cap_op = v(n3)

@@ -41,7 +41,7 @@ Findings of the first review
      - Cc/Cg of 18 cannot span the spread of crossover over load and corner
      - high
      - Cg at most 1.3 pF, Cc about 76 pF, fc windows per corner
-     - `make sweep P=rz` at ss_cold and ff_hot, 1 and 20 mA: R3_SWEEP.
+     - `make sweep P=rz` at ss_cold and ff_hot, 1 and 20 mA (doc/plots/rz_sweep.png): of seven Rz values from 25 to 151 kOhm only the chosen 50 kOhm keeps 45 degrees everywhere, with 50.8 degrees at least; 37.7 kOhm fails at ff_hot and 1 mA (41.6), 75 kOhm at ss_cold and 20 mA (36.5).
        Cg from `make size` is 0.89 pF
    * - R4
      - comparator trips at 0.6 V of out2 while regulation holds it at
@@ -164,3 +164,35 @@ Cases of the second review
        with code 01110 against 01111 with REF present, within the row there.
        The fix is not built and the case is in signoff/pending; the error at
        ff_hot is not run yet
+
+Changes to the plan
+-------------------
+
+The first transistor-level design departs from the plan in the points below.
+They have not yet had a review of their own, and that review stands in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Plan
+     - Design
+     - Reason
+   * - first-stage tail 10 uA, second stage 50 uA
+     - tail 40 uA, second stage 2.5 uA
+     - with 76 pF of Cc the zero needs Rz near 50 kOhm, and the crossover
+       then asks for gm2 of some tens of uS; the tail puts the first-stage
+       pole near 3 MHz (see the design failures)
+   * - A1 about 30 dB, A2 about 35 dB
+     - A1 47 to 49 dB, A2 39 to 48 dB (loop bench)
+     - follows from the currents above
+   * - DAC unit 15 to 22 nA
+     - 22.8 nA at tt (lu 8.7 um from `make size`)
+     - the unit follows gm1 of the larger tail
+   * - litos_pass ports vin gate vout
+     - vin gate vout vss
+     - the rppd of Rz has a body terminal
+   * - litos_downshift without a rule for VIN absent
+     - a VIN-absent detector on VLOGIC pulls the output low
+     - without VIN its output read high (see the design failures)

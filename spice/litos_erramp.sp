@@ -13,7 +13,6 @@ xmpf load_a fbin tail vin sg13_hv_pmos w=40u l=1u ng=4
 xmnb load_b load_b vss vss sg13_hv_nmos w=8u l=4u ng=1
 xmna load_a load_b vss vss sg13_hv_nmos w=8u l=4u ng=1
 
-
 * second stage at 2.5 ua keeps gm2 low for the crossover and the gate load small
 * driver at the mirror's current density, so out2 balances without offset
 xmd out2 load_a vss vss sg13_hv_nmos w=1u l=4u ng=1

@@ -21,6 +21,23 @@ capacitance sits well above it, from 1 to 20 mA.
  clock, en, cmp, vin_ok ─► litos_cal (VLOGIC) ─► trim[4:0], run ─► litos_upshift ─► run, runb (VIN)
 ```
 
+## Blocks
+
+| Cell | Contents | Ports |
+| --- | --- | --- |
+| litos_pass | pass PMOS (550 um, L 0.4 um), Rz (rppd, about 50 kOhm) and Cc (cap_cmim, 76 pF) from gate to vout | vin gate vout vss |
+| litos_erramp | PMOS pair on an NMOS mirror (40 uA tail), NMOS driver with PMOS load (2.5 uA), input mux, gate switch, hold PMOS, slew-rate enhancer | vin vss pbias nbias ref fb out2 gate load_a load_b run runb |
+| litos_bias | NMOS diode fed by IBIAS, PMOS bias diode, VIN-ok detector | vin vss ibias pbias nbias vinok |
+| litos_divider | four 30 kOhm rppd units, 1 um wide, common-centroid with dummies | vout fb vss |
+| litos_trimdac | 31 NMOS unit sinks steered between load_a and load_b | vss nbias load_a load_b b4 b4b b3 b3b b2 b2b b1 b1b b0 b0b |
+| litos_upshift | VLOGIC to VIN shifter whose output is low without VLOGIC | vin vss vlogic in out outb |
+| litos_downshift | replica-of-pass input stage on VIN, VLOGIC output, low without VIN | vin vss vlogic nbias in en out |
+| litos_core | instances of the above with estimated wire loads | vin vss vlogic ibias ref vout sense trim4 to trim0 run cmp vin_ok |
+| litos_cal (rtl/) | synchroniser for en and vin_ok, 5-bit search, sequencer | clk en vin_ok cmp trim[4:0] run ready |
+
+sense is the divider top. Every bench ties it to vout except the loop bench,
+which injects its test signal there.
+
 ## Results
 
 All figures are from the schematic (transistors with estimated wire loads,
