@@ -40,8 +40,13 @@ hints, ngspice's operating point failed over to a transient one at ss_cold,
 20 mA and 100 mOhm. It returned vout at 0.71 V with the gate at 0.15 V and the
 output capacitor still charging, and the bench printed a phase margin for
 that state. The loop is now broken by a voltage source between vout and the
-divider top, the loads are resistors, and the output network and the vin_ok
-line get nodesets. The loop and psrr benches print op_ok, which is 1 only if
+divider top, the loads are resistors, and the output network, the vin_ok
+line and the gate (at VIN less 0.8 V plus 40 V/A of load) get nodesets. The
+Rz sweep still met the same false state at a few other Rz values, because
+ngspice's fallback transient lasts only 10 us. The loop, psrr, noise and
+loadstep benches now set that fallback to 200 us in 10 ns steps (optran),
+after which every point of `make sweep P=rz` converged. The loop bench sets
+it only after its comparator-mode runs, whose start it broke. The loop and psrr benches print op_ok, which is 1 only if
 the capacitor node equals vout within 1 mV and vout is within 50 mV of 1.2 V,
 and a row holds it at 1 at every corner.
 
