@@ -44,7 +44,7 @@ divider top, the loads are resistors, and the output network, the vin_ok
 line and the gate (at VIN less 0.8 V plus 40 V/A of load) get nodesets. The
 Rz sweep still met the same false state at a few other Rz values, because
 ngspice's fallback transient lasts only 10 us. The loop, psrr, noise and
-loadstep benches now set that fallback to 200 us in 10 ns steps (optran),
+loadstep benches now set that fallback to 200 us from 1 ns steps (optran),
 after which every point of `make sweep P=rz` converged. The loop bench sets
 it only after its comparator-mode runs, whose start it broke. The loop and psrr benches print op_ok, which is 1 only if
 the capacitor node equals vout within 1 mV and vout is within 50 mV of 1.2 V,
