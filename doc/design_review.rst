@@ -113,7 +113,7 @@ Findings of the first review
      - high
      - only startup runs the whole power-up; search-alone benches; the
        Verilator library built once
-     - .ci/run prints the run's time and count of bench runs: 5 min 56 s on 8 cores and 85 bench runs in the whole run
+     - .ci/run prints the run's time and count of bench runs: 15 min 55 s on 8 cores (9 min of it the planted fault) and 85 bench runs in the whole run under .ci/run
    * - R14
      - the booked DAC current gives an LSB of 1.0 to 1.3 mV
      - medium

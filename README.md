@@ -66,7 +66,8 @@ Each figure is the worst of its runs at that corner. Mismatch rows run at tt
 only. The startup bench also prints the code found (01111 at every corner),
 the overshoot after release (at most 16.5 mV, ff_hot, 1 mA) and the peak
 supply current during the ramp (63.7 mA at ss_cold, 107.8 mA at ff_hot). The
-whole run took 5 min 56 s on 8 cores and made 85 bench runs. Rows of the
+whole run under .ci/run on a clean clone took 15 min 55 s on 8 cores, the
+planted fault included, and made 85 bench runs. Rows of the
 model, the logic bench and the flow are not built yet and stand in
 signoff/pending with every other open item.
 
