@@ -1,10 +1,8 @@
-* logic supply and bench bias
-vvlogic vlogic 0 {vlogic}
+* bench bias
 iibias vin ibias 5u
 cibias ibias 0 1p
 
-* reference through its 10 kohm source
-vrefsrc refsrc 0 0.6
+* the reference's 10 kohm source resistance
 rrefsrc refsrc ref 10k
 
 * bondwire, esl, esr and the capacitor off chip

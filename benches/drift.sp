@@ -3,9 +3,14 @@ LITOS output error at -40 and 125 C with the code found at 27 C
 .param iload=1m esr=0.01 hold=0 code=16
 .include spice/litos_core.sp
 .include benches/board.inc
-.include benches/hold.inc
+.include benches/logic.inc
 vvin vin 0 pwl(0 0 2u {vdd})
+vvlogic vlogic 0 {vlogic}
+vrefsrc refsrc 0 0.6
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* enable at 1 us
+ven en 0 pwl(0 0 1u 0 1.01u {vlogic})
 
 xcore vin 0 vlogic ibias ref vout vout t4 t3 t2 t1 t0 run cmp vin_ok litos_core
 

@@ -1,4 +1,5 @@
 * calibration logic in d_cosim, fed by a 1 MHz clock that runs while ready is low
+* with hold set, the trim inputs take the bench's code and run is held high
 vclock clock 0 pulse(0 {vlogic} 0.5u 5n 5n 495n 1u)
 aclock [clock en] [clock_d en_d] to_logic
 acmp [cmpbuf vinokbuf] [cmp_d vin_ok_d] to_logic
@@ -13,16 +14,23 @@ acal [cmp_d vin_ok_d en_d clock_g_d]
 .model litos_cal d_cosim simulation="$ROOT/build/cosim/litos_cal_cosim.so"
 
 aout [ready_d run_d trim4_d trim3_d trim2_d trim1_d trim0_d]
-+ [ready runl c4 c3 c2 c1 c0] from_logic
++ [ready sr s4 s3 s2 s1 s0] from_logic
 .model to_logic adc_bridge(in_low={0.3*vlogic} in_high={0.7*vlogic})
 .model from_logic dac_bridge(out_low=0 out_high={vlogic} out_undef={0.5*vlogic} t_rise=5n t_fall=5n)
 
-* the logic's output drivers and the comparator inputs are kit cells on vlogic
+* bench selector ahead of the kit buffers
+bc4 c4 0 v = hold*vlogic*(floor(code/16)-2*floor(code/32)) + (1-hold)*v(s4)
+bc3 c3 0 v = hold*vlogic*(floor(code/8)-2*floor(code/16)) + (1-hold)*v(s3)
+bc2 c2 0 v = hold*vlogic*(floor(code/4)-2*floor(code/8)) + (1-hold)*v(s2)
+bc1 c1 0 v = hold*vlogic*(floor(code/2)-2*floor(code/4)) + (1-hold)*v(s1)
+bc0 c0 0 v = hold*vlogic*(code-2*floor(code/2)) + (1-hold)*v(s0)
+bcr cr 0 v = hold*vlogic + (1-hold)*v(sr)
+
 xb4 t4 c4 vlogic 0 sg13g2_buf_1
 xb3 t3 c3 vlogic 0 sg13g2_buf_1
 xb2 t2 c2 vlogic 0 sg13g2_buf_1
 xb1 t1 c1 vlogic 0 sg13g2_buf_1
 xb0 t0 c0 vlogic 0 sg13g2_buf_1
-xbr run runl vlogic 0 sg13g2_buf_1
+xbr run cr vlogic 0 sg13g2_buf_1
 xbc cmpbuf cmp vlogic 0 sg13g2_buf_1
 xbv vinokbuf vin_ok vlogic 0 sg13g2_buf_1

@@ -5,6 +5,8 @@ LITOS loop gain, phase margin and crossover, loop broken at the divider top
 .include benches/board.inc
 .include benches/fixed.inc
 vvin vin 0 {vdd}
+vvlogic vlogic 0 {vlogic}
+vrefsrc refsrc 0 0.6
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 xcore vin 0 vlogic ibias ref vout sense t4 t3 t2 t1 t0 run cmp vin_ok litos_core

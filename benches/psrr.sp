@@ -5,6 +5,8 @@ LITOS supply rejection at 20 mA
 .include benches/board.inc
 .include benches/fixed.inc
 vvin vin 0 dc {vdd} ac 1
+vvlogic vlogic 0 {vlogic}
+vrefsrc refsrc 0 0.6
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 xcore vin 0 vlogic ibias ref vout vout t4 t3 t2 t1 t0 run cmp vin_ok litos_core

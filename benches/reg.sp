@@ -3,13 +3,18 @@ LITOS output error over line and load with the code found by the search
 .param iload=1m esr=0.01 hold=0 code=16
 .include spice/litos_core.sp
 .include benches/board.inc
-.include benches/hold.inc
+.include benches/logic.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* enable at 1 us
+ven en 0 pwl(0 0 1u 0 1.01u {vlogic})
 
 xcore vin 0 vlogic ibias ref vout vout t4 t3 t2 t1 t0 run cmp vin_ok litos_core
 
 * line: vin up in 2 us to the corner's value, then 2.7 v, then 3.6 v, each step with a 1 us edge
 vvin vin 0 pwl(0 0 2u {vdd} 80u {vdd} 81u 2.7 110u 2.7 111u 3.6 170u 3.6 171u 2.7)
+vvlogic vlogic 0 {vlogic}
+vrefsrc refsrc 0 0.6
 
 * load: 1 ma, and 20 ma from 140 us
 rload vout 0 1.2k

@@ -1,20 +1,10 @@
 LITOS power sequences: en tied high while VIN ramps, a VIN dip, VIN without VLOGIC, re-enable, REF late
 
-.param iload=1m esr=0.01
+.param iload=1m esr=0.01 hold=0 code=16
 .param ramp=50u dip_at=1 dip_level=0 logic_on=1 en_start=0 en_on=5u en_off=1 en_again=2
 .param ref_start=1 ref_at=1
 .include spice/litos_core.sp
-
-* bench bias, reference and output network as in every bench, with vlogic switchable
-iibias vin ibias 5u
-cibias ibias 0 1p
-vrefsrc refsrc 0 pwl(0 {0.6*ref_start} {ref_at} {0.6*ref_start} {ref_at+1u} 0.6)
-rrefsrc refsrc ref 10k
-lbond vout pad 1n
-rbond pad n1 0.9m
-lesl n1 n2 2n
-resr n2 n3 {esr}
-cload n3 0 1u
+.include benches/board.inc
 .include benches/logic.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -27,6 +17,9 @@ vvin vin 0 pwl(0 0 {ramp} {vdd} {dip_at} {vdd} {dip_at+0.5u} {dip_level} {dip_at
 
 * vlogic may stay at 0, with the logic's drivers on the same rail
 vvlogic vlogic 0 {vlogic*logic_on}
+
+* ref may rise late
+vrefsrc refsrc 0 pwl(0 {0.6*ref_start} {ref_at} {0.6*ref_start} {ref_at+1u} 0.6)
 
 * en may start high, and may fall and rise again
 ven en 0 pwl(0 {vlogic*en_start} {en_on} {vlogic*en_start} {en_on+10n} {vlogic}

@@ -1,9 +1,11 @@
 LITOS power-up from enable, with the calibration logic in d_cosim
 
-.param iload=1m esr=0.01
+.param iload=1m esr=0.01 hold=0 code=16
 .include spice/litos_core.sp
 .include benches/board.inc
 vvin vin 0 {vdd}
+vvlogic vlogic 0 {vlogic}
+vrefsrc refsrc 0 0.6
 .include benches/logic.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 

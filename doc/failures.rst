@@ -72,6 +72,17 @@ a VIN-absent detector on VLOGIC (a weak long PMOS against an NMOS whose gate
 is VIN) that pulls the output low. After the fix ready rises once, at
 46.5 us, and the output regulates at 1.2000 V.
 
+Planted fault that crashed instead of failing
+---------------------------------------------
+
+The first compensation fault moved the Cc bank onto the gate side of Rz. The
+loop then had no zero and no stable operating point, and at ss_cold, 1 mA and
+100 mOhm ngspice stopped with 'timestep too small'. The fault check of
+`signoff run` counts a crash as no catch and failed. The planted fault is now
+Rz drawn 4 um wide instead of 2 um (half its value), a slip of the same
+network that leaves the loop stable. Phase margin then falls to 39.2 degrees
+at tt and 28.8 at ff_hot, and every run completes.
+
 Bench slips
 -----------
 

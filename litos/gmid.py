@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+from . import corners
+
 KIT = "ihp-sg13g2"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS = PDK_ROOT / KIT / "libs.tech" / "ngspice" / "models" / "cornerMOShv.lib"
@@ -17,11 +19,7 @@ SPICEINIT = PDK_ROOT / KIT / "libs.tech" / "ngspice" / ".spiceinit"
 ROOT = Path(__file__).resolve().parent.parent
 TABLES = ROOT / "build" / "gmid"
 
-CORNERS = {
-    "tt": ("mos_tt", 27.0),
-    "ss_cold": ("mos_ss", -40.0),
-    "ff_hot": ("mos_ff", 125.0),
-}
+CORNERS = {name: (corner["mos"], corner["temp"]) for name, corner in corners.CORNERS.items()}
 
 DEVICES = {
     "sg13_hv_nmos": [0.45e-6, 1e-6, 2e-6, 4e-6, 8e-6, 16e-6, 32e-6],

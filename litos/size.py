@@ -3,10 +3,10 @@ import math
 import sys
 from pathlib import Path
 
-from . import gmid
+from . import corners, gmid
 from .subckt_params import ParamError, format_number, parse_number, write_params
 
-VIN = {"tt": 3.3, "ss_cold": 2.7, "ff_hot": 3.6}
+VIN = {name: corner["vin"] for name, corner in corners.CORNERS.items()}
 
 # pass device
 PASS_LENGTH = 0.4e-6

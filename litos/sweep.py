@@ -38,7 +38,6 @@ class SweepError(Exception):
 BENCH_LINE = re.compile(r"^(\w+) (\w+(?: [\w.+-]+=[^\s:]+)*)( mismatch)?: (.*)$")
 ROW_LINE = re.compile(r"^row (\S+), (met|missed|measured|not measured)(?: on the schematic)?: ")
 WORD = re.compile(r"(\w+)=(\S+)")
-RUNS_IN = re.compile(r"runs in (\S+)\s*$", re.MULTILINE)
 
 
 def parse_point(label):
@@ -117,39 +116,6 @@ def quantity(row):
     return row["figure"].rpartition(".")[2].lower()
 
 
-def read_values(path, rows):
-    """{point label: {figure: value}} from a spec/values.csv, for the given rows."""
-    found = {}
-    with open(path, newline="") as stream:
-        reader = csv.DictReader(stream)
-        if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise SweepError(f"{path} has no row, where and value columns")
-        for number, line in enumerate(reader, 2):
-            if line["row"] not in rows:
-                continue
-            try:
-                value = float(line["value"])
-            except (TypeError, ValueError):
-                raise SweepError(f"{path}:{number}: {line['value']!r} is not a number") from None
-            found.setdefault(line["where"], {})[quantity(rows[line["row"]])] = value
-    return found
-
-
-def merge_values(printed, table, source="values.csv"):
-    """Take the full-precision values of the table where the printed five digits agree with them."""
-    merged = {label: dict(values) for label, values in printed.items()}
-    for label, values in table.items():
-        if label not in merged:
-            raise SweepError(f"{source} has {label}, which the run did not print")
-        for name, value in values.items():
-            if name not in merged[label]:
-                continue
-            if not math.isclose(value, merged[label][name], rel_tol=1e-4, abs_tol=1e-9):
-                raise SweepError(f"{source} has {name}={value:g} at {label}, the run printed {merged[label][name]:g}")
-            merged[label][name] = value
-    return merged
-
-
 # one folder per rz
 
 def folder_name(rzl):
@@ -187,11 +153,7 @@ def run_point(folder, corner, load, command=None):
         raise SweepError(f"{name}: signoff sim exited with {result.returncode}, see {log}")
     try:
         points = parse_sim(result.stdout)
-        spec = RUNS_IN.search(result.stdout)
-        values = Path(folder, spec[1], "values.csv") if spec else None
-        if values and values.is_file():
-            points = merge_values(points, read_values(values, spec_rows(folder)), str(values))
-    except (SweepError, OSError) as error:
+    except SweepError as error:
         raise SweepError(f"{name}: {error}, see {log}") from None
 
     records = []

@@ -2,19 +2,22 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import tempfile
 from pathlib import Path
+
+# run as a script from any folder, it still finds the project's package
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from litos import corners  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 PDK = "ihp-sg13g2"
 
 CORNERS = {
-    "tt": {"sections": {"mos": "mos_tt", "res": "res_typ", "cap": "cap_typ"},
-           "params": {"vin": 3.3, "vlogic": 1.2}, "temp": 27},
-    "ss_cold": {"sections": {"mos": "mos_ss", "res": "res_wcs", "cap": "cap_wcs"},
-                "params": {"vin": 2.7, "vlogic": 1.08}, "temp": -40},
-    "ff_hot": {"sections": {"mos": "mos_ff", "res": "res_bcs", "cap": "cap_bcs"},
-               "params": {"vin": 3.6, "vlogic": 1.32}, "temp": 125},
+    name: {"sections": {"mos": corner["mos"], "res": corner["res"], "cap": corner["cap"]},
+           "params": {"vin": corner["vin"], "vlogic": corner["vlogic"]}, "temp": corner["temp"]}
+    for name, corner in corners.CORNERS.items()
 }
 
 SECTION = re.compile(r"\b(mos_tt|mos_ss|mos_ff|res_typ|res_wcs|res_bcs|cap_typ|cap_wcs|cap_bcs)\b", re.I)

@@ -1,14 +1,14 @@
-import re
 import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
+import blockrun
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 COSIM_LIBRARY = Path("build/cosim/litos_cal_cosim.so")
-RESULT_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
 
 
 def require_tools(*names):
@@ -28,21 +28,10 @@ def run(command, cwd, timeout=600):
 
 
 def parse_results(output, names):
-    found = {}
-    for line in output.splitlines():
-        match = RESULT_LINE.match(line)
-        if match and match.group(1) in names:
-            name, text = match.groups()
-            if name in found:
-                pytest.fail(f"{name} printed twice")
-            try:
-                found[name] = float(text)
-            except ValueError:
-                pytest.fail(f"garbled result line: {line!r}")
-    missing = [name for name in names if name not in found]
-    if missing:
-        pytest.fail(f"missing result lines: {', '.join(missing)}\n{output[-4000:]}")
-    return found
+    try:
+        return blockrun.parse_figures(output, [name.lower() for name in names])
+    except blockrun.BlockRunError as error:
+        pytest.fail(f"{error}\n{output[-4000:]}")
 
 
 @pytest.fixture(scope="session")

@@ -77,7 +77,7 @@ def test_point_printed_twice_fails():
         sweep.parse_sim(line * 2)
 
 
-# values.csv
+# configuration
 
 @pytest.fixture
 def project(tmp_path):
@@ -97,29 +97,6 @@ def test_spec_rows_follow_includes(project):
     assert list(rows) == ["phase_margin"]
     assert sweep.quantity(rows["phase_margin"]) == "pm_deg"
     assert sweep.phase_margin_limit(project) == 45
-
-
-def test_values_table_refines_printed_values(project):
-    rows = sweep.spec_rows(project)
-    table = sweep.read_values(CASES / "sweep_values.csv", rows)
-    printed = sweep.parse_sim((CASES / "sweep_sim_ok.txt").read_text())
-    merged = sweep.merge_values(printed, table)
-    assert merged["ss_cold esr=0.01 iload=0.02"] == {"pm_deg": 58.3117, "fc_khz": 412.7}
-    assert merged["ss_cold esr=0.1 iload=0.02"] == {"pm_deg": 61.0704, "fc_khz": 409.95}
-
-
-def test_values_table_that_disagrees_fails(project):
-    printed = sweep.parse_sim((CASES / "sweep_sim_ok.txt").read_text())
-    table = {"ss_cold esr=0.1 iload=0.02": {"pm_deg": 16.107}}
-    with pytest.raises(sweep.SweepError, match="printed 61.07"):
-        sweep.merge_values(printed, table)
-
-
-def test_values_table_with_a_garbled_number_fails(project, tmp_path):
-    path = tmp_path / "values.csv"
-    path.write_text((CASES / "sweep_values.csv").read_text().replace("61.0704", "61.07O4"))
-    with pytest.raises(sweep.SweepError, match="values.csv:3"):
-        sweep.read_values(path, sweep.spec_rows(project))
 
 
 # results
@@ -218,9 +195,9 @@ def test_sweep_in_copies(project):
 
     assert len(records) == 2 * 2 * 2 * 2
     found = {(item["rzl"], item["point"]): item for item in records}
-    # full precision from values.csv: 30 + 20/4 + 1 + 1.5 + 0.000123
-    assert found[(20e-6, "ss_cold esr=0.01 iload=0.001")]["pm_deg"] == pytest.approx(37.500123, abs=1e-6)
-    assert found[(40e-6, "ff_hot esr=0.1 iload=0.02")]["pm_deg"] == pytest.approx(62.000123, abs=1e-6)
+    # 30 + 20/4 + 1 + 1.5 + 0.000123, printed to five digits
+    assert found[(20e-6, "ss_cold esr=0.01 iload=0.001")]["pm_deg"] == pytest.approx(37.5, abs=1e-9)
+    assert found[(40e-6, "ff_hot esr=0.1 iload=0.02")]["pm_deg"] == pytest.approx(62.0, abs=1e-9)
     assert found[(40e-6, "ff_hot esr=0.1 iload=0.02")]["fc_khz"] == pytest.approx(240.0)
     sweep.check_complete(records, [20e-6, 40e-6])
 

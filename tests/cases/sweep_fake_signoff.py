@@ -34,7 +34,6 @@ for esr, extra in ((0.01, 0.0), (0.1, 2.0)):
     else:
         lines.append(f"{args.bench} {where}: dc_gain_db=60.5, pm_deg={margin:.5g}, fc_khz={crossover:.5g}")
         rows.append(f"phase_margin,{where},{margin:.9g},deg,configured")
-(spec / "values.csv").write_text("row,where,value,unit,netlist\n" + "".join(row + "\n" for row in rows))
 print("\n".join(lines))
 print(f"Not a sign-off. Configured netlists; runs in {spec}")
 sys.exit(int(len(rows) < 2 or any(float(row.split(",")[2]) < 45 for row in rows)))

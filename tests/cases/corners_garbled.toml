@@ -1,0 +1,3 @@
+kind = "models"
+[[corner]
+name = "tt"

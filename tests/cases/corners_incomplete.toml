@@ -1,0 +1,7 @@
+kind = "models"
+
+[[corner]]
+name = "tt"
+process = "tt"
+temp = 27
+params = {vlogic = 1.2}
