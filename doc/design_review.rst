@@ -5,8 +5,8 @@ The plan was reviewed against the specification before design work began,
 and again by a second reading of the plan and the specification. The table
 keeps each finding, its severity, the fix taken, and the bench, case or run
 that covers it with its result today. Figures are from the schematic, in the
-whole run `signoff run signoff/litos.toml` of 2026-12-25 unless another
-command is named.
+whole run `signoff run signoff/litos.toml` that `.ci/run` made on a clean
+clone of commit 90c1e1d on 2026-12-25, unless another command is named.
 
 Findings of the first review
 ----------------------------
@@ -113,7 +113,7 @@ Findings of the first review
      - high
      - only startup runs the whole power-up; search-alone benches; the
        Verilator library built once
-     - .ci/run prints the run's time and count of bench runs: 15 min 55 s on 8 cores (9 min of it the planted fault) and 85 bench runs in the whole run under .ci/run
+     - .ci/run prints the run's time and count of bench runs: 6 min 19 s on 8 cores and 85 bench runs in that run (an earlier CI run took 15 min 55 s, 9 min of it in the planted fault)
    * - R14
      - the booked DAC current gives an LSB of 1.0 to 1.3 mV
      - medium

@@ -41,9 +41,10 @@ which injects its test signal there.
 ## Results
 
 All figures are from the schematic (transistors with estimated wire loads,
-no layout), from the whole run `signoff run signoff/litos.toml` of
-2026-12-25 on this tree. Corners are tt (3.3 V, 27 C), ss_cold (2.7 V,
--40 C, worst-case passives) and ff_hot (3.6 V, 125 C, best-case passives).
+no layout, no model). They come from one whole run, `signoff run
+signoff/litos.toml` as `.ci/run` made it on a clean clone of commit 90c1e1d on
+2026-12-25. Corners are tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C, worst-case
+passives) and ff_hot (3.6 V, 125 C, best-case passives).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 | --- | --- | --- | --- | --- | --- |
@@ -66,9 +67,10 @@ Each figure is the worst of its runs at that corner. Mismatch rows run at tt
 only. The startup bench also prints the code found (01111 at every corner),
 the overshoot after release (at most 16.5 mV, ff_hot, 1 mA) and the peak
 supply current during the ramp (63.7 mA at ss_cold, 107.8 mA at ff_hot). The
-whole run under .ci/run on a clean clone took 15 min 55 s on 8 cores, the
-planted fault included, and made 85 bench runs. Rows of the
-model, the logic bench and the flow are not built yet and stand in
+whole run took 6 min 19 s on 8 cores, the planted fault included, and made
+85 bench runs. The CI run before the last commit of bench clean-up took
+15 min 55 s, 9 min of it in the planted fault. Rows
+of the model, the logic bench and the flow are not built yet and stand in
 signoff/pending with every other open item.
 
 ## Use
