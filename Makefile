@@ -1,8 +1,9 @@
 PYTHON ?= python3
 CONFIG := signoff/litos.toml
 CORNER ?= tt
+CROSSING_CORNERS := ss_hot,ff_cold,tt_wcs,tt_bcs
 
-.PHONY: all size bench sweep cal check clean
+.PHONY: all size bench sweep cal check crossings clean
 
 all: logic
 
@@ -22,6 +23,13 @@ cal: logic
 
 check: logic
 	$(PYTHON) -m pytest -q tests
+
+# the block decks, then loop and startup, at the crossings of the specification's ranges
+crossings: logic
+	status=0; \
+	$(PYTHON) -m litos.crossings || status=1; \
+	signoff sim benches/crossings.toml loop startup --corner $(CROSSING_CORNERS) --out build/crossings || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build
