@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/litos.toml
 CORNER ?= tt
 
-.PHONY: all size bench sweep cal check clean
+.PHONY: all size bench sweep cal check layout clean
 
 all: logic
 
@@ -22,6 +22,9 @@ cal: logic
 
 check: logic
 	$(PYTHON) -m pytest -q tests
+
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/litos_amp.py build/gds
 
 clean:
 	rm -rf build

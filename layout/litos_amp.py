@@ -1,0 +1,333 @@
+import os
+import sys
+
+kit = os.path.join(os.environ['PDK_ROOT'], 'ihp-sg13g2/libs.tech/klayout')
+os.environ.setdefault('KLAYOUT_PATH', kit)
+sys.path.append(os.path.join(kit, 'python'))
+sys.path.append(os.path.join(kit, 'python/pycell4klayout-api/source/python'))
+
+import klayout.db as db
+import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+# device sizes (um) and finger counts, as in spice/
+UP_INPUT_P = (1.0, 0.4)
+UP_INPUT_N = (0.5, 0.45)
+UP_PULLDOWN = (2.0, 0.45)
+UP_LATCH = (0.5, 0.8)
+UP_DROP = (0.3, 2.0)
+UP_DETECTOR = (0.3, 20.0)
+UP_DETECTOR_SEGMENTS = 1
+UP_HOLD = (0.5, 1.0)
+UP_RESET = (1.0, 0.45)
+
+DAC_UNIT = (0.5, 8.7)
+DAC_SWITCH = (0.5, 0.45)
+DAC_MAP = ['44344344',
+           '43201234',
+           '4321D234',
+           '44344344']
+
+TAIL = (32.0, 2.0)
+TAIL_FINGERS = 4
+PAIR = (40.0, 1.0)
+PAIR_FINGERS = 4
+MIRROR = (8.0, 4.0)
+MIRROR_FINGERS = 2
+DRIVER = (1.0, 4.0)
+LOAD = (2.0, 2.0)
+MUX = (2.0, 0.45)
+GATE_N = (10.0, 0.45)
+GATE_P = (20.0, 0.4)
+GATE_P_FINGERS = 2
+HOLD = (10.0, 0.4)
+SENSE_P = (1.0, 4.0)
+SENSE_N = (2.0, 1.0)
+INVERTER_P = (1.0, 0.4)
+INVERTER_N = (1.0, 0.45)
+STARVE = (8.0, 1.0)
+PULLUP = (10.0, 0.4)
+
+# drawing rules (um)
+GAP = 0.8
+TAP_PITCH = 15.0
+TRACK = 0.3
+TRACK_PITCH = 0.62
+STUB = 0.26
+VIA = 0.19
+PAD = 0.31
+SPINE = 0.3
+SPINE_PITCH = 0.62
+ROW_CLEAR = 1.4
+RING = 0.4
+RING_CLEAR = 1.2
+
+LAYERS = {
+    'activ': (1, 0), 'poly': (5, 0), 'cont': (6, 0), 'metal1': (8, 0), 'psd': (14, 0),
+    'nwell': (31, 0), 'tgo': (44, 0), 'via1': (19, 0), 'metal2': (10, 0),
+    'via2': (29, 0), 'metal3': (30, 0), 'via3': (49, 0), 'metal4': (50, 0),
+    'metal4_pin': (50, 2), 'metal4_text': (50, 25),
+}
+
+
+def mos(kind, drain, gate, source, bulk, size, fingers=1):
+    width, length = size
+    return [dict(kind=kind, d=drain, g=gate, s=source, b=bulk, w=width / fingers, l=length)
+            for _ in range(fingers)]
+
+
+def dummy(kind, rail, size):
+    return mos(kind, rail, rail, rail, rail, size)
+
+
+class Drawing:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.technology_name = 'sg13g2'
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+        self.name = name
+        self.layer = {key: self.layout.layer(*value) for key, value in LAYERS.items()}
+        self.variants = {}
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.top.shapes(self.layer[layer]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def pcell(self, name, params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.variants:
+            cell = self.layout.create_cell(name, 'SG13_dev', params)
+            activ = db.Region(cell.begin_shapes_rec(self.layer['activ'])).merged()
+            metal = sorted((shape.bbox() for shape in db.Region(cell.begin_shapes_rec(self.layer['metal1'])).merged().each()),
+                           key=lambda box: box.left)
+            poly = db.Region(cell.begin_shapes_rec(self.layer['poly'])).bbox()
+            self.variants[key] = (cell, activ.bbox(), metal, poly)
+        return self.variants[key]
+
+    def place(self, cell, x, y):
+        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+
+
+def um(value):
+    return '%gu' % round(value, 4)
+
+
+def place_row(drawing, row, y):
+    """Places one row with its activ bottoms on y; returns its terminals and extent."""
+    dbu = drawing.layout.dbu
+    x = row['x']
+    terminals = []
+    extent = db.DBox()
+    last_tap = None
+    items = list(row['items'])
+    if row.get('taps', True):
+        items = [dict(kind='tap', net=row['tap_net'])] + items + [dict(kind='tap', net=row['tap_net'])]
+    for index, item in enumerate(items):
+        if item['kind'] == 'tap':
+            params = {'w': '1u', 'l': '1u'} if row['type'] == 'p' else {}
+            cell, activ, metal, _ = drawing.pcell('ntap1' if row['type'] == 'p' else 'ptap1', params)
+            ax = x - activ.left * dbu
+            drawing.place(cell, ax, y - activ.bottom * dbu)
+            top = y + activ.height() * dbu
+            centre = ax + activ.center().x * dbu
+            pad = metal[0]
+            drawing.box('metal1', ax + pad.left * dbu, y + pad.bottom * dbu, ax + pad.right * dbu, top + 0.45)
+            terminals.append(('sd', item['net'], centre, top + 0.3))
+            last_tap = centre
+        else:
+            model = 'pmosHV' if item['kind'] == 'p' else 'nmosHV'
+            cell, activ, metal, poly = drawing.pcell(model, {'w': um(item['w']), 'l': um(item['l']), 'ng': '1'})
+            ax = x - activ.left * dbu
+            ay = y - activ.bottom * dbu
+            drawing.place(cell, ax, ay)
+            top = y + activ.height() * dbu
+            for strip, net in zip(metal, (item['s'], item['d'])):
+                centre = ax + strip.center().x * dbu
+                drawing.box('metal1', strip.left * dbu + ax, top - 0.1, strip.right * dbu + ax, top + 0.45)
+                terminals.append(('sd', net, centre, top + 0.3))
+
+            # gate contact below the channel
+            gate = ax + poly.center().x * dbu
+            half = poly.width() * dbu / 2
+            drawing.box('poly', gate - half, y, gate + half, y - 0.6)
+            drawing.square('cont', gate, y - 0.42, 0.16)
+            drawing.square('metal1', gate, y - 0.42, PAD)
+            terminals.append(('g', item['g'], gate, y - 0.42))
+        bbox = cell.dbbox().moved(db.DVector(ax, y - activ.bottom * dbu))
+        extent += bbox
+        x = ax + activ.right * dbu + GAP
+        if row.get('taps', True) and item['kind'] != 'tap' and index < len(items) - 2:
+            if x - last_tap > TAP_PITCH:
+                items.insert(index + 1, dict(kind='tap', net=row['tap_net']))
+
+    # wells and thick oxide over the whole row
+    oxide = extent.enlarged(0.3, 0.3)
+    drawing.box('tgo', oxide.left, oxide.bottom, oxide.right, oxide.top)
+    if row['type'] == 'p':
+        well = extent.enlarged(0.62, 0.62)
+        drawing.box('nwell', well.left, well.bottom, well.right, well.top)
+    return terminals, extent
+
+
+def draw(name, rows, ports, rings=()):
+    drawing = Drawing(name)
+    nets = []
+    for row in rows:
+        for item in row['items']:
+            for key in ('s', 'd', 'g', 'b'):
+                if item['kind'] != 'tap' and item[key] not in nets:
+                    nets.append(item[key])
+        if row['tap_net'] not in nets:
+            nets.append(row['tap_net'])
+    nets.sort(key=lambda net: (net not in ports, ports.index(net) if net in ports else 0))
+    spine_x = {net: index * SPINE_PITCH + SPINE / 2 for index, net in enumerate(nets)}
+    ring_left = len(nets) * SPINE_PITCH + 0.6
+    row_x = ring_left + (RING + RING_CLEAR if rings else 0.0)
+
+    tracks = []
+    y = 0.0
+    ring_spans = {}
+    for index, row in enumerate(rows):
+        row['x'] = row_x
+        ring = next((ring for ring in rings if index in ring['rows']), None)
+        if ring and index == ring['rows'][0]:
+            ring_spans[id(ring)] = [y]
+            y += RING + RING_CLEAR
+        gate_nets = []
+        for item in row['items']:
+            if item['kind'] != 'tap' and item['g'] not in gate_nets:
+                gate_nets.append(item['g'])
+        gate_tracks = {net: y + TRACK_PITCH * (position + 0.5) for position, net in enumerate(gate_nets)}
+        y += TRACK_PITCH * len(gate_nets) + ROW_CLEAR
+        terminals, extent = place_row(drawing, row, y)
+        row['extent'] = extent
+        y = extent.top + 0.9
+        sd_nets = []
+        for kind, net, x, _ in terminals:
+            if kind == 'sd' and net not in sd_nets:
+                sd_nets.append(net)
+        sd_tracks = {net: y + TRACK_PITCH * (position + 0.5) for position, net in enumerate(sd_nets)}
+        y += TRACK_PITCH * len(sd_nets) + 0.6
+
+        # stubs from every terminal to its track
+        reach = {}
+        for kind, net, x, ty in terminals:
+            track = (gate_tracks if kind == 'g' else sd_tracks)[net]
+            drawing.square('via1', x, ty, VIA)
+            drawing.square('metal1', x, ty, PAD)
+            drawing.square('via2', x, track, VIA)
+            end = track + (VIA / 2 + 0.06) * (1 if track > ty else -1)
+            start = ty - (VIA / 2 + 0.06) * (1 if track > ty else -1)
+            drawing.box('metal2', x - STUB / 2, start, x + STUB / 2, end)
+            reach[(kind, net)] = max(reach.get((kind, net), 0.0), x)
+        for (kind, net), right in reach.items():
+            track = (gate_tracks if kind == 'g' else sd_tracks)[net]
+            tracks.append((net, track))
+            drawing.box('metal3', spine_x[net] - TRACK / 2, track - TRACK / 2, right + 0.2, track + TRACK / 2)
+            drawing.square('via3', spine_x[net], track, VIA)
+
+        if ring and index == ring['rows'][-1]:
+            ring_spans[id(ring)].append(y)
+            y += RING + RING_CLEAR
+
+    # guard rings
+    for ring in rings:
+        bottom, top = ring_spans[id(ring)]
+        right = max(rows[index]['extent'].right for index in ring['rows']) + RING_CLEAR
+        draw_ring(drawing, ring, ring_left, bottom, right + RING, top + RING)
+        for net, track in tracks:
+            if net == ring['net'] and bottom < track < top:
+                x = ring_left + RING / 2
+                drawing.square('via1', x, track, VIA)
+                drawing.square('metal2', x, track, PAD)
+                drawing.square('via2', x, track, VIA)
+
+    # spines and port labels
+    for net in nets:
+        ys = [track for track_net, track in tracks if track_net == net]
+        bottom, top = min(ys) - TRACK / 2, max(ys) + TRACK / 2
+        if top - bottom < 0.6:
+            top = bottom + 0.6
+        x = spine_x[net]
+        drawing.box('metal4', x - SPINE / 2, bottom, x + SPINE / 2, top)
+        if net in ports:
+            drawing.box('metal4_pin', x - SPINE / 2, bottom, x + SPINE / 2, top)
+            text = db.DText(net, db.DTrans(x, (bottom + top) / 2))
+            drawing.top.shapes(drawing.layer['metal4_text']).insert(text)
+            drawing.top.shapes(drawing.layer['metal4_pin']).insert(text)
+    missing = set(ports) - set(nets)
+    assert not missing, 'ports with no wire: %s' % sorted(missing)
+    drawing.top.flatten(True)
+    return drawing
+
+
+def draw_ring(drawing, ring, left, bottom, right, top):
+    inner = (left + RING, bottom + RING, right - RING, top - RING)
+    for layer in ('activ', 'metal1'):
+        drawing.box(layer, left, bottom, right, inner[1])
+        drawing.box(layer, left, inner[3], right, top)
+        drawing.box(layer, left, bottom, inner[0], top)
+        drawing.box(layer, inner[2], bottom, right, top)
+    if ring['type'] == 'p':
+        margin = 0.1
+        drawing.box('psd', left - margin, bottom - margin, right + margin, inner[1] + margin)
+        drawing.box('psd', left - margin, inner[3] - margin, right + margin, top + margin)
+        drawing.box('psd', left - margin, bottom - margin, inner[0] + margin, top + margin)
+        drawing.box('psd', inner[2] - margin, bottom - margin, right + margin, top + margin)
+    else:
+        drawing.box('nwell', left - 0.62, bottom - 0.62, right + 0.62, top + 0.62)
+    pitch = 0.5
+    for x1, y1, x2, y2 in ((left, bottom, right, inner[1]), (left, inner[3], right, top),
+                           (left, inner[1], inner[0], inner[3]), (inner[2], inner[1], right, inner[3])):
+        along_x = (x2 - x1) > (y2 - y1)
+        length = (x2 - x1) if along_x else (y2 - y1)
+        count = int((length - 0.6) / pitch)
+        start = (length - (count - 1) * pitch) / 2
+        for step in range(count):
+            offset = start + step * pitch
+            cx = x1 + offset if along_x else (x1 + x2) / 2
+            cy = (y1 + y2) / 2 if along_x else y1 + offset
+            drawing.square('cont', cx, cy, 0.16)
+
+
+def upshift():
+    detector = []
+    nodes = ['drop'] + ['pull_%d' % index for index in range(1, UP_DETECTOR_SEGMENTS)] + ['pull']
+    for source, drain in zip(nodes, nodes[1:]):
+        detector += mos('p', drain, 'vlogic', source, 'vin', (UP_DETECTOR[0], UP_DETECTOR[1] / UP_DETECTOR_SEGMENTS))
+    nodes = ['pull'] + ['lost_%d' % index for index in range(1, UP_DETECTOR_SEGMENTS)] + ['lost']
+    for source, drain in zip(nodes, nodes[1:]):
+        detector += mos('p', drain, 'vlogic', source, 'vin', (UP_DETECTOR[0], UP_DETECTOR[1] / UP_DETECTOR_SEGMENTS))
+    rows = [
+        dict(type='n', tap_net='vss', items=(
+            mos('n', 'inb', 'in', 'vss', 'vss', UP_INPUT_N)
+            + mos('n', 'outb', 'in', 'vss', 'vss', UP_PULLDOWN)
+            + mos('n', 'out', 'inb', 'vss', 'vss', UP_PULLDOWN)
+            + mos('n', 'lost', 'vlogic', 'vss', 'vss', UP_HOLD)
+            + mos('n', 'out', 'lost', 'vss', 'vss', UP_RESET))),
+        dict(type='p', tap_net='vlogic', items=mos('p', 'inb', 'in', 'vlogic', 'vlogic', UP_INPUT_P)),
+        dict(type='p', tap_net='vin', items=(
+            mos('p', 'out', 'outb', 'vin', 'vin', UP_LATCH)
+            + mos('p', 'outb', 'out', 'vin', 'vin', UP_LATCH)
+            + mos('p', 'drop', 'drop', 'vin', 'vin', UP_DROP)
+            + detector)),
+    ]
+    return draw('litos_upshift', rows, ['vin', 'vss', 'vlogic', 'in', 'out', 'outb'])
+
+
+CELLS = {'litos_upshift': upshift}
+
+
+def main(folder):
+    os.makedirs(folder, exist_ok=True)
+    for name, build in CELLS.items():
+        drawing = build()
+        drawing.layout.write(os.path.join(folder, name + '.gds'))
+        box = drawing.top.dbbox()
+        print('%s %.2f x %.2f um' % (name, box.width(), box.height()))
+
+
+if __name__ == '__main__':
+    main(sys.argv[1] if len(sys.argv) > 1 else 'build/gds')
