@@ -241,7 +241,7 @@ def draw(name, rows, ports, rings=()):
             if net == ring['net'] and bottom < track < top:
                 x = ring_left + RING / 2
                 drawing.square('via1', x, track, VIA)
-                drawing.square('metal2', x, track, PAD)
+                drawing.square('metal2', x, track, 0.4)
                 drawing.square('via2', x, track, VIA)
 
     # spines and port labels
@@ -317,7 +317,30 @@ def upshift():
     return draw('litos_upshift', rows, ['vin', 'vss', 'vlogic', 'in', 'out', 'outb'])
 
 
-CELLS = {'litos_upshift': upshift}
+def trimdac():
+    switches = []
+    for bit in range(4, -1, -1):
+        switches += mos('n', 'load_a', 'b%d' % bit, 'd%d' % bit, 'vss', DAC_SWITCH)
+        switches += mos('n', 'load_b', 'b%db' % bit, 'd%d' % bit, 'vss', DAC_SWITCH)
+    rows = [dict(type='n', tap_net='vss', items=switches)]
+    edge = dummy('n', 'vss', DAC_UNIT)
+    columns = len(DAC_MAP[0]) + 2
+    rows.append(dict(type='n', tap_net='vss', taps=False, items=edge * columns))
+    for line in DAC_MAP:
+        units = []
+        for symbol in line:
+            if symbol == 'D':
+                units += edge
+            else:
+                units += mos('n', 'd' + symbol, 'nbias', 'vss', 'vss', DAC_UNIT)
+        rows.append(dict(type='n', tap_net='vss', taps=False, items=edge + units + edge))
+    rows.append(dict(type='n', tap_net='vss', taps=False, items=edge * columns))
+    ring = dict(type='p', net='vss', rows=list(range(1, len(rows))))
+    ports = ['vss', 'nbias', 'load_a', 'load_b', 'b4', 'b4b', 'b3', 'b3b', 'b2', 'b2b', 'b1', 'b1b', 'b0', 'b0b']
+    return draw('litos_trimdac', rows, ports, [ring])
+
+
+CELLS = {'litos_upshift': upshift, 'litos_trimdac': trimdac}
 
 
 def main(folder):
