@@ -340,7 +340,48 @@ def trimdac():
     return draw('litos_trimdac', rows, ports, [ring])
 
 
-CELLS = {'litos_upshift': upshift, 'litos_trimdac': trimdac}
+def interleave(first, second):
+    order = []
+    for step, pair in enumerate(zip(first, second)):
+        order += list(pair) if step % 2 == 0 else list(pair[::-1])
+    return order
+
+
+def erramp():
+    mirror_a = mos('n', 'load_a', 'load_b', 'vss', 'vss', MIRROR, MIRROR_FINGERS)
+    mirror_b = mos('n', 'load_b', 'load_b', 'vss', 'vss', MIRROR, MIRROR_FINGERS)
+    mirror_dummy = dummy('n', 'vss', (MIRROR[0] / MIRROR_FINGERS, MIRROR[1]))
+    pair_ref = mos('p', 'load_b', 'ref', 'tail', 'vin', PAIR, PAIR_FINGERS)
+    pair_fb = mos('p', 'load_a', 'fbin', 'tail', 'vin', PAIR, PAIR_FINGERS)
+    pair_dummy = dummy('p', 'vin', (PAIR[0] / PAIR_FINGERS, PAIR[1]))
+    rows = [
+        dict(type='n', tap_net='vss', items=(
+            mos('n', 'out2', 'load_a', 'vss', 'vss', DRIVER)
+            + mos('n', 'sense', 'load_a', 'vss', 'vss', SENSE_N)
+            + mos('n', 'fbin', 'run', 'fb', 'vss', MUX)
+            + mos('n', 'fbin', 'runb', 'ref', 'vss', MUX)
+            + mos('n', 'out2', 'run', 'gate', 'vss', GATE_N)
+            + mos('n', 'senseb', 'sense', 'starve', 'vss', INVERTER_N)
+            + mos('n', 'starve', 'nbias', 'vss', 'vss', STARVE))),
+        dict(type='n', tap_net='vss', items=(
+            mirror_dummy + interleave(mirror_a, mirror_b) + mirror_dummy)),
+        dict(type='p', tap_net='vin', items=(
+            mos('p', 'tail', 'pbias', 'vin', 'vin', TAIL, TAIL_FINGERS)
+            + mos('p', 'out2', 'pbias', 'vin', 'vin', LOAD)
+            + mos('p', 'sense', 'pbias', 'vin', 'vin', SENSE_P)
+            + mos('p', 'senseb', 'sense', 'vin', 'vin', INVERTER_P)
+            + mos('p', 'gate', 'senseb', 'vin', 'vin', PULLUP)
+            + mos('p', 'gate', 'run', 'vin', 'vin', HOLD)
+            + mos('p', 'out2', 'runb', 'gate', 'vin', GATE_P, GATE_P_FINGERS))),
+        dict(type='p', tap_net='vin', taps=False, items=(
+            pair_dummy + interleave(pair_ref, pair_fb) + pair_dummy)),
+    ]
+    ring = dict(type='n', net='vin', rows=[3])
+    ports = ['vin', 'vss', 'pbias', 'nbias', 'ref', 'fb', 'out2', 'gate', 'load_a', 'load_b', 'run', 'runb']
+    return draw('litos_erramp', rows, ports, [ring])
+
+
+CELLS = {'litos_upshift': upshift, 'litos_trimdac': trimdac, 'litos_erramp': erramp}
 
 
 def main(folder):
