@@ -2,6 +2,10 @@ LITOS power-up from enable, with the calibration logic in d_cosim
 
 .param iload=1m esr=0.01 hold=0 code=16
 .include spice/litos_core.sp
+.include spice/litos_pass.sp
+.include spice/litos_bias.sp
+.include spice/litos_divider.sp
+.include spice/litos_downshift.sp
 .include benches/board.inc
 vvin vin 0 {vdd}
 vvlogic vlogic 0 {vlogic}
