@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/litos.toml
 CORNER ?= tt
 
-.PHONY: all size bench sweep cal check layout clean
+.PHONY: all size bench sweep cal check layout layout-plot clean
 
 all: logic
 
@@ -25,6 +25,9 @@ check: logic
 
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/litos_amp.py build/gds
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/gds doc/plots/litos_amp_layout.png
 
 clean:
 	rm -rf build
