@@ -1,0 +1,113 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+SCRIPT = ROOT / "layout" / "litos_amp.py"
+CELLS = ["litos_erramp", "litos_trimdac", "litos_upshift"]
+METAL_LABELS = {(8, 25), (10, 25), (30, 25), (50, 25), (67, 25)}
+
+
+def subckt_ports(cell):
+    words = []
+    reading = False
+    for line in (ROOT / "spice" / (cell + ".sp")).read_text().splitlines():
+        if line.lower().startswith(".subckt " + cell):
+            words = line.split()[2:]
+            reading = True
+        elif reading and line.startswith("+"):
+            words += line[1:].split()
+        elif reading:
+            break
+    return [word for word in words if "=" not in word]
+
+
+def labels(path, cell):
+    layout = db.Layout()
+    layout.read(str(path))
+    tops = [top.name for top in layout.top_cells()]
+    assert tops == [cell]
+    found = set()
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if (info.layer, info.datatype) not in METAL_LABELS:
+            continue
+        for shape in layout.top_cell().shapes(index).each():
+            if shape.is_text():
+                found.add(shape.text_string)
+    return found
+
+
+def run_script(folder):
+    return subprocess.run([sys.executable, str(SCRIPT), str(folder)], cwd=ROOT,
+                          capture_output=True, text=True, timeout=300)
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("gds")
+    result = run_script(folder)
+    assert result.returncode == 0, result.stderr
+    return folder
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_cell_has_every_port_label(drawn, cell):
+    ports = subckt_ports(cell)
+    assert len(ports) >= 6
+    assert labels(drawn / (cell + ".gds"), cell) == set(ports)
+
+
+def test_subckt_ports_known_answer():
+    assert subckt_ports("litos_upshift") == ["vin", "vss", "vlogic", "in", "out", "outb"]
+    assert len(subckt_ports("litos_trimdac")) == 14
+
+
+def test_dac_groups_binary_and_centred():
+    source = SCRIPT.read_text()
+    start = source.index("DAC_MAP = [")
+    end = source.index("]", start)
+    scope = {}
+    exec(source[start:end + 1], scope)
+    grid = scope["DAC_MAP"]
+    count = {}
+    for row, line in enumerate(grid):
+        for column, symbol in enumerate(line):
+            count.setdefault(symbol, []).append((row, column))
+    assert {symbol: len(places) for symbol, places in count.items()} == {
+        "4": 16, "3": 8, "2": 4, "1": 2, "0": 1, "D": 1}
+    centre = ((len(grid) - 1) / 2, (len(grid[0]) - 1) / 2)
+    for symbol in "4321":
+        places = count[symbol]
+        mean = (sum(row for row, _ in places) / len(places), sum(column for _, column in places) / len(places))
+        assert mean == centre, symbol
+
+
+def test_port_without_wire_fails(tmp_path):
+    program = (
+        "import sys; sys.path.insert(0, 'layout'); import litos_amp as drawing\n"
+        "rows = [dict(type='n', tap_net='vss', items=drawing.mos('n', 'out', 'in', 'vss', 'vss', (1.0, 0.45)))]\n"
+        "drawing.draw('probe', rows, ['out', 'in', 'vss', 'missing'])\n")
+    result = subprocess.run([sys.executable, "-c", program], cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert result.returncode != 0
+    assert "ports with no wire: ['missing']" in result.stderr
+
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_nplus_near_substrate_tie(drawn, cell):
+    layout = db.Layout()
+    layout.read(str(drawn / (cell + ".gds")))
+    top = layout.top_cell()
+
+    def region(layer, datatype):
+        return db.Region(top.begin_shapes_rec(layout.layer(layer, datatype)))
+
+    activ, select, well = region(1, 0), region(14, 0), region(31, 0)
+    nplus = activ - select - well
+    ties = (activ & select) - well
+    assert not nplus.is_empty() and not ties.is_empty()
+    assert (nplus - ties.sized(20000)).is_empty()
