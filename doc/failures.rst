@@ -101,3 +101,16 @@ Open
   the unit's own deck gives 22.8 nA. Its tables are of 10 um wide devices,
   and a 0.5 um unit is weaker per micrometre than that. The LSB at tt is
   0.22 mV (reg bench), under the 0.25 to 0.45 mV of the accuracy budget.
+
+Substrate and well ties under the row's thick oxide
+---------------------------------------------------
+
+The first up-shifter from layout/litos_amp.py failed the kit's DRC with 7
+NW.e1 and 9 TGO.a errors. Each row was covered by one ThickGateOx rectangle
+drawn to the devices' outline, so the taps between the devices lay under it.
+An N+ well tie under ThickGateOx needs 0.62 um of NWell around it (NW.e1),
+and ThickGateOx must reach 0.27 um past every Activ it covers (TGO.a). The
+row's oxide now extends 0.3 um past the row and its NWell 0.62 um, and DRC is
+clean. The same run found single-track spines under the Metal4 minimum area
+(M4.d) and a notch between a tap's Metal1 and its riser (M1.b). Spines are
+now at least 0.6 um long and the riser takes the tap's full Metal1 width.
