@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/litos.toml
 CORNER ?= tt
 
-.PHONY: all size bench sweep cal check layout layout-plot clean
+.PHONY: all size bench sweep cal check gds layout layout-plot clean
 
 all: logic
 
@@ -23,10 +23,14 @@ cal: logic
 check: logic
 	$(PYTHON) -m pytest -q tests
 
-layout:
+gds:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/litos_amp.py build/gds
 
-layout-plot: layout
+layout: gds
+	$(PYTHON_EXE) layout/rules.py build/gds/litos_erramp.gds build/gds/litos_trimdac.gds build/gds/litos_upshift.gds
+	signoff run signoff/litos_amp.toml --only drc,lvs,pex
+
+layout-plot: gds
 	$(PYTHON_EXE) layout/plot.py build/gds doc/plots/litos_amp_layout.png
 
 clean:

@@ -5,6 +5,9 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
+import rules  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "layout" / "litos_amp.py"
 CELLS = ["litos_erramp", "litos_trimdac", "litos_upshift"]
@@ -97,17 +100,60 @@ def test_port_without_wire_fails(tmp_path):
 
 
 
+
 @pytest.mark.parametrize("cell", CELLS)
-def test_nplus_near_substrate_tie(drawn, cell):
+def test_drawn_cell_meets_own_rule_checks(drawn, cell):
+    assert rules.check(str(drawn / (cell + ".gds"))) == []
+
+
+SHEETS = []
+
+
+def sheet(boxes):
+    # the cell is only valid while its layout lives
     layout = db.Layout()
-    layout.read(str(drawn / (cell + ".gds")))
-    top = layout.top_cell()
+    SHEETS.append(layout)
+    layout.dbu = 0.001
+    cell = layout.create_cell("probe")
+    for layer, box in boxes:
+        cell.shapes(layout.layer(*layer)).insert(db.DBox(*box))
+    return cell
 
-    def region(layer, datatype):
-        return db.Region(top.begin_shapes_rec(layout.layer(layer, datatype)))
 
-    activ, select, well = region(1, 0), region(14, 0), region(31, 0)
-    nplus = activ - select - well
-    ties = (activ & select) - well
-    assert not nplus.is_empty() and not ties.is_empty()
-    assert (nplus - ties.sized(20000)).is_empty()
+TIE = [(rules.ACTIV, (0, 0, 1, 1)), (rules.PSD, (-0.1, -0.1, 1.1, 1.1))]
+
+
+@pytest.mark.parametrize("gap, far", [(15.0, False), (25.0, True)])
+def test_tie_reach_known_answer(gap, far):
+    cell = sheet(TIE + [(rules.ACTIV, (1 + gap, 0, 2 + gap, 1))])
+    assert (not rules.far_from_ties(cell).is_empty()) == far
+
+
+def test_tie_reach_ignores_nplus_in_well_and_fails_without_tie():
+    device = (rules.ACTIV, (26, 0, 27, 1))
+    assert rules.far_from_ties(sheet(TIE + [device, (rules.NWELL, (25, -1, 28, 2))])).is_empty()
+    assert not rules.far_from_ties(sheet([device])).is_empty()
+
+
+@pytest.mark.parametrize("layer, width, gap, run, flagged", [
+    ((8, 0), 0.5, 0.20, 3.0, True),
+    ((8, 0), 0.5, 0.23, 3.0, False),
+    ((8, 0), 0.2, 0.20, 3.0, False),
+    ((8, 0), 0.5, 0.20, 0.8, False),
+    ((10, 0), 0.5, 0.23, 3.0, True),
+    ((10, 0), 0.5, 0.25, 3.0, False),
+])
+def test_wide_spacing_known_answer(layer, width, gap, run, flagged):
+    name = next(key for key, value in rules.METALS.items() if value[0] == layer)
+    _, wide, space = rules.METALS[name]
+    cell = sheet([(layer, (0, 0, run, width)), (layer, (0, width + gap, run, 2 * width + gap))])
+    assert (not rules.wide_spacing(cell, layer, wide, space).is_empty()) == flagged
+
+
+def test_rule_check_refuses_missing_or_garbled_file(tmp_path):
+    with pytest.raises(RuntimeError):
+        rules.check(str(tmp_path / "absent.gds"))
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"not a stream file")
+    with pytest.raises(RuntimeError):
+        rules.check(str(garbled))
