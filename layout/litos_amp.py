@@ -115,7 +115,6 @@ def um(value):
 
 
 def place_row(drawing, row, y):
-    """Places one row with its activ bottoms on y; returns its terminals and extent."""
     dbu = drawing.layout.dbu
     x = row['x']
     terminals = []
@@ -137,6 +136,7 @@ def place_row(drawing, row, y):
             terminals.append(('sd', item['net'], centre, top + 0.3))
             last_tap = centre
         else:
+            assert item['kind'] == row['type'] and item['b'] == row['tap_net'], 'device off its well'
             model = 'pmosHV' if item['kind'] == 'p' else 'nmosHV'
             cell, activ, metal, poly = drawing.pcell(model, {'w': um(item['w']), 'l': um(item['l']), 'ng': '1'})
             ax = x - activ.left * dbu
@@ -159,7 +159,7 @@ def place_row(drawing, row, y):
         extent += bbox
         x = ax + activ.right * dbu + GAP
         if row.get('taps', True) and item['kind'] != 'tap' and index < len(items) - 2:
-            if x - last_tap > TAP_PITCH:
+            if row.get('spread_taps', True) and x - last_tap > TAP_PITCH:
                 items.insert(index + 1, dict(kind='tap', net=row['tap_net']))
 
     # wells and thick oxide over the whole row
@@ -363,7 +363,7 @@ def erramp():
             + mos('n', 'out2', 'run', 'gate', 'vss', GATE_N)
             + mos('n', 'senseb', 'sense', 'starve', 'vss', INVERTER_N)
             + mos('n', 'starve', 'nbias', 'vss', 'vss', STARVE))),
-        dict(type='n', tap_net='vss', items=(
+        dict(type='n', tap_net='vss', spread_taps=False, items=(
             mirror_dummy + interleave(mirror_a, mirror_b) + mirror_dummy)),
         dict(type='p', tap_net='vin', items=(
             mos('p', 'tail', 'pbias', 'vin', 'vin', TAIL, TAIL_FINGERS)
