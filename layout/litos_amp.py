@@ -22,15 +22,14 @@ UP_RESET = (1.0, 0.45)
 
 DAC_UNIT = (0.5, 8.7)
 DAC_SWITCH = (0.5, 0.45)
-DAC_MAP = ['44344344',
-           '43201234',
-           '4321D234',
-           '44344344']
+DAC_MAP = ['4342434104342434',
+           '4342434D14342434']
 
 TAIL = (32.0, 2.0)
 TAIL_FINGERS = 4
 PAIR = (40.0, 1.0)
 PAIR_FINGERS = 4
+PAIR_SHARED = 2
 MIRROR = (8.0, 4.0)
 MIRROR_FINGERS = 2
 DRIVER = (1.0, 4.0)
@@ -47,11 +46,21 @@ INVERTER_N = (1.0, 0.45)
 STARVE = (8.0, 1.0)
 PULLUP = (10.0, 0.4)
 
+# the gate swings about 250 times load_a, in antiphase, so the two are kept
+# apart with the quiet nets between them
+ERRAMP_ORDER = ['load_a', 'vss', 'load_b', 'ref', 'fbin', 'fb', 'tail', 'vin', 'pbias', 'nbias',
+                'run', 'runb', 'sense', 'senseb', 'starve', 'out2', 'gate']
+
 # drawing rules (um)
 GAP = 0.8
+TURNED_GAP = 1.1
 TAP_PITCH = 15.0
 TRACK = 0.3
 TRACK_PITCH = 0.62
+
+# the bit nodes reach load_a and load_b through switches in triode, so their
+# wiring loads the first stage: the array's tracks and spines are spaced out
+DAC_TRACK_PITCH = 1.0
 STUB = 0.26
 VIA = 0.19
 PAD = 0.31
@@ -69,10 +78,11 @@ LAYERS = {
 }
 
 
-def mos(kind, drain, gate, source, bulk, size, fingers=1):
+def mos(kind, drain, gate, source, bulk, size, fingers=1, shared=1):
+    # shared fingers sit in one PCell and share their diffusions
     width, length = size
-    return [dict(kind=kind, d=drain, g=gate, s=source, b=bulk, w=width / fingers, l=length)
-            for _ in range(fingers)]
+    return [dict(kind=kind, d=drain, g=gate, s=source, b=bulk, w=width * shared / fingers, l=length, ng=shared)
+            for _ in range(fingers // shared)]
 
 
 def dummy(kind, rail, size):
@@ -102,7 +112,8 @@ class Drawing:
             activ = db.Region(cell.begin_shapes_rec(self.layer['activ'])).merged()
             metal = sorted((shape.bbox() for shape in db.Region(cell.begin_shapes_rec(self.layer['metal1'])).merged().each()),
                            key=lambda box: box.left)
-            poly = db.Region(cell.begin_shapes_rec(self.layer['poly'])).bbox()
+            poly = sorted((shape.bbox() for shape in db.Region(cell.begin_shapes_rec(self.layer['poly'])).merged().each()),
+                          key=lambda box: box.left)
             self.variants[key] = (cell, activ.bbox(), metal, poly)
         return self.variants[key]
 
@@ -138,23 +149,30 @@ def place_row(drawing, row, y):
         else:
             assert item['kind'] == row['type'] and item['b'] == row['tap_net'], 'device off its well'
             model = 'pmosHV' if item['kind'] == 'p' else 'nmosHV'
-            cell, activ, metal, poly = drawing.pcell(model, {'w': um(item['w']), 'l': um(item['l']), 'ng': '1'})
+            cell, activ, metal, poly = drawing.pcell(model, {'w': um(item['w']), 'l': um(item['l']), 'ng': str(item['ng'])})
+            if row.get('turned'):
+                bbox = place_turned(drawing, cell, activ, metal, poly, item, x, y, terminals)
+                x = bbox.right + TURNED_GAP
+                extent += bbox
+                continue
             ax = x - activ.left * dbu
             ay = y - activ.bottom * dbu
             drawing.place(cell, ax, ay)
             top = y + activ.height() * dbu
-            for strip, net in zip(metal, (item['s'], item['d'])):
+            for position, strip in enumerate(metal):
+                net = item['d'] if position % 2 else item['s']
                 centre = ax + strip.center().x * dbu
                 drawing.box('metal1', strip.left * dbu + ax, top - 0.1, strip.right * dbu + ax, top + 0.45)
                 terminals.append(('sd', net, centre, top + 0.3))
 
             # gate contact below the channel
-            gate = ax + poly.center().x * dbu
-            half = poly.width() * dbu / 2
-            drawing.box('poly', gate - half, y, gate + half, y - 0.6)
-            drawing.square('cont', gate, y - 0.42, 0.16)
-            drawing.square('metal1', gate, y - 0.42, PAD)
-            terminals.append(('g', item['g'], gate, y - 0.42))
+            for finger in poly:
+                gate = ax + finger.center().x * dbu
+                half = finger.width() * dbu / 2
+                drawing.box('poly', gate - half, y, gate + half, y - 0.6)
+                drawing.square('cont', gate, y - 0.42, 0.16)
+                drawing.square('metal1', gate, y - 0.42, PAD)
+                terminals.append(('g', item['g'], gate, y - 0.42))
         bbox = cell.dbbox().moved(db.DVector(ax, y - activ.bottom * dbu))
         extent += bbox
         x = ax + activ.right * dbu + GAP
@@ -171,7 +189,29 @@ def place_row(drawing, row, y):
     return terminals, extent
 
 
-def draw(name, rows, ports, rings=()):
+def place_turned(drawing, cell, activ, metal, poly, item, x, y, terminals):
+    # channel upright: source below, drain above, gate contact on the left
+    dbu = drawing.layout.dbu
+    turn = db.DCplxTrans(1, 90, False, 0, 0)
+    outline = activ.to_dtype(dbu).transformed(turn)
+    trans = db.DCplxTrans(1, 90, False, x - outline.left, y - outline.bottom)
+    drawing.top.insert(db.DCellInstArray(cell.cell_index(), trans))
+    outline = activ.to_dtype(dbu).transformed(trans)
+    centre = outline.center().x
+    source, drain = (strip.to_dtype(dbu).transformed(trans) for strip in metal)
+    drawing.box('metal1', centre - 0.08, source.top, centre + 0.08, outline.bottom - 0.45)
+    terminals.append(('g', item['s'], centre, outline.bottom - 0.3))
+    drawing.box('metal1', centre - 0.08, drain.bottom, centre + 0.08, outline.top + 0.45)
+    terminals.append(('sd', item['d'], centre, outline.top + 0.3))
+    middle = outline.center().y
+    drawing.box('poly', outline.left - 0.62, middle - 0.2, outline.left - 0.17, middle + 0.2)
+    drawing.square('cont', outline.left - 0.42, middle, 0.16)
+    drawing.square('metal1', outline.left - 0.42, middle, PAD)
+    terminals.append(('g', item['g'], outline.left - 0.42, middle))
+    return cell.dbbox().transformed(trans) + db.DBox(outline.left - 0.62, middle, outline.left, middle)
+
+
+def draw(name, rows, ports, rings=(), order=()):
     drawing = Drawing(name)
     nets = []
     for row in rows:
@@ -181,9 +221,12 @@ def draw(name, rows, ports, rings=()):
                     nets.append(item[key])
         if row['tap_net'] not in nets:
             nets.append(row['tap_net'])
-    nets.sort(key=lambda net: (net not in ports, ports.index(net) if net in ports else 0))
-    spine_x = {net: index * SPINE_PITCH + SPINE / 2 for index, net in enumerate(nets)}
-    ring_left = len(nets) * SPINE_PITCH + 0.6
+    # spines and tracks follow order, then the ports, then the inner nets; '' in order leaves a slot free
+    rank = list(order) + [net for net in ports if net not in order]
+    nets.sort(key=lambda net: rank.index(net) if net in rank else len(rank))
+    slots = [net for net in rank if net == '' or net in nets] + [net for net in nets if net not in rank]
+    spine_x = {net: index * SPINE_PITCH + SPINE / 2 for index, net in enumerate(slots) if net}
+    ring_left = len(slots) * SPINE_PITCH + 0.6
     row_x = ring_left + (RING + RING_CLEAR if rings else 0.0)
 
     tracks = []
@@ -197,8 +240,12 @@ def draw(name, rows, ports, rings=()):
             y += RING + RING_CLEAR
         gate_nets = []
         for item in row['items']:
-            if item['kind'] != 'tap' and item['g'] not in gate_nets:
-                gate_nets.append(item['g'])
+            if item['kind'] == 'tap':
+                continue
+            for net in (item['g'], item['s']) if row.get('turned') else (item['g'],):
+                if net not in gate_nets:
+                    gate_nets.append(net)
+        gate_nets.sort(key=nets.index)
         gate_tracks = {net: y + TRACK_PITCH * (position + 0.5) for position, net in enumerate(gate_nets)}
         y += TRACK_PITCH * len(gate_nets) + ROW_CLEAR
         terminals, extent = place_row(drawing, row, y)
@@ -208,8 +255,10 @@ def draw(name, rows, ports, rings=()):
         for kind, net, x, _ in terminals:
             if kind == 'sd' and net not in sd_nets:
                 sd_nets.append(net)
-        sd_tracks = {net: y + TRACK_PITCH * (position + 0.5) for position, net in enumerate(sd_nets)}
-        y += TRACK_PITCH * len(sd_nets) + 0.6
+        sd_nets.sort(key=nets.index)
+        pitch = row.get('pitch', TRACK_PITCH)
+        sd_tracks = {net: y + pitch * (position + 0.5) for position, net in enumerate(sd_nets)}
+        y += pitch * len(sd_nets) + 0.6
 
         # stubs from every terminal to its track
         reach = {}
@@ -322,10 +371,11 @@ def trimdac():
     for bit in range(4, -1, -1):
         switches += mos('n', 'load_a', 'b%d' % bit, 'd%d' % bit, 'vss', DAC_SWITCH)
         switches += mos('n', 'load_b', 'b%db' % bit, 'd%d' % bit, 'vss', DAC_SWITCH)
-    rows = [dict(type='n', tap_net='vss', items=switches)]
+    rows = [dict(type='n', tap_net='vss', pitch=DAC_TRACK_PITCH, items=switches)]
     edge = dummy('n', 'vss', DAC_UNIT)
     columns = len(DAC_MAP[0]) + 2
-    rows.append(dict(type='n', tap_net='vss', taps=False, items=edge * columns))
+    array = dict(type='n', tap_net='vss', taps=False, turned=True, pitch=DAC_TRACK_PITCH)
+    rows.append(dict(array, items=edge * columns))
     for line in DAC_MAP:
         units = []
         for symbol in line:
@@ -333,11 +383,12 @@ def trimdac():
                 units += edge
             else:
                 units += mos('n', 'd' + symbol, 'nbias', 'vss', 'vss', DAC_UNIT)
-        rows.append(dict(type='n', tap_net='vss', taps=False, items=edge + units + edge))
-    rows.append(dict(type='n', tap_net='vss', taps=False, items=edge * columns))
+        rows.append(dict(array, items=edge + units + edge))
+    rows.append(dict(array, items=edge * columns))
     ring = dict(type='p', net='vss', rows=list(range(1, len(rows))))
     ports = ['vss', 'nbias', 'load_a', 'load_b', 'b4', 'b4b', 'b3', 'b3b', 'b2', 'b2b', 'b1', 'b1b', 'b0', 'b0b']
-    return draw('litos_trimdac', rows, ports, [ring])
+    order = ports + ['', 'd4', '', 'd3', '', 'd2', '', 'd1', '', 'd0']
+    return draw('litos_trimdac', rows, ports, [ring], order)
 
 
 def interleave(first, second):
@@ -351,8 +402,8 @@ def erramp():
     mirror_a = mos('n', 'load_a', 'load_b', 'vss', 'vss', MIRROR, MIRROR_FINGERS)
     mirror_b = mos('n', 'load_b', 'load_b', 'vss', 'vss', MIRROR, MIRROR_FINGERS)
     mirror_dummy = dummy('n', 'vss', (MIRROR[0] / MIRROR_FINGERS, MIRROR[1]))
-    pair_ref = mos('p', 'load_b', 'ref', 'tail', 'vin', PAIR, PAIR_FINGERS)
-    pair_fb = mos('p', 'load_a', 'fbin', 'tail', 'vin', PAIR, PAIR_FINGERS)
+    pair_ref = mos('p', 'load_b', 'ref', 'tail', 'vin', PAIR, PAIR_FINGERS, PAIR_SHARED)
+    pair_fb = mos('p', 'load_a', 'fbin', 'tail', 'vin', PAIR, PAIR_FINGERS, PAIR_SHARED)
     pair_dummy = dummy('p', 'vin', (PAIR[0] / PAIR_FINGERS, PAIR[1]))
     rows = [
         dict(type='n', tap_net='vss', items=(
@@ -365,20 +416,20 @@ def erramp():
             + mos('n', 'starve', 'nbias', 'vss', 'vss', STARVE))),
         dict(type='n', tap_net='vss', spread_taps=False, items=(
             mirror_dummy + interleave(mirror_a, mirror_b) + mirror_dummy)),
+        dict(type='p', tap_net='vin', taps=False, items=(
+            pair_dummy + interleave(pair_ref, pair_fb) + pair_dummy)),
         dict(type='p', tap_net='vin', items=(
-            mos('p', 'tail', 'pbias', 'vin', 'vin', TAIL, TAIL_FINGERS)
+            mos('p', 'tail', 'pbias', 'vin', 'vin', TAIL, TAIL_FINGERS, TAIL_FINGERS)
             + mos('p', 'out2', 'pbias', 'vin', 'vin', LOAD)
             + mos('p', 'sense', 'pbias', 'vin', 'vin', SENSE_P)
             + mos('p', 'senseb', 'sense', 'vin', 'vin', INVERTER_P)
             + mos('p', 'gate', 'senseb', 'vin', 'vin', PULLUP)
             + mos('p', 'gate', 'run', 'vin', 'vin', HOLD)
-            + mos('p', 'out2', 'runb', 'gate', 'vin', GATE_P, GATE_P_FINGERS))),
-        dict(type='p', tap_net='vin', taps=False, items=(
-            pair_dummy + interleave(pair_ref, pair_fb) + pair_dummy)),
+            + mos('p', 'out2', 'runb', 'gate', 'vin', GATE_P, GATE_P_FINGERS, GATE_P_FINGERS))),
     ]
-    ring = dict(type='n', net='vin', rows=[3])
+    ring = dict(type='n', net='vin', rows=[2])
     ports = ['vin', 'vss', 'pbias', 'nbias', 'ref', 'fb', 'out2', 'gate', 'load_a', 'load_b', 'run', 'runb']
-    return draw('litos_erramp', rows, ports, [ring])
+    return draw('litos_erramp', rows, ports, [ring], ERRAMP_ORDER)
 
 
 CELLS = {'litos_upshift': upshift, 'litos_trimdac': trimdac, 'litos_erramp': erramp}
