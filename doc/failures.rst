@@ -114,3 +114,25 @@ row's oxide now extends 0.3 um past the row and its NWell 0.62 um, and DRC is
 clean. The same run found single-track spines under the Metal4 minimum area
 (M4.d) and a notch between a tap's Metal1 and its riser (M1.b). Spines are
 now at least 0.6 um long and the riser takes the tap's full Metal1 width.
+
+Phase margin lost to the trim DAC's bit nodes
+---------------------------------------------
+
+With the drawn core extracted, the loop bench gave 37.6 degrees of phase
+margin at tt, 20 mA and 10 mOhm against 57.8 on the schematic. Extracting one
+cell at a time showed that the amplifier alone keeps 58.4 degrees and that the
+DAC alone costs the 20 degrees. The DAC switches run in triode, so each bit
+node (d4 to d0) sits on load_a or load_b, and the first layout gave those nodes
+up to 118 fF of wiring: 10 unit columns, 110 um wide rows and tracks at the
+minimum pitch. Spreading the tracks and the spines of the bit nodes and
+turning the units upright, in a 2 x 16 array, brought the bit nodes to 11 to
+25 fF and the margin to 52.3 degrees at tt, 20 mA. At ff_hot the lowest is
+50.3 degrees (1 mA), and at ss_cold 45.3 degrees (20 mA, 10 mOhm). The
+schematic has no estimated load on the bit nodes, so it does not show this.
+
+Open: at ss_cold and 1 mA the loop bench's operating point fails on the
+extracted amplifier and falls back to its 200 us transient, which had not
+finished after 10 minutes. The schematic converges there in 45 s. The same
+failure remains with the dummies, the wiring capacitors and the junction
+areas taken out of the extracted netlist, so it comes from the amplifier
+drawn as separate fingers (pair, mirror and tail), not from the wiring.
