@@ -134,5 +134,7 @@ Open: at ss_cold and 1 mA the loop bench's operating point fails on the
 extracted amplifier and falls back to its 200 us transient, which had not
 finished after 10 minutes. The schematic converges there in 45 s. The same
 failure remains with the dummies, the wiring capacitors and the junction
-areas taken out of the extracted netlist, so it comes from the amplifier
-drawn as separate fingers (pair, mirror and tail), not from the wiring.
+areas taken out of the extracted netlist, so it comes from the way that
+netlist states the same devices (separate fingers, in another order), not
+from the wiring. The operating point there needs a firmer start than the
+bench's present node settings.
