@@ -57,10 +57,6 @@ TURNED_GAP = 1.1
 TAP_PITCH = 15.0
 TRACK = 0.3
 TRACK_PITCH = 0.62
-
-# the bit nodes reach load_a and load_b through switches in triode, so their
-# wiring loads the first stage: the array's tracks and spines are spaced out
-DAC_TRACK_PITCH = 1.0
 STUB = 0.26
 VIA = 0.19
 PAD = 0.31
@@ -69,6 +65,10 @@ SPINE_PITCH = 0.62
 ROW_CLEAR = 1.4
 RING = 0.4
 RING_CLEAR = 1.2
+
+# the bit nodes reach load_a and load_b through switches in triode, so their
+# wiring loads the first stage: the array's tracks and spines are spaced out
+DAC_TRACK_PITCH = 1.0
 
 LAYERS = {
     'activ': (1, 0), 'poly': (5, 0), 'cont': (6, 0), 'metal1': (8, 0), 'psd': (14, 0),
@@ -221,7 +221,7 @@ def draw(name, rows, ports, rings=(), order=()):
                     nets.append(item[key])
         if row['tap_net'] not in nets:
             nets.append(row['tap_net'])
-    # spines and tracks follow order, then the ports, then the inner nets; '' in order leaves a slot free
+    # spines follow order, then the ports, then the inner nets, and an empty name leaves a slot free
     rank = list(order) + [net for net in ports if net not in order]
     nets.sort(key=lambda net: rank.index(net) if net in rank else len(rank))
     slots = [net for net in rank if net == '' or net in nets] + [net for net in nets if net not in rank]
