@@ -136,5 +136,8 @@ finished after 10 minutes. The schematic converges there in 45 s. The same
 failure remains with the dummies, the wiring capacitors and the junction
 areas taken out of the extracted netlist, so it comes from the way that
 netlist states the same devices (separate fingers, in another order), not
-from the wiring. The operating point there needs a firmer start than the
-bench's present node settings.
+from the wiring. The schematic itself is at the edge there: with only its
+input pair written as four single-finger devices, the operating point fails
+as well, and the fallback transient then settles (66.7 degrees). Added node
+settings for load_a, load_b, tail, pbias and nbias did not help the extracted
+netlist. The operating point there needs a firmer start than the bench has.
