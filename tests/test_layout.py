@@ -5,10 +5,10 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "layout"))
 import rules  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "layout" / "litos_amp.py"
 CELLS = ["litos_erramp", "litos_trimdac", "litos_upshift"]
 METAL_LABELS = {(8, 25), (10, 25), (30, 25), (50, 25), (67, 25)}
