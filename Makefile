@@ -1,9 +1,10 @@
 PYTHON ?= python3
 CONFIG := signoff/litos.toml
 CORNER ?= tt
+PYTHON_EXE ?= /opt/eda/bin/python3
 CROSSING_CORNERS := ss_hot,ff_cold,tt_wcs,tt_bcs
 
-.PHONY: all size bench sweep cal check crossings clean
+.PHONY: all size bench sweep cal check crossings gds layout layout-plot clean
 
 all: logic
 
@@ -30,6 +31,17 @@ crossings: logic
 	$(PYTHON) -m litos.crossings || status=1; \
 	signoff sim benches/crossings.toml loop startup --corner $(CROSSING_CORNERS) --out build/crossings || status=1; \
 	exit $$status
+
+# the drawn core: script, own rule checks, then the kit's DRC, extraction and LVS
+gds:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/litos_amp.py build/gds
+
+layout: gds
+	$(PYTHON) -m litos.layout_rules build/gds/litos_erramp.gds build/gds/litos_trimdac.gds build/gds/litos_upshift.gds
+	signoff run signoff/litos_amp.toml --only drc,lvs,pex
+
+layout-plot: gds
+	$(PYTHON_EXE) layout/plot.py build/gds doc/plots/litos_amp_layout.png
 
 clean:
 	rm -rf build

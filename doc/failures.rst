@@ -101,3 +101,43 @@ Open
   the unit's own deck gives 22.8 nA. Its tables are of 10 um wide devices,
   and a 0.5 um unit is weaker per micrometre than that. The LSB at tt is
   0.22 mV (reg bench), under the 0.25 to 0.45 mV of the accuracy budget.
+
+Substrate and well ties under the row's thick oxide
+---------------------------------------------------
+
+The first up-shifter from layout/litos_amp.py failed the kit's DRC with 7
+NW.e1 and 9 TGO.a errors. Each row was covered by one ThickGateOx rectangle
+drawn to the devices' outline, so the taps between the devices lay under it.
+An N+ well tie under ThickGateOx needs 0.62 um of NWell around it (NW.e1),
+and ThickGateOx must reach 0.27 um past every Activ it covers (TGO.a). The
+row's oxide now extends 0.3 um past the row and its NWell 0.62 um, and DRC is
+clean. The same run found single-track spines under the Metal4 minimum area
+(M4.d) and a notch between a tap's Metal1 and its riser (M1.b). Spines are
+now at least 0.6 um long and the riser takes the tap's full Metal1 width.
+
+Phase margin lost to the trim DAC's bit nodes
+---------------------------------------------
+
+With the drawn core extracted, the loop bench gave 37.6 degrees of phase
+margin at tt, 20 mA and 10 mOhm against 57.8 on the schematic. Extracting one
+cell at a time showed that the amplifier alone keeps 58.4 degrees and that the
+DAC alone costs the 20 degrees. The DAC switches run in triode, so each bit
+node (d4 to d0) sits on load_a or load_b, and the first layout gave those nodes
+up to 118 fF of wiring: 10 unit columns, 110 um wide rows and tracks at the
+minimum pitch. Spreading the tracks and the spines of the bit nodes and
+turning the units upright, in a 2 x 16 array, brought the bit nodes to 11 to
+25 fF and the margin to 52.3 degrees at tt, 20 mA. At ff_hot the lowest is
+50.3 degrees (1 mA), and at ss_cold 45.3 degrees (20 mA, 10 mOhm). The
+schematic has no estimated load on the bit nodes, so it does not show this.
+
+Open: at ss_cold and 1 mA the loop bench's operating point fails on the
+extracted amplifier and falls back to its 200 us transient, which had not
+finished after 10 minutes. The schematic converges there in 45 s. The same
+failure remains with the dummies, the wiring capacitors and the junction
+areas taken out of the extracted netlist, so it comes from the way that
+netlist states the same devices (separate fingers, in another order), not
+from the wiring. The schematic itself is at the edge there: with only its
+input pair written as four single-finger devices, the operating point fails
+as well, and the fallback transient then settles (66.7 degrees). Added node
+settings for load_a, load_b, tail, pbias and nbias did not help the extracted
+netlist. The operating point there needs a firmer start than the bench has.
