@@ -1,9 +1,12 @@
 LITOS power-up from enable, with the calibration logic in d_cosim
 
-.param iload=1m esr=0.01 hold=0 code=16
+.param iload=1m esr=0.01 hold=0 code=16 rsupply=1m
 .include spice/litos_core.sp
 .include benches/board.inc
-vvin vin 0 {vdd}
+
+* supply resistance, a few ohms in the cases that let the inrush pull vin down
+vvin supply 0 {vdd}
+rsupply supply vin {rsupply}
 vvlogic vlogic 0 {vlogic}
 vrefsrc refsrc 0 0.6
 .include benches/logic.inc
@@ -18,7 +21,7 @@ ven en 0 pwl(0 0 2u 0 2.01u {vlogic})
 .options method=gear
 .control
 set num_threads=1
-save vout vvin#branch vvlogic#branch ready run en t4 t3 t2 t1 t0
+save vout vin vvin#branch vvlogic#branch ready run en t4 t3 t2 t1 t0
 tran 10n 130u 0 50n
 
 let band = abs(v(vout) - 1.2) - 0.012
@@ -29,6 +32,12 @@ meas tran vout_v avg v(vout) from=120u to=130u
 meas tran vout_peak max v(vout) from=2u to=130u
 let supply_ma = -i(vvin)*1000
 meas tran peak_supply_ma max supply_ma from=2u to=130u
+meas tran vin_min_v min v(vin) from=2u to=130u
+
+* ready rises once
+let high = v(ready) gt 0.6
+let count = length(high)
+let ready_rises = mean(high[1,count-1] gt high[0,count-2]) * (count - 1)
 
 * ground current with the clock stopped: supply less load, plus vlogic
 let ground = -i(vvin) - v(vout)/@rload[resistance] - i(vvlogic)
@@ -51,5 +60,6 @@ echo "t_ready_us = $&t_ready_us"
 echo "iq_ua = $&iq_ua"
 echo "overshoot_mv = $&overshoot_mv"
 echo "peak_supply_ma = $&peak_supply_ma"
+echo "ready_rises = $&ready_rises"
 .endc
 .end

@@ -1,5 +1,5 @@
 * litos bias mirror and vin-ok detector
-.subckt litos_bias vin vss ibias pbias nbias vinok
+.subckt litos_bias vin vss vlogic ibias ref pbias nbias vin_ok
 
 * input diode, 20 squares so nbias sits near 0.8 v at 5 ua
 xmnd ibias ibias vss vss sg13_hv_nmos w=20u l=1u ng=2
@@ -12,27 +12,120 @@ xcf nbias vss cap_cmim w=30u l=30u
 xmnp pbias nbias vss vss sg13_hv_nmos w=20u l=1u ng=2
 xmpd pbias pbias vin vin sg13_hv_pmos w=4u l=2u
 
-* vin-ok detector
-* two pmos diodes and an nmos threshold sit between vin and the sense node,
-* so vinok rises near 2.3 v at tt and below 2.65 v at ss and -40 c
-xmpa vin va va vin sg13_hv_pmos w=1u l=4u
-* own well, so its threshold carries no body effect; tied to vin the trip was 2.96 v at ss cold
-xmpb va vb vb va sg13_hv_pmos w=2u l=2u
-xmns vb nbias vss vss sg13_hv_nmos w=2u l=4u
+* vin divider, 56 equal units of about 52 kohm
+* tr (14 units up) against ref trips at 2.4 v rising, tf (15 units) at 2.24 v falling
+* tb (8 units) against ref checks that ref is up, 0.47 v at 3.3 v of vin
+xrd1 vin d1 vss rppd w=0.5u l=100u
+xrd2 d1 d2 vss rppd w=0.5u l=100u
+xrd3 d2 d3 vss rppd w=0.5u l=100u
+xrd4 d3 d4 vss rppd w=0.5u l=100u
+xrd5 d4 d5 vss rppd w=0.5u l=100u
+xrd6 d5 d6 vss rppd w=0.5u l=100u
+xrd7 d6 d7 vss rppd w=0.5u l=100u
+xrd8 d7 d8 vss rppd w=0.5u l=100u
+xrd9 d8 d9 vss rppd w=0.5u l=100u
+xrd10 d9 d10 vss rppd w=0.5u l=100u
+xrd11 d10 d11 vss rppd w=0.5u l=100u
+xrd12 d11 d12 vss rppd w=0.5u l=100u
+xrd13 d12 d13 vss rppd w=0.5u l=100u
+xrd14 d13 d14 vss rppd w=0.5u l=100u
+xrd15 d14 d15 vss rppd w=0.5u l=100u
+xrd16 d15 d16 vss rppd w=0.5u l=100u
+xrd17 d16 d17 vss rppd w=0.5u l=100u
+xrd18 d17 d18 vss rppd w=0.5u l=100u
+xrd19 d18 d19 vss rppd w=0.5u l=100u
+xrd20 d19 d20 vss rppd w=0.5u l=100u
+xrd21 d20 d21 vss rppd w=0.5u l=100u
+xrd22 d21 d22 vss rppd w=0.5u l=100u
+xrd23 d22 d23 vss rppd w=0.5u l=100u
+xrd24 d23 d24 vss rppd w=0.5u l=100u
+xrd25 d24 d25 vss rppd w=0.5u l=100u
+xrd26 d25 d26 vss rppd w=0.5u l=100u
+xrd27 d26 d27 vss rppd w=0.5u l=100u
+xrd28 d27 d28 vss rppd w=0.5u l=100u
+xrd29 d28 d29 vss rppd w=0.5u l=100u
+xrd30 d29 d30 vss rppd w=0.5u l=100u
+xrd31 d30 d31 vss rppd w=0.5u l=100u
+xrd32 d31 d32 vss rppd w=0.5u l=100u
+xrd33 d32 d33 vss rppd w=0.5u l=100u
+xrd34 d33 d34 vss rppd w=0.5u l=100u
+xrd35 d34 d35 vss rppd w=0.5u l=100u
+xrd36 d35 d36 vss rppd w=0.5u l=100u
+xrd37 d36 d37 vss rppd w=0.5u l=100u
+xrd38 d37 d38 vss rppd w=0.5u l=100u
+xrd39 d38 d39 vss rppd w=0.5u l=100u
+xrd40 d39 d40 vss rppd w=0.5u l=100u
+xrd41 d40 tf vss rppd w=0.5u l=100u
+xrd42 tf tr vss rppd w=0.5u l=100u
+xrd43 tr d43 vss rppd w=0.5u l=100u
+xrd44 d43 d44 vss rppd w=0.5u l=100u
+xrd45 d44 d45 vss rppd w=0.5u l=100u
+xrd46 d45 d46 vss rppd w=0.5u l=100u
+xrd47 d46 d47 vss rppd w=0.5u l=100u
+xrd48 d47 tb vss rppd w=0.5u l=100u
+xrd49 tb d49 vss rppd w=0.5u l=100u
+xrd50 d49 d50 vss rppd w=0.5u l=100u
+xrd51 d50 d51 vss rppd w=0.5u l=100u
+xrd52 d51 d52 vss rppd w=0.5u l=100u
+xrd53 d52 d53 vss rppd w=0.5u l=100u
+xrd54 d53 d54 vss rppd w=0.5u l=100u
+xrd55 d54 d55 vss rppd w=0.5u l=100u
+xrd56 d55 vss vss rppd w=0.5u l=100u
 
-* ratioed stage, 0.3 ua pull-up against a 2 ua sink
-xmpu vy pbias vin vin sg13_hv_pmos w=0.5u l=4u
-xmnt vy vb vt vss sg13_hv_nmos w=2u l=1u
-xmne vt nbias vss vss sg13_hv_nmos w=8u l=1u
+* hysteresis, tr while vin-ok is low, tf once it is high
+xmsr tr goodb sense vss sg13_hv_nmos w=1u l=0.45u
+xmsf tf okv sense vss sg13_hv_nmos w=1u l=0.45u
 
-* keeps vy high when ibias is missing and both mirrors are off
-* a stack of four, about 0.2 ua, so the 2 ua sink still wins
-xmpl1 vl1 vss vin vin sg13_hv_pmos w=0.5u l=20u
-xmpl2 vl2 vss vl1 vin sg13_hv_pmos w=0.5u l=20u
-xmpl3 vl3 vss vl2 vin sg13_hv_pmos w=0.5u l=20u
-xmpl4 vy vss vl3 vin sg13_hv_pmos w=0.5u l=20u
+* vin comparator, 0.5 ua of tail
+* da rises when sense is above ref
+xmta taila pbias vin vin sg13_hv_pmos w=0.4u l=2u
+xmas loada sense taila vin sg13_hv_pmos w=2u l=2u
+xmar da ref taila vin sg13_hv_pmos w=2u l=2u
+xmla loada loada vss vss sg13_hv_nmos w=1u l=2u
+xmma da loada vss vss sg13_hv_nmos w=1u l=2u
 
-* output inverter
-xmpo vinok vy vin vin sg13_hv_pmos w=1u l=0.4u
-xmno vinok vy vss vss sg13_hv_nmos w=0.5u l=0.45u
+* ref comparator, db rises when ref is above tb
+xmtb tailb pbias vin vin sg13_hv_pmos w=0.4u l=2u
+xmbr loadb ref tailb vin sg13_hv_pmos w=2u l=2u
+xmbt db tb tailb vin sg13_hv_pmos w=2u l=2u
+xmlb loadb loadb vss vss sg13_hv_nmos w=1u l=2u
+xmmb db loadb vss vss sg13_hv_nmos w=1u l=2u
+
+* charge path, about 0.5 ua only while vin, ref, vlogic and ibias are all present
+* each condition is a gate that must be driven high, so the path is off by default
+xmca pc da cb vss sg13_hv_nmos w=1u l=1u
+xmcb cb db cv vss sg13_hv_nmos w=1u l=1u
+xmcv cv vlogic cs vss sg13_hv_nmos w=2u l=1u
+xmcs cs nbias vss vss sg13_hv_nmos w=2u l=1u
+xmcd pc pc vin vin sg13_hv_pmos w=1u l=2u
+xmcm good pc vin vin sg13_hv_pmos w=1u l=2u
+
+* filter, about 4 us from 1 pf against the charge path less the sink
+xcg good vss cap_cmim w=26u l=26u
+xmgs good nbias vss vss sg13_hv_nmos w=0.5u l=1u
+
+* fast discharge once the vin comparator falls
+xmna na pbias vin vin sg13_hv_pmos w=0.4u l=2u
+xmnn na da vss vss sg13_hv_nmos w=1u l=1u
+xmgd good na vss vss sg13_hv_nmos w=0.5u l=0.45u
+
+* empties the filter without ibias, tens of na from a quarter of vin
+xmgl1 good tr gl vss sg13_hv_nmos w=0.3u l=10u
+xmgl2 gl tr vss vss sg13_hv_nmos w=0.3u l=10u
+
+* two inverters square the filter ramp
+xmip goodb good vin vin sg13_hv_pmos w=0.5u l=2u
+xmin goodb good vss vss sg13_hv_nmos w=0.5u l=2u
+xmop okv goodb vin vin sg13_hv_pmos w=0.5u l=1u
+xmon okv goodb vss vss sg13_hv_nmos w=0.5u l=1u
+
+* vlogic reader
+* the pull-up alone cannot lift rd while vlogic rises in a few us, so the cap carries it
+xmrp rd vss vlogic vlogic sg13_hv_pmos w=0.3u l=10u
+xcr rd vlogic cap_cmim w=7u l=7u
+xmrn rd okv vss vss sg13_hv_nmos w=1u l=0.45u
+
+* output inverter, pmos wide for 1.08 v at -40 c
+xmvp vin_ok rd vlogic vlogic sg13_hv_pmos w=1u l=0.4u
+xmvn vin_ok rd vss vss sg13_hv_nmos w=0.5u l=0.45u
 .ends litos_bias

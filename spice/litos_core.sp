@@ -5,7 +5,7 @@
 + run cmp vin_ok
 
 * bias and vin-ok
-xbias vin vss ibias pbias nbias vinok litos_bias
+xbias vin vss vlogic ibias ref pbias nbias vin_ok litos_bias
 
 * amplifier, pass device and divider
 xamp vin vss pbias nbias ref fb out2 gate load_a load_b runh runhb litos_erramp
@@ -21,9 +21,8 @@ xup1 vin vss vlogic trim1 b1 b1b litos_upshift
 xup0 vin vss vlogic trim0 b0 b0b litos_upshift
 xuprun vin vss vlogic run runh runhb litos_upshift
 
-* comparator and vin-ok to the logic
+* comparator to the logic
 xdncmp vin vss vlogic nbias out2 runhb cmp litos_downshift
-xdnok vin vss vlogic nbias vinok vin vin_ok litos_downshift
 
 * estimated wire loads, about 0.1 ff/um of routed length
 cwgate gate vss 40f

@@ -17,8 +17,10 @@ xmpb outb out vin vin sg13_hv_pmos w=0.5u l=0.8u ng=1
 * the pull-up gates sit on vlogic and the diode lowers their source,
 * so they pass under 0.1 ua while vlogic is present and turn fully on without it
 xmpdd drop drop vin vin sg13_hv_pmos w=0.3u l=2u ng=1
-xmpd1 pull vlogic drop vin sg13_hv_pmos w=0.3u l=20u ng=1
-xmpd2 lost vlogic pull vin sg13_hv_pmos w=0.3u l=20u ng=1
+xmpd1a pull1 vlogic drop vin sg13_hv_pmos w=0.3u l=10u ng=1
+xmpd1b pull vlogic pull1 vin sg13_hv_pmos w=0.3u l=10u ng=1
+xmpd2a pull2 vlogic pull vin sg13_hv_pmos w=0.3u l=10u ng=1
+xmpd2b lost vlogic pull2 vin sg13_hv_pmos w=0.3u l=10u ng=1
 
 * holds lost low from 1.08 v of vlogic with ample margin
 xmnd lost vlogic vss vss sg13_hv_nmos w=0.5u l=1u ng=1

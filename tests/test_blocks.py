@@ -52,6 +52,35 @@ def test_downshift():
     assert 0 < result["delay_fall_ns"] < 500
     assert 0 < result["delay_rise_ns"] < 500
 
+    # out2 moves about 0.7 V from 1 to 20 mA, and the trip sits nearer its middle than a 10 mA trip would
+    assert 0 < result["run_level_error_mv"] <= result["run_level_error_10ma_mv"]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
+def test_bias(corner):
+    result = run("bias_tb.sp", corner)
+
+    # trips on a 3.6 mV/us ramp, under 2.7 V less the hysteresis
+    assert 2.3 < result["trip_rise_v"] < 2.55
+    assert 150 <= result["hysteresis_mv"] <= 220
+    assert result["early_max"] < 0.1
+    assert result["late_max"] < 0.1
+
+    # filter, and dips that stop at 1.5, 1.0 and 0.5 V
+    assert 2 < result["filter_us"] < 10
+    for name in ("dip15_max", "dip10_max", "dip05_max"):
+        assert result[name] < 0.1, name
+    assert result["after_dips"] > 0.9
+
+    # vlogic, ref and ibias must all be present
+    assert result["vlogic_at_ok"] > 0.8
+    assert result["ref_at_ok"] > 0.45
+    assert result["no_vin_max"] < 0.1
+    assert result["no_ibias_max"] < 0.1
+
+    # the bench's ibias and the bias diode take 10 uA of this
+    assert result["ivin_ua"] < 20
+
 
 def test_trimdac():
     result = run("trimdac_tb.sp")

@@ -20,7 +20,7 @@ cout out 0 5f
 * pass device on its own supply, drain at the regulated output
 vpsup psup 0 {vin}
 vpass drain 0 1.2
-xmpass drain in psup psup sg13_hv_pmos w=600u l=0.4u ng=60
+xmpass drain in psup psup sg13_hv_pmos w=550u l=0.4u ng=55
 
 .control
 set num_threads=1
@@ -38,7 +38,15 @@ meas dc out_in_low find level at=2.69
 meas dc ivin_peak max ivin
 meas dc ivin_in_high find ivin at=0
 meas dc ivin_in_low find ivin at=2.69
+meas dc vsg_1ma find vsource_gate when ipass=1m
+meas dc vsg_20ma find vsource_gate when ipass=20m
 let trip_offset = 1000 * (vsg_trip - vsg_10ma)
+
+* worst distance of the trip from the run level of out2 over 1 to 20 ma
+let run_level_error_mv = 1000 * max(abs(vsg_trip - vsg_1ma), abs(vsg_20ma - vsg_trip))
+let run_level_error_10ma_mv = 1000 * max(abs(vsg_10ma - vsg_1ma), abs(vsg_20ma - vsg_10ma))
+echo "run_level_error_mv = $&run_level_error_mv"
+echo "run_level_error_10ma_mv = $&run_level_error_10ma_mv"
 let ipass_trip_ma = 1000 * ipass_trip
 let ivin_peak_ua = 1e6 * ivin_peak
 let ivin_in_high_ua = 1e6 * ivin_in_high

@@ -1,0 +1,98 @@
+litos_bias vin-ok trips, hysteresis, filter and the conditions it waits for
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include spice/litos_bias.sp
+.param vin=3.3 vlogic=1.2
+.param ramp=1 steps=0 vlogic_late=0 vlogic_at=40u ref_late=0 ibias=5u
+.temp 27
+.options method=gear reltol=1e-4 rshunt=1e12
+
+* vin is a ramp of 3.6 mv/us to 3.6 v and back, plus a step at 2 us with dips to 1.5, 1.0 and 0.5 v
+vramp mid 0 pwl(0 0 1000u {3.6*ramp} 1100u {3.6*ramp} 2100u 0)
+vsup vin mid pwl(0 0 2u {vin*steps} 30u {vin*steps} 30.5u {1.5*steps} 40u {1.5*steps}
++ 40.5u {vin*steps} 70u {vin*steps} 70.5u {1.0*steps} 80u {1.0*steps}
++ 80.5u {vin*steps} 110u {vin*steps} 110.5u {0.5*steps} 120u {0.5*steps}
++ 120.5u {vin*steps} 150u {vin*steps})
+
+* vlogic is up from the start unless it rises late
+vlog vlogic 0 pwl(0 {vlogic*(1-vlogic_late)} {vlogic_at} {vlogic*(1-vlogic_late)} {vlogic_at+20u} {vlogic})
+vrefsrc refsrc 0 pwl(0 {0.6*(1-ref_late)} 40u {0.6*(1-ref_late)} 60u 0.6)
+rref refsrc ref 10k
+iibias vin ibias {ibias}
+cibias ibias 0 1p
+vnominal nominal 0 {vlogic}
+
+xdut vin 0 vlogic ibias ref pbias nbias vin_ok litos_bias
+cout vin_ok 0 5f
+
+.control
+set num_threads=1
+save vin vin_ok vlogic ref nominal vsup#branch
+
+* slow ramp up and down
+tran 100n 2100u
+let level = v(vin_ok) / v(nominal)
+meas tran trip_rise_v find v(vin) when level=0.5 rise=1
+meas tran trip_fall_v find v(vin) when level=0.5 fall=1
+meas tran early_max max level from=0 to=555u
+meas tran late_max max level from=1545u to=2100u
+let hysteresis_mv = 1000 * (trip_rise_v - trip_fall_v)
+echo "hysteresis_mv = $&hysteresis_mv"
+
+* dips from the corner's vin
+alterparam ramp=0
+alterparam steps=1
+reset
+tran 20n 150u
+let level = v(vin_ok) / v(nominal)
+meas tran t_ok find time when level=0.5 rise=1
+meas tran dip15_max max level from=34u to=40u
+meas tran dip10_max max level from=74u to=80u
+meas tran dip05_max max level from=114u to=120u
+meas tran after_dips find level at=150u
+meas tran ivin avg vsup#branch from=20u to=30u
+let filter_us = 1e6 * (t_ok - 1.2u)
+let ivin_ua = -1e6 * ivin
+echo "filter_us = $&filter_us"
+echo "ivin_ua = $&ivin_ua"
+
+* vlogic from 40 to 60 us
+alterparam vlogic_late=1
+reset
+tran 20n 100u
+let level = v(vin_ok) / v(nominal)
+meas tran t_vlogic when v(vlogic)=1.0 rise=1
+meas tran t_ok_vlogic when level=0.5 rise=1
+meas tran vlogic_at_ok find v(vlogic) when level=0.5 rise=1
+let vlogic_hold_us = 1e6 * (t_ok_vlogic - t_vlogic)
+echo "vlogic_hold_us = $&vlogic_hold_us"
+
+* ref from 40 to 60 us
+alterparam vlogic_late=0
+alterparam ref_late=1
+reset
+tran 20n 100u
+let level = v(vin_ok) / v(nominal)
+meas tran ref_at_ok find v(ref) when level=0.5 rise=1
+
+* vlogic from 0 to 20 us while vin is at 0
+alterparam ref_late=0
+alterparam steps=0
+alterparam vlogic_late=1
+alterparam vlogic_at=0
+reset
+tran 20n 40u
+let level = v(vin_ok) / v(nominal)
+meas tran no_vin_max max level from=0 to=40u
+
+* ibias missing
+alterparam steps=1
+alterparam vlogic_late=0
+alterparam ibias=0
+reset
+tran 20n 60u
+let level = v(vin_ok) / v(nominal)
+meas tran no_ibias_max max level from=0 to=60u
+.endc
+.end
