@@ -31,18 +31,18 @@ set num_threads=1
 save vout ready vlogic vin_ok ref half t4 t3 t2 t1 t0
 
 * vin up with vlogic at 0, then vlogic late
-tran 10n 110u 0 50n
+tran 10n 130u 0 50n
 meas tran no_vlogic_vout_max_v max v(vout) from=0 to=40u
 meas tran t_vlogic_half when v(vlogic)=v(half) rise=1
 meas tran t_vin_ok_half when v(vin_ok)=v(half) rise=1
-meas tran vlogic_late_vout_v avg v(vout) from=100u to=110u
+meas tran vlogic_late_vout_v avg v(vout) from=120u to=130u
 let vlogic_late_reset_us = (t_vin_ok_half - t_vlogic_half)*1e6
 echo "vlogic_late_reset_us = $&vlogic_late_reset_us"
-meas tran vl4 find v(t4) at=105u
-meas tran vl3 find v(t3) at=105u
-meas tran vl2 find v(t2) at=105u
-meas tran vl1 find v(t1) at=105u
-meas tran vl0 find v(t0) at=105u
+meas tran vl4 find v(t4) at=125u
+meas tran vl3 find v(t3) at=125u
+meas tran vl2 find v(t2) at=125u
+meas tran vl1 find v(t1) at=125u
+meas tran vl0 find v(t0) at=125u
 let vlogic_late_code = 16*(vl4 gt 0.6) + 8*(vl3 gt 0.6) + 4*(vl2 gt 0.6) + 2*(vl1 gt 0.6) + (vl0 gt 0.6)
 echo "vlogic_late_code = $&vlogic_late_code"
 

@@ -123,7 +123,10 @@ xmon okv goodb vss vss sg13_hv_nmos w=0.5u l=1u
 * the pull-up alone cannot lift rd while vlogic rises in a few us, so the cap carries it
 xmrp rd vss vlogic vlogic sg13_hv_pmos w=0.3u l=10u
 xcr rd vlogic cap_cmim w=7u l=7u
-xmrn rd okv vss vss sg13_hv_nmos w=1u l=0.45u
+* a weak reader, so okv must rise well above one threshold: a vin that dips to
+* 0.7 v at ss and -40 c leaves okv at vin while the vin side is too slow to clear it
+xmrn1 rd okv rn vss sg13_hv_nmos w=0.3u l=10u
+xmrn2 rn okv vss vss sg13_hv_nmos w=0.3u l=10u
 
 * output inverter, pmos wide for 1.08 v at -40 c
 xmvp vin_ok rd vlogic vlogic sg13_hv_pmos w=1u l=0.4u

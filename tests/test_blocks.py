@@ -66,9 +66,9 @@ def test_bias(corner):
     assert result["early_max"] < 0.1
     assert result["late_max"] < 0.1
 
-    # filter, and dips that stop at 1.5, 1.0 and 0.5 V
+    # filter, and dips that stop at 1.5, 1.0, 0.7 and 0.5 V
     assert 2 < result["filter_us"] < 10
-    for name in ("dip15_max", "dip10_max", "dip05_max"):
+    for name in ("dip15_max", "dip10_max", "dip07_max", "dip05_max"):
         assert result[name] < 0.1, name
     assert result["after_dips"] > 0.9
 

@@ -8,14 +8,14 @@ litos_bias vin-ok trips, hysteresis, filter and the conditions it waits for
 .temp 27
 .options method=gear reltol=1e-4 rshunt=1e12
 
-* vin is a ramp of 3.6 mv/us to 3.6 v and back, plus a step at 2 us with dips to 1.5, 1.0 and 0.5 v
+* vin is a ramp of 3.6 mv/us to 3.6 v and back, plus a step at 2 us with dips to 1.5, 1.0, 0.7 and 0.5 v
 vramp mid 0 pwl(0 0 1000u {3.6*ramp} 1100u {3.6*ramp} 2100u 0)
 vsup vin mid pwl(0 0 2u {vin*steps} 30u {vin*steps} 30.5u {1.5*steps} 40u {1.5*steps}
 + 40.5u {vin*steps} 70u {vin*steps} 70.5u {1.0*steps} 80u {1.0*steps}
-+ 80.5u {vin*steps} 110u {vin*steps} 110.5u {0.5*steps} 120u {0.5*steps}
-+ 120.5u {vin*steps} 150u {vin*steps})
++ 80.5u {vin*steps} 110u {vin*steps} 110.5u {0.7*steps} 120u {0.7*steps}
++ 120.5u {vin*steps} 150u {vin*steps} 150.5u {0.5*steps} 160u {0.5*steps}
++ 160.5u {vin*steps} 190u {vin*steps})
 
-* vlogic is up from the start unless it rises late
 vlog vlogic 0 pwl(0 {vlogic*(1-vlogic_late)} {vlogic_at} {vlogic*(1-vlogic_late)} {vlogic_at+20u} {vlogic})
 vrefsrc refsrc 0 pwl(0 {0.6*(1-ref_late)} 40u {0.6*(1-ref_late)} 60u 0.6)
 rref refsrc ref 10k
@@ -44,13 +44,14 @@ echo "hysteresis_mv = $&hysteresis_mv"
 alterparam ramp=0
 alterparam steps=1
 reset
-tran 20n 150u
+tran 20n 190u
 let level = v(vin_ok) / v(nominal)
 meas tran t_ok find time when level=0.5 rise=1
 meas tran dip15_max max level from=34u to=40u
 meas tran dip10_max max level from=74u to=80u
-meas tran dip05_max max level from=114u to=120u
-meas tran after_dips find level at=150u
+meas tran dip07_max max level from=114u to=120u
+meas tran dip05_max max level from=154u to=160u
+meas tran after_dips find level at=190u
 meas tran ivin avg vsup#branch from=20u to=30u
 let filter_us = 1e6 * (t_ok - 1.2u)
 let ivin_ua = -1e6 * ivin
