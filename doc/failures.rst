@@ -101,3 +101,40 @@ Open
   the unit's own deck gives 22.8 nA. Its tables are of 10 um wide devices,
   and a 0.5 um unit is weaker per micrometre than that. The LSB at tt is
   0.22 mV (reg bench), under the 0.25 to 0.45 mV of the accuracy budget.
+
+VIN-ok reader held by its own diode
+-----------------------------------
+
+The first VLOGIC reader of the new VIN-ok detector put an NMOS diode under the
+reading NMOS, to ask okv for two thresholds. At ss and -40 C the block deck
+(`python3 tests/blockrun.py bias_tb.sp ss_cold`) never saw vin_ok rise: rd
+cannot fall below the diode's own gate voltage, 0.67 V there, and the output
+inverter did not switch from it. The diode is gone. The reader is now two
+0.3/10 um NMOS in series against one 0.3/10 um PMOS, which asks okv for about
+one threshold and a few hundred millivolts.
+
+vin_ok high through a dip to 0.7 V at ss_cold
+---------------------------------------------
+
+With that reader as one 1/0.45 um NMOS, `signoff sim signoff/litos.toml
+sequences_dip --corner ss_cold` kept ready at 1.08 V for 7 us of a dip of VIN
+to 0.7 V. At 0.7 V and -40 C the vin comparator and its discharge stage have
+no drive, so the filter node only empties through its 0.12 uA sink, while okv
+follows VIN and one NMOS threshold read 0.7 V as high. The weak two-device
+reader above reads it low, and the same run gives ready at 0 V in both dips.
+
+vin_ok rising with VLOGIC before VIN
+------------------------------------
+
+With VLOGIC rising over 20 us and VIN at 0, the reader's pull-up alone could
+not lift rd as fast as VLOGIC rose, and vin_ok followed VLOGIC to 11% of it
+(bias_tb.sp at tt). A 73 fF cap_cmim from rd to VLOGIC now carries rd up, and
+the same case stays under 6% at every corner.
+
+Parameters inside .control
+--------------------------
+
+The first bias_tb.sp divided by `{vlogic}` in its control section, and ngspice
+stopped with "Can't evaluate". Braces are not expanded there. The decks now
+read the nominal VLOGIC from a source of their own (vnominal, vhalf) and
+compare against its node.

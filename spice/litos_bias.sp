@@ -109,7 +109,7 @@ xmna na pbias vin vin sg13_hv_pmos w=0.4u l=2u
 xmnn na da vss vss sg13_hv_nmos w=1u l=1u
 xmgd good na vss vss sg13_hv_nmos w=0.5u l=0.45u
 
-* empties the filter without ibias, tens of na from a quarter of vin
+* weak leak from a quarter of vin, empties the filter without ibias
 xmgl1 good tr gl vss sg13_hv_nmos w=0.3u l=10u
 xmgl2 gl tr vss vss sg13_hv_nmos w=0.3u l=10u
 
