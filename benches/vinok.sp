@@ -1,7 +1,7 @@
 LITOS vin-ok trips and hysteresis of litos_bias alone, VIN ramped at 3 mV/us
 
-* vin from 2.0 v to 2.6 v and back
-vvin vin 0 pwl(0 2.0 5u 2.0 205u 2.6 215u 2.6 415u 2.0)
+* vin from 2.0 v to 2.6 v and back, then up to the corner's supply
+vvin vin 0 pwl(0 2.0 5u 2.0 205u 2.6 215u 2.6 415u 2.0 416u {vdd})
 vvlogic vlogic 0 {vlogic}
 vnominal nominal 0 {vlogic}
 vrefsrc refsrc 0 0.6
@@ -19,8 +19,8 @@ cvin_ok vin_ok 0 5f
 .options method=gear
 .control
 set num_threads=1
-save vin vin_ok nominal
-tran 50n 415u
+save vin vin_ok nominal vvin#branch
+tran 50n 440u
 let level = v(vin_ok) / v(nominal)
 meas tran trip_rise_v find v(vin) when level=0.5 rise=1
 meas tran trip_fall_v find v(vin) when level=0.5 fall=1
@@ -28,5 +28,11 @@ let hysteresis_mv = 1000 * (trip_rise_v - trip_fall_v)
 let trip_headroom_mv = 1000 * (2.7 - trip_rise_v) - hysteresis_mv
 echo "hysteresis_mv = $&hysteresis_mv"
 echo "trip_headroom_mv = $&trip_headroom_mv"
+
+* supply current once ok, the bench's 5 ua of ibias included
+meas tran ivin avg vvin#branch from=430u to=440u
+meas tran ok_level find level at=440u
+let ivin_ua = -1e6 * ivin
+echo "ivin_ua = $&ivin_ua"
 .endc
 .end

@@ -78,11 +78,12 @@ xmsf tf okv sense vss sg13_hv_nmos w=1u l=0.45u
 
 * vin comparator, 0.5 ua of tail
 * da rises when sense is above ref
+* the divider multiplies its offset by four, so pair and mirror are 16 and 8 um2
 xmta taila pbias vin vin sg13_hv_pmos w=0.4u l=2u
-xmas loada sense taila vin sg13_hv_pmos w=2u l=2u
-xmar da ref taila vin sg13_hv_pmos w=2u l=2u
-xmla loada loada vss vss sg13_hv_nmos w=1u l=2u
-xmma da loada vss vss sg13_hv_nmos w=1u l=2u
+xmas loada sense taila vin sg13_hv_pmos w=4u l=4u
+xmar da ref taila vin sg13_hv_pmos w=4u l=4u
+xmla loada loada vss vss sg13_hv_nmos w=2u l=4u
+xmma da loada vss vss sg13_hv_nmos w=2u l=4u
 
 * ref comparator, db rises when ref is above tb
 xmtb tailb pbias vin vin sg13_hv_pmos w=0.4u l=2u
