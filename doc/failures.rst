@@ -110,8 +110,8 @@ reading NMOS, to ask okv for two thresholds. At ss and -40 C the block deck
 (`python3 tests/blockrun.py bias_tb.sp ss_cold`) never saw vin_ok rise: rd
 cannot fall below the diode's own gate voltage, 0.67 V there, and the output
 inverter did not switch from it. The diode is gone. The reader is now two
-0.3/10 um NMOS in series against one 0.3/10 um PMOS, which asks okv for about
-one threshold and a few hundred millivolts.
+0.3/10 um NMOS in series against one 0.3/10 um PMOS, so okv must rise well
+above one threshold before rd falls.
 
 vin_ok high through a dip to 0.7 V at ss_cold
 ---------------------------------------------
@@ -119,7 +119,7 @@ vin_ok high through a dip to 0.7 V at ss_cold
 With that reader as one 1/0.45 um NMOS, `signoff sim signoff/litos.toml
 sequences_dip --corner ss_cold` kept ready at 1.08 V for 7 us of a dip of VIN
 to 0.7 V. At 0.7 V and -40 C the vin comparator and its discharge stage have
-no drive, so the filter node only empties through its 0.12 uA sink, while okv
+no drive, so the filter node only empties through its small nbias sink, while okv
 follows VIN and one NMOS threshold read 0.7 V as high. The weak two-device
 reader above reads it low, and the same run gives ready at 0 V in both dips.
 
