@@ -72,6 +72,10 @@ xrd54 d53 d54 vss rppd w=0.5u l=100u
 xrd55 d54 d55 vss rppd w=0.5u l=100u
 xrd56 d55 vss vss rppd w=0.5u l=100u
 
+* ref for both comparators through 13 kohm, so the amplifier's reference stays
+* clear of their gates; with them on ref directly, reg at tt stopped on one seed
+xrr ref refd vss rppd w=0.5u l=25u
+
 * hysteresis, tr while vin-ok is low, tf once it is high
 xmsr tr goodb sense vss sg13_hv_nmos w=1u l=0.45u
 xmsf tf okv sense vss sg13_hv_nmos w=1u l=0.45u
@@ -81,13 +85,13 @@ xmsf tf okv sense vss sg13_hv_nmos w=1u l=0.45u
 * the divider multiplies its offset by four, so pair and mirror are 16 and 8 um2
 xmta taila pbias vin vin sg13_hv_pmos w=0.4u l=2u
 xmas loada sense taila vin sg13_hv_pmos w=4u l=4u
-xmar da ref taila vin sg13_hv_pmos w=4u l=4u
+xmar da refd taila vin sg13_hv_pmos w=4u l=4u
 xmla loada loada vss vss sg13_hv_nmos w=2u l=4u
 xmma da loada vss vss sg13_hv_nmos w=2u l=4u
 
 * ref comparator, db rises when ref is above tb
 xmtb tailb pbias vin vin sg13_hv_pmos w=0.4u l=2u
-xmbr loadb ref tailb vin sg13_hv_pmos w=2u l=2u
+xmbr loadb refd tailb vin sg13_hv_pmos w=2u l=2u
 xmbt db tb tailb vin sg13_hv_pmos w=2u l=2u
 xmlb loadb loadb vss vss sg13_hv_nmos w=1u l=2u
 xmmb db loadb vss vss sg13_hv_nmos w=1u l=2u
