@@ -138,3 +138,14 @@ The first bias_tb.sp divided by `{vlogic}` in its control section, and ngspice
 stopped with "Can't evaluate". Braces are not expanded there. The decks now
 read the nominal VLOGIC from a source of their own (vnominal, vhalf) and
 compare against its node.
+
+Reg stopped on node ref at tt
+-----------------------------
+
+With both vin-ok comparators on ref directly, `signoff sim signoff/litos.toml
+reg --corner tt --samples 10 -j 1` stopped on sample 7 with 'timestep too
+small' at 15.5 us, on node ref, at a clock edge of the search. The same deck
+with ref taken to the comparators through 13 kOhm of rppd ran past that
+point. The comparators now sit behind that resistor. Note that every change of
+the netlist moves the mismatch draws, so a sample number names a different
+draw after each change.
