@@ -146,6 +146,9 @@ With both vin-ok comparators on ref directly, `signoff sim signoff/litos.toml
 reg --corner tt --samples 10 -j 1` stopped on sample 7 with 'timestep too
 small' at 15.5 us, on node ref, at a clock edge of the search. The same deck
 with ref taken to the comparators through 13 kOhm of rppd ran past that
-point. The comparators now sit behind that resistor. Note that every change of
-the netlist moves the mismatch draws, so a sample number names a different
-draw after each change.
+point, but the whole run at three corners then stopped on tt samples 6, 8 and
+9, again on ref at clock edges. With 1 pF from the comparators' side of the
+resistor to ground, the ten samples at tt all gave values. Note that every
+change of the netlist moves the mismatch draws, so a sample number names a
+different draw after each change, and ss_cold and ff_hot were not run again
+with the capacitor.

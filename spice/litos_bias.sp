@@ -72,9 +72,10 @@ xrd54 d53 d54 vss rppd w=0.5u l=100u
 xrd55 d54 d55 vss rppd w=0.5u l=100u
 xrd56 d55 vss vss rppd w=0.5u l=100u
 
-* ref for both comparators through 13 kohm, so the amplifier's reference stays
-* clear of their gates; with them on ref directly, reg at tt stopped on one seed
+* ref for both comparators through 13 kohm and 1 pf, so the amplifier's
+* reference stays clear of their gates
 xrr ref refd vss rppd w=0.5u l=25u
+xcrr refd vss cap_cmim w=26u l=26u
 
 * hysteresis, tr while vin-ok is low, tf once it is high
 xmsr tr goodb sense vss sg13_hv_nmos w=1u l=0.45u
