@@ -141,3 +141,54 @@ input pair written as four single-finger devices, the operating point fails
 as well, and the fallback transient then settles (66.7 degrees). Added node
 settings for load_a, load_b, tail, pbias and nbias did not help the extracted
 netlist. The operating point there needs a firmer start than the bench has.
+
+VIN-ok reader held by its own diode
+-----------------------------------
+
+The first VLOGIC reader of the new VIN-ok detector put an NMOS diode under the
+reading NMOS, to ask okv for two thresholds. At ss and -40 C the block deck
+(`python3 tests/blockrun.py bias_tb.sp ss_cold`) never saw vin_ok rise: rd
+cannot fall below the diode's own gate voltage, 0.67 V there, and the output
+inverter did not switch from it. The diode is gone. The reader is now two
+0.3/10 um NMOS in series against one 0.3/10 um PMOS, so okv must rise well
+above one threshold before rd falls.
+
+vin_ok high through a dip to 0.7 V at ss_cold
+---------------------------------------------
+
+With that reader as one 1/0.45 um NMOS, `signoff sim signoff/litos.toml
+sequences_dip --corner ss_cold` kept ready at 1.08 V for 7 us of a dip of VIN
+to 0.7 V. At 0.7 V and -40 C the vin comparator and its discharge stage have
+no drive, so the filter node only empties through its small nbias sink, while okv
+follows VIN and one NMOS threshold read 0.7 V as high. The weak two-device
+reader above reads it low, and the same run gives ready at 0 V in both dips.
+
+vin_ok rising with VLOGIC before VIN
+------------------------------------
+
+With VLOGIC rising over 20 us and VIN at 0, the reader's pull-up alone could
+not lift rd as fast as VLOGIC rose, and vin_ok followed VLOGIC to 11% of it
+(bias_tb.sp at tt). A 73 fF cap_cmim from rd to VLOGIC now carries rd up, and
+the same case stays under 6% at every corner.
+
+Parameters inside .control
+--------------------------
+
+The first bias_tb.sp divided by `{vlogic}` in its control section, and ngspice
+stopped with "Can't evaluate". Braces are not expanded there. The decks now
+read the nominal VLOGIC from a source of their own (vnominal, vhalf) and
+compare against its node.
+
+Reg stopped on node ref at tt
+-----------------------------
+
+With both vin-ok comparators on ref directly, `signoff sim signoff/litos.toml
+reg --corner tt --samples 10 -j 1` stopped on sample 7 with 'timestep too
+small' at 15.5 us, on node ref, at a clock edge of the search. The same deck
+with ref taken to the comparators through 13 kOhm of rppd ran past that
+point, but the whole run at three corners then stopped on tt samples 6, 8 and
+9, again on ref at clock edges. With 1 pF from the comparators' side of the
+resistor to ground, the ten samples at tt all gave values. Note that every
+change of the netlist moves the mismatch draws, so a sample number names a
+different draw after each change, and ss_cold and ff_hot were not run again
+with the capacitor.
