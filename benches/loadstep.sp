@@ -27,6 +27,14 @@ set num_threads=1
 * when an operating point fails, ngspice falls back to a transient of 10 us,
 * too short to charge 1 uF; 200 us from 1 ns steps reaches regulation
 optran 1 1 1 1n 200u 0
+op
+let vout_op = v(vout)
+let cap_op = v(n3)
+echo "vout_op_v = $&vout_op"
+echo "cap_op_v = $&cap_op"
+let op_ok = (abs(cap_op - vout_op) lt 1m) and (abs(vout_op - 1.2) lt 50m)
+echo "op_ok = $&op_ok"
+
 save vout n3
 tran 5n 60u 0 20n
 meas tran before avg v(vout) from=3u to=5u

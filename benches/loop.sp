@@ -76,6 +76,10 @@ meas ac phase_fc find loop_deg at=fc_hz
 meas ac a0_db find loop_db at=1
 meas ac a2_lin find stage2 at=1
 meas ac a1_lin find stage1 at=1
+let stage1_db = db(stage1)
+meas ac stage1_dc_db find stage1_db at=1
+let stage1_rel = stage1_db - stage1_dc_db
+meas ac pole1_hz when stage1_rel=-3.0103 fall=1
 
 let pm_deg = 180 + phase_fc
 let fc_khz = fc_hz/1000
@@ -86,5 +90,11 @@ echo "fc_khz = $&fc_khz"
 echo "loop_gain_db = $&a0_db"
 echo "a1_db = $&a1_db"
 echo "a2_db = $&a2_db"
+
+* first-stage pole at load_a against the crossover of this run
+let pole1_khz = pole1_hz/1000
+let pole1_ratio = pole1_hz/fc_hz
+echo "pole1_khz = $&pole1_khz"
+echo "pole1_ratio = $&pole1_ratio"
 .endc
 .end

@@ -55,8 +55,11 @@ let error_pct = maximum(errors)/1.2*100
 let offset_residual_mv = abs(offset_found)
 echo "error_pct = $&error_pct"
 echo "offset_residual_mv = $&offset_residual_mv"
+set found = "$&code"
+set offset_found = "$&offset_found"
 
-* the same amplifier at mid-scale and one code below, for the untrimmed offset and the lsb
+* the same amplifier held at mid-scale and one code below, for the untrimmed offset,
+* the lsb and the msb step
 alterparam hold=1
 alterparam code=16
 reset
@@ -71,11 +74,63 @@ save vout ref xcore.fb
 tran 10n 70u 0 50n
 let offset = (v(xcore.fb) - v(ref))*1000
 meas tran offset_below avg offset from=65u to=70u
+set offset_below = "$&offset_below"
+
+* neighbours of the found code, clamped to the dac range
+let lower = $found - 1
+let upper = $found + 1
+if lower lt 0
+  let lower = 0
+end
+if upper gt 31
+  let upper = 31
+end
+set lower = "$&lower"
+set upper = "$&upper"
+alterparam code=$lower
+reset
+save vout ref xcore.fb
+tran 10n 70u 0 50n
+let offset = (v(xcore.fb) - v(ref))*1000
+meas tran offset_lower avg offset from=65u to=70u
+set offset_lower = "$&offset_lower"
+alterparam code=$upper
+reset
+save vout ref xcore.fb
+tran 10n 70u 0 50n
+let offset = (v(xcore.fb) - v(ref))*1000
+meas tran offset_upper avg offset from=65u to=70u
 
 * figures
 let offset_untrimmed_mv = $offset_mid
-let lsb_mv = abs($offset_mid - offset_below)
+let lsb_mv = abs($offset_mid - $offset_below)
+let msb_step_mv = $offset_below - $offset_mid
 echo "offset_untrimmed_mv = $&offset_untrimmed_mv"
 echo "lsb_mv = $&lsb_mv"
+echo "msb_step_mv = $&msb_step_mv"
+
+* search quality: the offset falls as the code rises, so the local slope over the
+* neighbours places the code that nulls the offset; its nearest code within the dac
+* range is the best code, and code_miss counts the codes between it and the one found.
+* a slope that is not positive means a dac that does not move the offset the way the
+* search expects, and counts as a miss of the whole range
+let found = $found
+let slope = ($offset_lower - offset_upper)/($upper - $lower)
+let null_code = found + $offset_found/slope
+if null_code lt 0
+  let null_code = 0
+end
+if null_code gt 31
+  let null_code = 31
+end
+let best = floor(null_code + 0.5)
+let code_miss = abs(best - found)
+if slope le 0
+  let code_miss = 31
+end
+let null_code_error = null_code - found
+echo "step_local_mv = $&slope"
+echo "null_code_error = $&null_code_error"
+echo "code_miss = $&code_miss"
 .endc
 .end

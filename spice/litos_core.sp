@@ -30,8 +30,8 @@ cwgate gate vss 40f
 cwout2 out2 vss 10f
 cwfb fb vss 20f
 cwref ref vss 20f
-cwloada load_a vss 15f
-cwloadb load_b vss 15f
+cwloada load_a vss 40f
+cwloadb load_b vss 40f
 cwnbias nbias vss 30f
 cwpbias pbias vss 30f
 cwvout vout vss 50f

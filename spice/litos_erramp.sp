@@ -1,17 +1,19 @@
 * litos error amplifier with input mux, gate switch, hold and slew-rate enhancer
 .subckt litos_erramp vin vss pbias nbias ref fb out2 gate load_a load_b run runb
 
-* tail, eight times the 4u/2u bias diode for 40 ua
-* the current sets the first-stage pole, with the gain that the pair gives anyway
-xmt tail pbias vin vin sg13_hv_pmos w=32u l=2u ng=4
+* tail, sixteen times the 4u/2u bias diode for 80 ua
+* the first-stage pole rises with the current, the pair's gm1 less so
+xmt tail pbias vin vin sg13_hv_pmos w=64u l=2u ng=8
 
-* input pair, weak inversion for the most gm1 per ua
-xmpr load_b ref tail vin sg13_hv_pmos w=40u l=1u ng=4
-xmpf load_a fbin tail vin sg13_hv_pmos w=40u l=1u ng=4
+* input pair, 56 um2 each for about 0.85 mv of pair offset
+* l=0.7u for the pair's gds, which sets the load_a pole; 3 nm of length
+* mismatch already costs 0.4 mv a device here, so shorter buys little
+xmpr load_b ref tail vin sg13_hv_pmos w=80u l=0.7u ng=8
+xmpf load_a fbin tail vin sg13_hv_pmos w=80u l=0.7u ng=8
 
-* mirror load, long for matching and for low gm against the pair
-xmnb load_b load_b vss vss sg13_hv_nmos w=8u l=4u ng=1
-xmna load_a load_b vss vss sg13_hv_nmos w=8u l=4u ng=1
+* mirror load in strong inversion, so its gm and its share of the offset stay low
+xmnb load_b load_b vss vss sg13_hv_nmos w=16u l=4u ng=2
+xmna load_a load_b vss vss sg13_hv_nmos w=16u l=4u ng=2
 
 * second stage at 2.5 ua keeps gm2 low for the crossover and the gate load small
 * driver at the mirror's current density, so out2 balances without offset
