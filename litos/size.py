@@ -25,10 +25,10 @@ RZ_WIDTH = 2e-6
 POLE_RATIO = 3.0
 
 # error amplifier, as drawn in litos_erramp
-TAIL = 40e-6
+TAIL = 80e-6
 STAGE2 = 2.5e-6
-PAIR = {"width": 40e-6, "length": 1e-6, "vds": 0.85}
-MIRROR = {"width": 8e-6, "length": 4e-6, "vds": 1.1}
+PAIR = {"width": 80e-6, "length": 0.7e-6, "vds": 0.85}
+MIRROR = {"width": 16e-6, "length": 4e-6, "vds": 1.1}
 DRIVER = {"width": 1e-6, "length": 4e-6}
 LOAD = {"width": 2e-6, "length": 2e-6}
 
@@ -36,10 +36,10 @@ LOAD = {"width": 2e-6, "length": 2e-6}
 DIODE_CURRENT = 5e-6
 DIODE_WIDTH = 20e-6
 DIODE_LENGTH = 1e-6
-UNIT_WIDTH = 0.5e-6
+UNIT_WIDTH = 1.5e-6
 UNIT_VDS = 0.6
-LSB_INPUT = 0.2e-3
-UNIT_RANGE = (15e-9, 22e-9)
+LSB_INPUT = 0.45e-3
+UNIT_RANGE = (60e-9, 110e-9)
 
 
 class SizeError(Exception):
@@ -202,7 +202,7 @@ def size(vout, iload, cload, table_folder=None):
         figures[f"unit_{corner}_na"] = current * 1e9
         figures[f"lsb_{corner}_mv"] = 2 * current / amps[corner]["gm1"] * 1e3
     if not UNIT_RANGE[0] <= figures["unit_ff_hot_na"] * 1e-9 <= UNIT_RANGE[1]:
-        warnings.append(f"unit current {figures['unit_ff_hot_na']:.3g} nA at ff_hot is outside 15 to 22 nA")
+        warnings.append(f"unit current {figures['unit_ff_hot_na']:.3g} nA at ff_hot is outside {UNIT_RANGE[0] * 1e9:g} to {UNIT_RANGE[1] * 1e9:g} nA")
 
     params = {"litos_pass": {"ng": ng, "rzl": rzl}, "litos_trimdac": {"lu": lu}}
     return figures, params, warnings

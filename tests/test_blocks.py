@@ -56,8 +56,8 @@ def test_downshift():
 def test_trimdac():
     result = run("trimdac_tb.sp")
 
-    # the unit follows gm1 of the 40 ua tail, so 0.2 mv of input is about 20 to 40 na
-    assert 20 < result["unit_na"] < 40
+    # the unit follows gm1 of the 80 ua tail, so 0.34 mv of input is about 60 to 110 na
+    assert 60 < result["unit_na"] < 110
 
     # code 0, 16 and 31 in units
     assert result["ia_code0_units"] < 0.01

@@ -9,9 +9,9 @@ litos_trimdac unit current and steering at codes 0, 16 and 31
 ibias 0 nbias 5u
 xmnd nbias nbias 0 0 sg13_hv_nmos w=20u l=1u ng=2
 
-* both loads held at the gate-drain voltage of the amplifier mirror
-vla load_a 0 0.7
-vlb load_b 0 0.7
+* both loads held at the gate-drain voltage of the amplifier mirror at tt
+vla load_a 0 1.1
+vlb load_b 0 1.1
 
 * code bits at vin level, complements from the same code
 vb4 b4 0 {vin * (floor(code / 16) - 2 * floor(code / 32))}
