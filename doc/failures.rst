@@ -101,3 +101,54 @@ Open
   the unit's own deck gives 22.8 nA. Its tables are of 10 um wide devices,
   and a 0.5 um unit is weaker per micrometre than that. The LSB at tt is
   0.22 mV (reg bench), under the 0.25 to 0.45 mV of the accuracy budget.
+
+First-stage pole at a third of the crossover ratio planned
+------------------------------------------------------------
+
+The loop bench now prints the -3 dB point of the first stage, v(load_a) over
+v(fb) - v(ref). With the 40 uA tail and 15 fF on load_a it gave 1.86 MHz at
+ss_cold, 20 mA and 10 mOhm, 3.4 times the 551 kHz crossover, and 1.36 MHz
+with 40 fF (`signoff sim signoff/litos.toml loop --corner ss_cold --at
+iload=20e-3 --at esr=0.01`). About 68 fF already sat on load_a: the drain
+junctions of the pair and of the one-finger mirror, the driver's gate, the
+slew detector's gate and the wire. Larger pair and mirror areas for matching
+only added to it. The tail is now 80 uA with the pair at L = 0.7 um, whose
+output conductance raises the pole and lowers A1, and 40 fF is budgeted on
+load_a and load_b.
+
+Mirror in stronger inversion starved the pair
+---------------------------------------------
+
+A mirror of 8u/6u (30 uA a square) cuts the mirror's share of the offset and
+gave a pole ratio of 11 at ss_cold. Its higher VGS left the pair near triode
+at ff_hot: the loadstep bench there gave 148 mV of load regulation at 20 mA,
+and the crossover fell to 99 kHz. A 16u/6u mirror held regulation but gave
+53.7 mV of undershoot at ff_hot. The mirror stays at 10 uA a square (16u/4u,
+two fingers).
+
+Short pair lost to length mismatch
+----------------------------------
+
+A pair of 80u/0.5u gave a pole ratio of 29 at ss_cold, but an offset sigma of
+1.74 mV over 30 seeds at tt (DC runs of the amplifier, DAC and bias alone in a
+scratch deck, not kept). The kit draws 3 nm of length mismatch a device
+whatever its area, which is 0.6% of drain current at 0.5 um. The pair is
+0.7 um long.
+
+Wide DAC units on load_a
+------------------------
+
+Trim units of 2.5u/10u lowered the first-stage pole from 3.74 to 3.30 MHz at
+ss_cold. A closed switch is in triode, so the drains of every unit steered to
+load_a hang on that node. The units are 1.5u/8.3u, which keeps the pole near
+3.5 MHz and the step at the msb between 0.22 and 0.38 mV on the ss_cold seeds.
+
+Reg at ss_cold stops on four seeds
+----------------------------------
+
+With the resized amplifier, `signoff sim signoff/litos.toml reg --corner
+ss_cold --samples 10` stopped with 'timestep too small' at
+xcore.xdncmp.stage during the search on samples 1, 2, 8 and 10 (7.6 to
+9.6 us), where the earlier amplifier stopped on samples 7 and 9. The held-code
+runs of those samples still gave their offsets. The down-shifter's first
+stage is being reworked separately and is not changed here.
