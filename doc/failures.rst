@@ -152,3 +152,15 @@ xcore.xdncmp.stage during the search on samples 1, 2, 8 and 10 (7.6 to
 9.6 us), where the earlier amplifier stopped on samples 7 and 9. The held-code
 runs of those samples still gave their offsets. The down-shifter's first
 stage is being reworked separately and is not changed here.
+
+Loop operating point at ff, -40 C, 3.6 V (not fixed)
+----------------------------------------------------
+
+`signoff sim signoff/litos.toml loop --corner ff_hot --at temp=-40 --at
+iload=1e-3 --at esr=0.1` with the resized amplifier: the polarity runs pass,
+and the closed-loop `op` fails gmin and source stepping but its transient
+fallback settles (vout_op_v 1.1995, op_ok 1). The `ac` that follows computes
+its operating point again, fails the same way, and its transient fallback was
+still running after 10 minutes. Nodesets on load_a, load_b, the tail and the
+slew detector's two nodes did not change this (scratch copy, stopped after
+7 minutes). The bench still needs a start that survives this crossing.
