@@ -1,8 +1,9 @@
 * litos trim dac, 31 unit sinks in binary groups steered between load_a and load_b
 .subckt litos_trimdac vss nbias load_a load_b b4 b4b b3 b3b b2 b2b b1 b1b b0 b0b
-+ lu=8.3u
++ lu=5.5u
 
 * units are 1.5 um wide, so lu alone sets the current from the 5 ua bias diode
+* lu of 5.5 um spans about +-6.7 mv at ss_cold, four sigma of the seeds' offset
 * half the units hang on load_a through a closed switch, so wider units would cost pole
 * switches carry 1.5 ua at most, so minimum size is enough
 
