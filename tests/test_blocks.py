@@ -85,8 +85,8 @@ def test_bias(corner):
 def test_trimdac():
     result = run("trimdac_tb.sp")
 
-    # the unit follows gm1 of the 80 ua tail, so 0.34 mv of input is about 60 to 110 na
-    assert 60 < result["unit_na"] < 110
+    # 5.5 um units from the 5 ua bias diode, about 0.45 mv of input at ss_cold
+    assert 95 < result["unit_na"] < 160
 
     # code 0, 16 and 31 in units
     assert result["ia_code0_units"] < 0.01
