@@ -110,19 +110,14 @@ echo "lsb_mv = $&lsb_mv"
 echo "msb_step_mv = $&msb_step_mv"
 
 * search quality: the offset falls as the code rises, so the local slope over the
-* neighbours places the code that nulls the offset; its nearest code within the dac
-* range is the best code, and code_miss counts the codes between it and the one found.
+* neighbours places the code that nulls the offset, and code_miss counts the codes
+* between its nearest code and the one found. the null is not clamped to the dac's
+* range, so an offset beyond either end counts as a miss rather than as the rail code.
 * a slope that is not positive means a dac that does not move the offset the way the
 * search expects, and counts as a miss of the whole range
 let found = $found
 let slope = ($offset_lower - offset_upper)/($upper - $lower)
 let null_code = found + $offset_found/slope
-if null_code lt 0
-  let null_code = 0
-end
-if null_code gt 31
-  let null_code = 31
-end
 let best = floor(null_code + 0.5)
 let code_miss = abs(best - found)
 if slope le 0

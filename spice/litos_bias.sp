@@ -14,7 +14,6 @@ xmpd pbias pbias vin vin sg13_hv_pmos w=4u l=2u
 
 * vin divider, 56 equal units of about 52 kohm
 * tr (14 units up) against ref trips at 2.4 v rising, tf (15 units) at 2.24 v falling
-* tb (8 units) against ref checks that ref is up, 0.47 v at 3.3 v of vin
 xrd1 vin d1 vss rppd w=0.5u l=100u
 xrd2 d1 d2 vss rppd w=0.5u l=100u
 xrd3 d2 d3 vss rppd w=0.5u l=100u
@@ -62,8 +61,8 @@ xrd44 d43 d44 vss rppd w=0.5u l=100u
 xrd45 d44 d45 vss rppd w=0.5u l=100u
 xrd46 d45 d46 vss rppd w=0.5u l=100u
 xrd47 d46 d47 vss rppd w=0.5u l=100u
-xrd48 d47 tb vss rppd w=0.5u l=100u
-xrd49 tb d49 vss rppd w=0.5u l=100u
+xrd48 d47 d48 vss rppd w=0.5u l=100u
+xrd49 d48 d49 vss rppd w=0.5u l=100u
 xrd50 d49 d50 vss rppd w=0.5u l=100u
 xrd51 d50 d51 vss rppd w=0.5u l=100u
 xrd52 d51 d52 vss rppd w=0.5u l=100u
@@ -71,6 +70,16 @@ xrd53 d52 d53 vss rppd w=0.5u l=100u
 xrd54 d53 d54 vss rppd w=0.5u l=100u
 xrd55 d54 d55 vss rppd w=0.5u l=100u
 xrd56 d55 vss vss rppd w=0.5u l=100u
+
+* ref threshold, 3/7 of vlogic (0.46 to 0.57 v), because a fraction of vin
+* lets a ref that ramps with vin pass at any level
+xrt1 vlogic t1 vss rppd w=0.5u l=200u
+xrt2 t1 t2 vss rppd w=0.5u l=200u
+xrt3 t2 t3 vss rppd w=0.5u l=200u
+xrt4 t3 tb vss rppd w=0.5u l=200u
+xrt5 tb t5 vss rppd w=0.5u l=200u
+xrt6 t5 t6 vss rppd w=0.5u l=200u
+xrt7 t6 vss vss rppd w=0.5u l=200u
 
 * ref for both comparators through 13 kohm and 1 pf, so the amplifier's
 * reference stays clear of their gates
@@ -118,6 +127,17 @@ xmgd good na vss vss sg13_hv_nmos w=0.5u l=0.45u
 * weak leak from a quarter of vin, empties the filter without ibias
 xmgl1 good tr gl vss sg13_hv_nmos w=0.3u l=10u
 xmgl2 gl tr vss vss sg13_hv_nmos w=0.3u l=10u
+
+* vlogic-absent discharge, as in the up-shifter
+* the pull-up gates sit on vlogic and the diode lowers their source, so they
+* pass little while vlogic is present and empty the filter within a dropout
+xmldd ldrop ldrop vin vin sg13_hv_pmos w=0.3u l=2u
+xmlu1 lv1 vlogic ldrop vin sg13_hv_pmos w=0.3u l=10u
+xmlu2 lv2 vlogic lv1 vin sg13_hv_pmos w=0.3u l=10u
+xmlu3 lv3 vlogic lv2 vin sg13_hv_pmos w=0.3u l=10u
+xmlu4 lost_logic vlogic lv3 vin sg13_hv_pmos w=0.3u l=10u
+xmlh lost_logic vlogic vss vss sg13_hv_nmos w=0.5u l=1u
+xmld good lost_logic vss vss sg13_hv_nmos w=0.5u l=0.45u
 
 * two inverters square the filter ramp
 xmip goodb good vin vin sg13_hv_pmos w=0.5u l=2u

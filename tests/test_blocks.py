@@ -78,6 +78,12 @@ def test_bias(corner):
     assert result["no_vin_max"] < 0.1
     assert result["no_ibias_max"] < 0.1
 
+    # ref ramping with vin, and vlogic dropouts of 1, 5 and 20 us
+    assert result["track_ref_at_ok"] > 0.45
+    assert result["track_vin_at_ok"] > 2.3
+    for name in ("drop1_hold_us", "drop5_hold_us", "drop20_hold_us"):
+        assert result[name] > 1, name
+
     # the bench's ibias and the bias diode take 10 uA of this
     assert result["ivin_ua"] < 20
 

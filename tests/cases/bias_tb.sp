@@ -5,6 +5,7 @@ litos_bias vin-ok trips, hysteresis, filter and the conditions it waits for
 .include spice/litos_bias.sp
 .param vin=3.3 vlogic=1.2
 .param ramp=1 steps=0 vlogic_late=0 vlogic_at=40u ref_late=0 ibias=5u
+.param ref_track=0 ibias_off=1 drop_at=1 drop_len=5u
 .temp 27
 .options method=gear reltol=1e-4 rshunt=1e12
 
@@ -16,10 +17,14 @@ vsup vin mid pwl(0 0 2u {vin*steps} 30u {vin*steps} 30.5u {1.5*steps} 40u {1.5*s
 + 120.5u {vin*steps} 150u {vin*steps} 150.5u {0.5*steps} 160u {0.5*steps}
 + 160.5u {vin*steps} 190u {vin*steps})
 
-vlog vlogic 0 pwl(0 {vlogic*(1-vlogic_late)} {vlogic_at} {vlogic*(1-vlogic_late)} {vlogic_at+20u} {vlogic})
-vrefsrc refsrc 0 pwl(0 {0.6*(1-ref_late)} 40u {0.6*(1-ref_late)} 60u 0.6)
+vlog vlogic 0 pwl(0 {vlogic*(1-vlogic_late)} {vlogic_at} {vlogic*(1-vlogic_late)} {vlogic_at+20u} {vlogic}
++ {drop_at} {vlogic} {drop_at+0.5u} 0 {drop_at+0.5u+drop_len} 0 {drop_at+1u+drop_len} {vlogic})
+
+* ref may be late, or follow the vin ramp at 0.6 mv/us
+vrefsrc refsrc 0 pwl(0 {0.6*(1-ref_late)*(1-ref_track)} 40u {0.6*(1-ref_late)*(1-ref_track)}
++ 60u {0.6*(1-ref_track) + 0.036*ref_track} 1000u 0.6)
 rref refsrc ref 10k
-iibias vin ibias {ibias}
+iibias vin ibias pwl(0 {ibias} {ibias_off} {ibias} {ibias_off+1u} 0)
 cibias ibias 0 1p
 vnominal nominal 0 {vlogic}
 
@@ -95,5 +100,49 @@ reset
 tran 20n 60u
 let level = v(vin_ok) / v(nominal)
 meas tran no_ibias_max max level from=0 to=60u
+
+* ref following the vin ramp
+alterparam steps=0
+alterparam ramp=1
+alterparam ibias=5u
+alterparam ref_track=1
+reset
+tran 100n 1100u
+let level = v(vin_ok) / v(nominal)
+meas tran track_vin_at_ok find v(vin) when level=0.5 rise=1
+meas tran track_ref_at_ok find v(ref) when level=0.5 rise=1
+
+* vlogic dropouts of 1, 5 and 20 us at 70 us
+alterparam ref_track=0
+alterparam ramp=0
+alterparam steps=1
+alterparam drop_at=70u
+alterparam drop_len=1u
+reset
+tran 20n 110u
+let level = v(vin_ok) / v(nominal)
+let supply = v(vlogic) / v(nominal)
+meas tran t_back1 when supply=0.5 rise=1 from=70u
+meas tran t_ok1 when level=0.5 rise=1 from=70.5u
+let drop1_hold_us = 1e6 * (t_ok1 - t_back1)
+echo "drop1_hold_us = $&drop1_hold_us"
+alterparam drop_len=5u
+reset
+tran 20n 110u
+let level = v(vin_ok) / v(nominal)
+let supply = v(vlogic) / v(nominal)
+meas tran t_back5 when supply=0.5 rise=1 from=70u
+meas tran t_ok5 when level=0.5 rise=1 from=70.5u
+let drop5_hold_us = 1e6 * (t_ok5 - t_back5)
+echo "drop5_hold_us = $&drop5_hold_us"
+alterparam drop_len=20u
+reset
+tran 20n 130u
+let level = v(vin_ok) / v(nominal)
+let supply = v(vlogic) / v(nominal)
+meas tran t_back20 when supply=0.5 rise=1 from=70u
+meas tran t_ok20 when level=0.5 rise=1 from=70.5u
+let drop20_hold_us = 1e6 * (t_ok20 - t_back20)
+echo "drop20_hold_us = $&drop20_hold_us"
 .endc
 .end
