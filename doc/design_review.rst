@@ -147,8 +147,9 @@ Cases of the second review
      - high
      - a VLOGIC power-on reset that holds litos_cal in off until VLOGIC is
        valid
-     - not built yet; the rule is in the README's operation section and the
-       case is in signoff/pending
+     - vin_ok waits for VLOGIC, so the logic is held in off; rows
+       vlogic_late_reset and vlogic_late at every corner; a VLOGIC dropout
+       is R28
    * - C2
      - a brown-out with the clock stopped leaves the output off for good
      - high
@@ -160,17 +161,139 @@ Cases of the second review
        and keep a wrong code
      - high
      - let vin_ok rise only with REF above about 0.5 V
-     - sequences bench, row ref_late at tt (REF 50 us after VIN): 1.2005 V
-       with code 01110 against 01111 with REF present, within the row there.
-       The fix is not built and the case is in signoff/pending; the error at
-       ff_hot is not run yet
+     - vin_ok waits for REF above 3/7 of VLOGIC; rows ref_late and
+       ref_late_level at every corner; REF ramping with VIN is R26
+
+Findings on the first regulator
+-------------------------------
+
+A review of the first built regulator found R16 to R25, and a second reading
+of the as-built netlists found R26 to R29. Figures name the command that
+made them. Commands with --schematic ran before the drawn core was merged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 25 38
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - R16
+     - vin_ok and ready rise near 0.5 V of VIN on a slow ramp, and a dip
+       that stops between 0.5 and 1.5 V leaves ready high
+     - high
+     - new detector in litos_bias: vin_ok rises only through a charge path
+       whose every gate (VIN against REF, REF, VLOGIC, IBIAS) must be driven
+       high, so it is low by default
+     - block deck bias_tb.sp at the three corners (tests/test_blocks.py):
+       vin_ok below 0.1 of VLOGIC on the ramp below the trip and in dips to
+       1.5, 1.0, 0.7 and 0.5 V; rows ramp_ready_vin, ramp_ready_once,
+       dip_ready_falls and dip_ready_rises at every corner
+   * - R17
+     - trim range of 1.4 to 1.8 sigma; a seed at ss_cold ends at code 11111
+       with 1.60 mV left
+     - high
+     - 80u/0.7u pair, 16u/4u mirror, 1.5u/5.5u DAC units; reg prints the
+       MSB step
+     - `signoff sim signoff/litos.toml reg --corner ss_cold,ff_hot --samples
+       10 --schematic`: untrimmed -2.95 to 1.96 mV, residual at most
+       0.74 mV (ff_hot), LSB 0.34 to 0.57 mV at ss_cold (range at least
+       +-5.3 mV), MSB step 0.34 to 0.76 mV; rows msb_step and offset_residual
+       on every seed at every corner
+   * - R18
+     - loop bench stops at ff, -40 C, 3.6 V, 1 mA and 100 mOhm
+     - medium
+     - the new detector settles in the operating point; the fallback
+       transient takes 10 ns steps
+     - `signoff sim signoff/litos.toml loop --corner ff_hot --at temp=-40
+       --at iload=1e-3 --at esr=0.1 --schematic`: op_ok 1, 61.0 degrees, in
+       20 s; the crossings in doc/crossings.rst
+   * - R19
+     - trip from 1.86 to 2.61 V over corners
+     - medium
+     - the trip is a ratio of rppd units against REF: 2.41 V rising,
+       2.23 V falling at every corner
+     - row ramp_code_shift: the code found at the trip equals the code at
+       2.7 and 3.6 V at every corner; rows vinok_hysteresis and
+       vinok_headroom over 10 seeds at every corner
+   * - R20
+     - inrush of 64 to 108 mA while 1 uF charges
+     - information
+     - stated in the datasheet, which is not written yet
+     - startup bench prints peak_supply_ma
+   * - R21
+     - a rail code or a dead search passes every gating row
+     - high
+     - row search_code_miss on reg: codes between the one found and the
+       code that nulls the offset, placed from its two neighbours
+     - row search_code_miss at most 1 on every seed at every corner; the
+       fault tests/faults/comparator_node.patch (the comparator reads
+       load_a) fails it
+   * - R22
+     - no hysteresis, so the inrush through 2 Ohm restarts the regulator
+     - high
+     - 180 mV of hysteresis and a 4 us filter
+     - rows startup_supply_resistance and startup_supply_ready_once (3 Ohm,
+       1 and 20 mA) at every corner
+   * - R23
+     - first-stage pole only about five times fc(20 mA)
+     - high
+     - 80 uA tail, pair at L 0.7 um; 40 fF budgeted on load_a and load_b
+     - row first_stage_pole_ratio (at least 8 at 20 mA); phase_margin on
+       the extracted core
+   * - R24
+     - devices of 20 and 40 um length
+     - medium
+     - series devices of at most 10 um
+     - every sg13_hv device in spice/ has L at most 10 um and at most 10 um
+       a finger (read from the netlists)
+   * - R25
+     - reg stops at ss_cold on two seeds at the down-shifter's first stage
+     - high
+     - the down-shifter's 20 um stack split into 10 um devices; REF reaches
+       the detector's comparators through 13 kOhm and 1 pF
+     - `signoff sim signoff/litos.toml reg --corner ss_cold,ff_hot --samples
+       10 --schematic`: all 22 runs gave their figures
+   * - R26
+     - VIN and REF ramping together: both detector conditions are ratios
+       of VIN, so vin_ok rose at 1.04 to 1.13 V and the search kept code
+       00000 (+1.09 to +1.57% at the output)
+     - high
+     - REF is compared against 3/7 of VLOGIC, which does not follow VIN
+     - bias_tb.sp at the three corners with REF following the VIN ramp:
+       vin_ok rises at VIN 2.79 V and REF 0.466 V at ss_cold (3.10 V and
+       0.517 V at tt, 3.41 V and 0.570 V at ff_hot)
+   * - R27
+     - IBIAS lost while regulating at ss_cold: vin_ok stays high for
+       2.4 ms and the output reaches 2.60 V
+     - high
+     - a bias-absent detector that needs no bias; not built
+     - open in signoff/pending (ibias_loss)
+   * - R28
+     - a VLOGIC dropout under about 5 us gave the logic no reset
+     - medium
+     - a VLOGIC-absent detector on VIN, as in the up-shifter, empties the
+       filter
+     - bias_tb.sp at the three corners: vin_ok stays low 12.3 to 13.1 us
+       after a 1 us dropout, 8.3 to 9.1 us after 5 us and 3.3 to 4.3 us after
+       20 us
+   * - R29
+     - search_code_miss clamped the null to the DAC's range, so an offset
+       beyond it scored no miss
+     - medium
+     - the null is not clamped
+     - `signoff sim signoff/litos.toml reg --corner tt --schematic`:
+       code_miss 0 on the nominal run after the change; no planted case of
+       an offset beyond the range is built
 
 Changes to the plan
 -------------------
 
-The first transistor-level design departs from the plan in the points below.
-They have not yet had a review of their own, and that review stands in
-signoff/pending.
+The design departs from the plan in the points below. A reading of the
+as-built netlists against the specification, with simulations of its own,
+found R26 to R29 above in them.
 
 .. list-table::
    :header-rows: 1
@@ -180,19 +303,24 @@ signoff/pending.
      - Design
      - Reason
    * - first-stage tail 10 uA, second stage 50 uA
-     - tail 40 uA, second stage 2.5 uA
+     - tail 80 uA, second stage 2.5 uA
      - with 76 pF of Cc the zero needs Rz near 50 kOhm, and the crossover
        then asks for gm2 of some tens of uS; the tail puts the first-stage
-       pole near 3 MHz (see the design failures)
+       pole near 3.5 to 4 MHz (see the design failures)
    * - A1 about 30 dB, A2 about 35 dB
      - A1 47 to 49 dB, A2 39 to 48 dB (loop bench)
      - follows from the currents above
    * - DAC unit 15 to 22 nA
-     - 22.8 nA at tt (lu 8.7 um from `make size`)
-     - the unit follows gm1 of the larger tail
+     - 124 nA at tt (1.5/5.5 um, trimdac_tb.sp)
+     - the unit follows gm1 of the larger tail, and the range must cover
+       four offset sigmas at ss_cold
    * - litos_pass ports vin gate vout
      - vin gate vout vss
      - the rppd of Rz has a body terminal
+   * - VIN-ok from the down-shifter, about 2.4 V, IBIAS present
+     - litos_bias compares a VIN divider with REF, with hysteresis and a
+       filter, and waits for REF and VLOGIC
+     - R16, R19, R22 and the two cases of the second review
    * - litos_downshift without a rule for VIN absent
      - a VIN-absent detector on VLOGIC pulls the output low
      - without VIN its output read high (see the design failures)

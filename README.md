@@ -10,13 +10,12 @@ to the output, whose zero sits below crossover and whose pole with the gate
 capacitance sits well above it, from 1 to 20 mA.
 
 ```
- IBIAS ─► litos_bias ──► pbias, nbias                       VIN
-             └─ vinok ─► litos_downshift ─► vin_ok ─┐         │
-                                                    │    hold PMOS (run = 0)
- REF ─ 10 kΩ ─► ref ─┐                              ▼         │
+ IBIAS, VIN, VLOGIC, REF ─► litos_bias ──► pbias, nbias, vin_ok (VLOGIC level)
+                                                                     VIN
+ REF ─ 10 kΩ ─► ref ─┐                                                │
                      ├─► litos_erramp ─ out2 ─ gate switch ─ gate ─► litos_pass ─► vout ─┬─ 1 nH ─ 2 nH ─ ESR ─ 1 µF
- fb (run = 1) ───────┘      ▲   load_a, load_b      │                  (Rz, Cc to vout)    ├─ load, 1 to 20 mA
-  or ref (run = 0)          │                       └─► litos_downshift ─► cmp             └─ litos_divider ─► fb
+ fb (run = 1) ───────┘      ▲   load_a, load_b      │   hold PMOS (run = 0)    (Rz, Cc to vout)    ├─ load, 1 to 20 mA
+  or ref (run = 0)          │                       └─► litos_downshift ─► cmp                 └─ litos_divider ─► fb
                     litos_trimdac ◄─ litos_upshift × 5 ◄─ trim[4:0]
  clock, en, cmp, vin_ok ─► litos_cal (VLOGIC) ─► trim[4:0], run ─► litos_upshift ─► run, runb (VIN)
 ```
@@ -26,13 +25,13 @@ capacitance sits well above it, from 1 to 20 mA.
 | Cell | Contents | Ports |
 | --- | --- | --- |
 | litos_pass | pass PMOS (550 um, L 0.4 um), Rz (rppd, about 50 kOhm) and Cc (cap_cmim, 76 pF) from gate to vout | vin gate vout vss |
-| litos_erramp | PMOS pair on an NMOS mirror (40 uA tail), NMOS driver with PMOS load (2.5 uA), input mux, gate switch, hold PMOS, slew-rate enhancer | vin vss pbias nbias ref fb out2 gate load_a load_b run runb |
-| litos_bias | NMOS diode fed by IBIAS, PMOS bias diode, VIN-ok detector | vin vss ibias pbias nbias vinok |
+| litos_erramp | PMOS pair (80/0.7 um) on an NMOS mirror (16/4 um), 80 uA tail, NMOS driver with PMOS load (2.5 uA), input mux, gate switch, hold PMOS, slew-rate enhancer | vin vss pbias nbias ref fb out2 gate load_a load_b run runb |
+| litos_bias | NMOS diode fed by IBIAS, PMOS bias diode, VIN-ok detector (VIN divider against REF with hysteresis, REF against a VLOGIC divider, filter, VLOGIC reader) | vin vss vlogic ibias ref pbias nbias vin_ok |
 | litos_divider | four 30 kOhm rppd units, 1 um wide, common-centroid with dummies | vout fb vss |
-| litos_trimdac | 31 NMOS unit sinks steered between load_a and load_b | vss nbias load_a load_b b4 b4b b3 b3b b2 b2b b1 b1b b0 b0b |
+| litos_trimdac | 31 NMOS unit sinks (1.5/5.5 um) steered between load_a and load_b | vss nbias load_a load_b b4 b4b b3 b3b b2 b2b b1 b1b b0 b0b |
 | litos_upshift | VLOGIC to VIN shifter whose output is low without VLOGIC | vin vss vlogic in out outb |
 | litos_downshift | replica-of-pass input stage on VIN, VLOGIC output, low without VIN | vin vss vlogic nbias in en out |
-| litos_core | instances of the above with estimated wire loads | vin vss vlogic ibias ref vout sense trim4 to trim0 run cmp vin_ok |
+| litos_core | instances of the above with estimated wire loads between blocks | vin vss vlogic ibias ref vout sense trim4 to trim0 run cmp vin_ok |
 | litos_cal (rtl/) | synchroniser for en and vin_ok, 5-bit search, sequencer | clk en vin_ok cmp trim[4:0] run ready |
 
 sense is the divider top. Every bench ties it to vout except the loop bench,
@@ -91,9 +90,13 @@ to within 1%. Further targets:
 | `make bench B=loop CORNER=ss_cold` | runs one bench through `signoff sim` |
 | `make sweep P=rz` | maps phase margin and crossover against Rz at 1 and 20 mA, ss_cold and ff_hot, into doc/plots/rz_sweep.png |
 | `make logic` | builds the Verilator library of the calibration logic for d_cosim, once |
+| `make gds` | draws litos_erramp, litos_trimdac and litos_upshift into build/gds/ with layout/litos_amp.py |
+| `make layout` | `make gds`, then the latch-up reach and wide-line spacing check (litos/layout_rules.py), then the kit's DRC, Magic's extraction and LVS through `signoff run signoff/litos_amp.toml --only drc,lvs,pex` |
+| `make layout-plot` | writes doc/plots/litos_amp_layout.png from the GDS |
+| `make crossings` | runs the block decks, then loop and startup, at the crossings of the ranges (benches/crossings.toml); the results are in doc/crossings.rst |
 
 The project needs `signoff`, the sign-off command installed on the runner,
-with ngspice, Verilator, Icarus Verilog and Yosys. Its last line decides:
+with ngspice, Verilator, Icarus Verilog, Yosys, KLayout, Magic and Netgen. Its last line decides:
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed stands in signoff/pending. Python packages are in requirements.txt.
 
@@ -104,10 +107,11 @@ failed stands in signoff/pending. Python packages are in requirements.txt.
 | spice/ | one hand-written subcircuit a block; litos_core only instantiates them |
 | rtl/ | litos_cal, the synchroniser, search and sequencer, and its d_cosim wrapper |
 | benches/ | ngspice decks, one for each figure group of the specification, and their shared parts |
-| litos/ | sizing and sweep scripts |
-| signoff/ | the configuration, the locked limits and the pending list |
+| litos/ | sizing, sweep, crossing and layout-rule scripts |
+| layout/ | the klayout.db script that draws the core, and its plot |
+| signoff/ | the configurations (litos.toml for the regulator, litos_amp.toml for the drawn core), the locked limits and the pending list |
 | tests/ | unit and block tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | the design review table and the record of design failures |
+| doc/ | the design review table, the record of design failures and the crossings |
 
 ## Operation
 
@@ -124,7 +128,16 @@ once ready is high. A brown-out that takes vin_ok low therefore drops ready,
 and the search runs again as soon as the clock does. The benches gate the
 clock with ready in this way.
 
-VIN-ok rises with IBIAS present and VIN above 2.30 V at tt (2.61 V at ss and
--40 C, 1.86 V at ff and 125 C). With VLOGIC at 0 V the up-shifters hold run
-low and the output stays off. litos_cal must also be held in off until VLOGIC
-is valid, by a power-on reset that is not built yet (see signoff/pending).
+vin_ok is the logic's reset as well as its supply flag. It rises about 4 us
+after all of these hold: VIN above 2.41 V (a quarter of VIN against REF, so
+the trip follows REF and not the process), REF above 3/7 of VLOGIC (0.46 to
+0.57 V over the VLOGIC range), VLOGIC above about 0.9 V and IBIAS present. It
+falls once VIN drops under 2.23 V, which leaves about 180 mV of hysteresis
+against the regulator's own inrush through the supply's resistance. A VLOGIC
+dropout empties the filter, so vin_ok stays low for at least 3 us after
+VLOGIC returns and litos_cal starts again from off. With VLOGIC at 0 V the
+up-shifters hold run low and the output stays off.
+
+IBIAS lost while the regulator runs is not yet detected fast enough: at
+ss_cold vin_ok falls only after about 2.5 ms, and the output rises before it
+does (see signoff/pending).
