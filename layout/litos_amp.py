@@ -15,23 +15,23 @@ UP_INPUT_N = (0.5, 0.45)
 UP_PULLDOWN = (2.0, 0.45)
 UP_LATCH = (0.5, 0.8)
 UP_DROP = (0.3, 2.0)
-UP_DETECTOR = (0.3, 20.0)
-UP_DETECTOR_SEGMENTS = 1
+UP_DETECTOR = (0.3, 10.0)
+UP_DETECTOR_SEGMENTS = 2
 UP_HOLD = (0.5, 1.0)
 UP_RESET = (1.0, 0.45)
 
-DAC_UNIT = (0.5, 8.7)
+DAC_UNIT = (1.5, 5.5)
 DAC_SWITCH = (0.5, 0.45)
 DAC_MAP = ['4342434104342434',
            '4342434D14342434']
 
-TAIL = (32.0, 2.0)
-TAIL_FINGERS = 4
-PAIR = (40.0, 1.0)
-PAIR_FINGERS = 4
+TAIL = (64.0, 2.0)
+TAIL_FINGERS = 8
+PAIR = (80.0, 0.7)
+PAIR_FINGERS = 8
 PAIR_SHARED = 2
-MIRROR = (8.0, 4.0)
-MIRROR_FINGERS = 2
+MIRROR = (16.0, 4.0)
+MIRROR_FINGERS = 4
 DRIVER = (1.0, 4.0)
 LOAD = (2.0, 2.0)
 MUX = (2.0, 0.45)
@@ -345,10 +345,10 @@ def upshift():
     detector = []
     nodes = ['drop'] + ['pull_%d' % index for index in range(1, UP_DETECTOR_SEGMENTS)] + ['pull']
     for source, drain in zip(nodes, nodes[1:]):
-        detector += mos('p', drain, 'vlogic', source, 'vin', (UP_DETECTOR[0], UP_DETECTOR[1] / UP_DETECTOR_SEGMENTS))
+        detector += mos('p', drain, 'vlogic', source, 'vin', UP_DETECTOR)
     nodes = ['pull'] + ['lost_%d' % index for index in range(1, UP_DETECTOR_SEGMENTS)] + ['lost']
     for source, drain in zip(nodes, nodes[1:]):
-        detector += mos('p', drain, 'vlogic', source, 'vin', (UP_DETECTOR[0], UP_DETECTOR[1] / UP_DETECTOR_SEGMENTS))
+        detector += mos('p', drain, 'vlogic', source, 'vin', UP_DETECTOR)
     rows = [
         dict(type='n', tap_net='vss', items=(
             mos('n', 'inb', 'in', 'vss', 'vss', UP_INPUT_N)
