@@ -232,12 +232,16 @@ def draw(name, rows, ports, rings=(), order=()):
     tracks = []
     y = 0.0
     ring_spans = {}
+    bars = []
     for index, row in enumerate(rows):
         row['x'] = row_x
         ring = next((ring for ring in rings if index in ring['rows']), None)
         if ring and index == ring['rows'][0]:
             ring_spans[id(ring)] = [y]
             y += RING + RING_CLEAR
+        if row.get('tie_below'):
+            bars.append((ring, y + RING_CLEAR))
+            y += RING + 2 * RING_CLEAR
         gate_nets = []
         for item in row['items']:
             if item['kind'] == 'tap':
@@ -286,6 +290,9 @@ def draw(name, rows, ports, rings=(), order=()):
         bottom, top = ring_spans[id(ring)]
         right = max(rows[index]['extent'].right for index in ring['rows']) + RING_CLEAR
         draw_ring(drawing, ring, ring_left, bottom, right + RING, top + RING)
+        for owner, bar in bars:
+            if owner is ring:
+                draw_strip(drawing, ring_left, bar, right + RING, bar + RING, ring['type'] == 'p')
         for net, track in tracks:
             if net == ring['net'] and bottom < track < top:
                 x = ring_left + RING / 2
@@ -314,31 +321,29 @@ def draw(name, rows, ports, rings=(), order=()):
 
 def draw_ring(drawing, ring, left, bottom, right, top):
     inner = (left + RING, bottom + RING, right - RING, top - RING)
-    for layer in ('activ', 'metal1'):
-        drawing.box(layer, left, bottom, right, inner[1])
-        drawing.box(layer, left, inner[3], right, top)
-        drawing.box(layer, left, bottom, inner[0], top)
-        drawing.box(layer, inner[2], bottom, right, top)
-    if ring['type'] == 'p':
-        margin = 0.1
-        drawing.box('psd', left - margin, bottom - margin, right + margin, inner[1] + margin)
-        drawing.box('psd', left - margin, inner[3] - margin, right + margin, top + margin)
-        drawing.box('psd', left - margin, bottom - margin, inner[0] + margin, top + margin)
-        drawing.box('psd', inner[2] - margin, bottom - margin, right + margin, top + margin)
-    else:
-        drawing.box('nwell', left - 0.62, bottom - 0.62, right + 0.62, top + 0.62)
-    pitch = 0.5
+    implant = ring['type'] == 'p'
     for x1, y1, x2, y2 in ((left, bottom, right, inner[1]), (left, inner[3], right, top),
                            (left, inner[1], inner[0], inner[3]), (inner[2], inner[1], right, inner[3])):
-        along_x = (x2 - x1) > (y2 - y1)
-        length = (x2 - x1) if along_x else (y2 - y1)
-        count = int((length - 0.6) / pitch)
-        start = (length - (count - 1) * pitch) / 2
-        for step in range(count):
-            offset = start + step * pitch
-            cx = x1 + offset if along_x else (x1 + x2) / 2
-            cy = (y1 + y2) / 2 if along_x else y1 + offset
-            drawing.square('cont', cx, cy, 0.16)
+        draw_strip(drawing, x1, y1, x2, y2, implant)
+    if not implant:
+        drawing.box('nwell', left - 0.62, bottom - 0.62, right + 0.62, top + 0.62)
+
+
+def draw_strip(drawing, x1, y1, x2, y2, implant):
+    drawing.box('activ', x1, y1, x2, y2)
+    drawing.box('metal1', x1, y1, x2, y2)
+    if implant:
+        drawing.box('psd', x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
+    pitch = 0.5
+    along_x = (x2 - x1) > (y2 - y1)
+    length = (x2 - x1) if along_x else (y2 - y1)
+    count = int((length - 0.6) / pitch)
+    start = (length - (count - 1) * pitch) / 2
+    for step in range(count):
+        offset = start + step * pitch
+        cx = x1 + offset if along_x else (x1 + x2) / 2
+        cy = (y1 + y2) / 2 if along_x else y1 + offset
+        drawing.square('cont', cx, cy, 0.16)
 
 
 def upshift():
@@ -376,14 +381,17 @@ def trimdac():
     columns = len(DAC_MAP[0]) + 2
     array = dict(type='n', tap_net='vss', taps=False, turned=True, pitch=DAC_TRACK_PITCH)
     rows.append(dict(array, items=edge * columns))
-    for line in DAC_MAP:
+    for number, line in enumerate(DAC_MAP):
         units = []
         for symbol in line:
             if symbol == 'D':
                 units += edge
             else:
                 units += mos('n', 'd' + symbol, 'nbias', 'vss', 'vss', DAC_UNIT)
-        rows.append(dict(array, items=edge + units + edge))
+
+        # the ring alone leaves the middle of the array over 20 um from a
+        # substrate tie, so a tie bar crosses the ring between the map rows
+        rows.append(dict(array, items=edge + units + edge, tie_below=number == len(DAC_MAP) // 2))
     rows.append(dict(array, items=edge * columns))
     ring = dict(type='p', net='vss', rows=list(range(1, len(rows))))
     ports = ['vss', 'nbias', 'load_a', 'load_b', 'b4', 'b4b', 'b3', 'b3b', 'b2', 'b2b', 'b1', 'b1b', 'b0', 'b0b']
@@ -402,6 +410,8 @@ def erramp():
     mirror_a = mos('n', 'load_a', 'load_b', 'vss', 'vss', MIRROR, MIRROR_FINGERS)
     mirror_b = mos('n', 'load_b', 'load_b', 'vss', 'vss', MIRROR, MIRROR_FINGERS)
     mirror_dummy = dummy('n', 'vss', (MIRROR[0] / MIRROR_FINGERS, MIRROR[1]))
+    mirror = interleave(mirror_a, mirror_b)
+    middle = len(mirror) // 2
     pair_ref = mos('p', 'load_b', 'ref', 'tail', 'vin', PAIR, PAIR_FINGERS, PAIR_SHARED)
     pair_fb = mos('p', 'load_a', 'fbin', 'tail', 'vin', PAIR, PAIR_FINGERS, PAIR_SHARED)
     pair_dummy = dummy('p', 'vin', (PAIR[0] / PAIR_FINGERS, PAIR[1]))
@@ -414,8 +424,9 @@ def erramp():
             + mos('n', 'out2', 'run', 'gate', 'vss', GATE_N)
             + mos('n', 'senseb', 'sense', 'starve', 'vss', INVERTER_N)
             + mos('n', 'starve', 'nbias', 'vss', 'vss', STARVE))),
+        # one tap at the centre keeps the mirror symmetric and the row within tie reach
         dict(type='n', tap_net='vss', spread_taps=False, items=(
-            mirror_dummy + interleave(mirror_a, mirror_b) + mirror_dummy)),
+            mirror_dummy + mirror[:middle] + [dict(kind='tap', net='vss')] + mirror[middle:] + mirror_dummy)),
         dict(type='p', tap_net='vin', taps=False, items=(
             pair_dummy + interleave(pair_ref, pair_fb) + pair_dummy)),
         dict(type='p', tap_net='vin', items=(
