@@ -259,10 +259,10 @@ def draw(name, rows, ports, rings=(), order=()):
         for kind, net, x, _ in terminals:
             if kind == 'sd' and net not in sd_nets:
                 sd_nets.append(net)
-        sd_nets.sort(key=nets.index)
         pitch = row.get('pitch', TRACK_PITCH)
-        sd_tracks = {net: y + pitch * (position + 0.5) for position, net in enumerate(sd_nets)}
-        y += pitch * len(sd_nets) + 0.6
+        positions, count = track_positions(sd_nets, slots)
+        sd_tracks = {net: y + pitch * (position + 0.5) for net, position in positions.items()}
+        y += pitch * count + 0.6
 
         # stubs from every terminal to its track
         reach = {}
@@ -317,6 +317,22 @@ def draw(name, rows, ports, rings=(), order=()):
     assert not missing, 'ports with no wire: %s' % sorted(missing)
     drawing.top.flatten(True)
     return drawing
+
+
+def track_positions(names, slots):
+    # an empty slot between two of the names leaves a track free between them
+    positions = {}
+    count = 0
+    gap = False
+    for net in slots:
+        if net == '':
+            gap = bool(positions)
+        elif net in names:
+            count += gap
+            positions[net] = count
+            count += 1
+            gap = False
+    return positions, count
 
 
 def draw_ring(drawing, ring, left, bottom, right, top):
