@@ -104,3 +104,12 @@ def test_drawn_cell_meets_own_rule_checks(drawn, cell):
     name, figures = layout_rules.check(drawn / (cell + ".gds"))
     assert name == cell
     assert figures == {"lu_b_violations": 0, "wide_space_violations": 0}
+
+
+def test_free_slot_spaces_tracks():
+    program = (
+        "import sys; sys.path.insert(0, 'layout'); import litos_amp as drawing\n"
+        "print(drawing.track_positions(['d3', 'vss', 'd4'], ['vss', 'nbias', '', 'd4', '', 'd3', '', 'd2']))\n")
+    result = subprocess.run([sys.executable, "-c", program], cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == "({'vss': 0, 'd4': 2, 'd3': 4}, 5)"
