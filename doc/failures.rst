@@ -256,3 +256,19 @@ its operating point again, fails the same way, and its transient fallback was
 still running after 10 minutes. Nodesets on load_a, load_b, the tail and the
 slew detector's two nodes did not change this (scratch copy, stopped after
 7 minutes). The bench still needs a start that survives this crossing.
+
+Resized core out of tie reach
+-----------------------------
+
+With the resized devices drawn, `python3 -m litos.layout_rules` reported 4
+LU.b violations in litos_erramp and 12 in litos_trimdac. The mirror row, now
+eight fingers and two dummies with taps only at its ends, left its middle more
+than 20 um from a substrate tie, and the guard ring alone no longer reached the
+middle of the wider DAC array. The mirror row now has a tap at its centre, and
+a tie bar crosses the DAC ring between the two map rows. Both figures are 0 in
+all three cells, with DRC clean and LVS matched.
+
+The wider units also lengthened the bit-node tracks. A free track between
+neighbouring bit nodes lowered the extracted wire capacitance of d4 from 29.6
+to 24.4 fF and of d3 from 27.1 to 22.9 fF (`signoff extract
+signoff/litos_amp.toml`), for 14 um more array height.
