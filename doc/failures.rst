@@ -272,3 +272,22 @@ The wider units also lengthened the bit-node tracks. A free track between
 neighbouring bit nodes lowered the extracted wire capacitance of d4 from 29.6
 to 24.4 fF and of d3 from 27.1 to 22.9 fF (`signoff extract
 signoff/litos_amp.toml`), for 14 um more array height.
+
+Loop at ss_cold with the drawn core (not finished)
+--------------------------------------------------
+
+`signoff sim signoff/litos.toml loop --corner ss_cold --at iload=20e-3 -j 3`
+with the extracted amplifier, trim DAC and up-shifters passed its polarity
+runs (out2 at 0.07 V for code 0 and 2.7 V for code 31). The closed-loop `op`
+then failed gmin and source stepping, and its transient fallback had not
+finished when the 30-minute time-out stopped the run at 10 mOhm. The runs at
+100 mOhm and at the bench's default ESR were stopped before that to free
+cores. Phase margin and pole ratio at ss_cold and 20 mA are not measured on
+the drawn core. The same corner from the schematics also fell back to the
+transient operating point (`--schematic`).
+
+At ff_hot and 1 mA the drawn core gives a phase margin of 46.2 degrees at
+10 mOhm and 48.0 degrees at 100 mOhm, with a first-stage pole ratio of 45.7
+(`signoff sim signoff/litos.toml loop --corner ff_hot --at iload=1e-3`).
+`signoff sim signoff/litos_amp.toml startup --corner tt` gives vout_v of
+1.2002 V at 1 and 20 mA, with code 15.
