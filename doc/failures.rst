@@ -283,8 +283,9 @@ then failed gmin and source stepping, and its transient fallback had not
 finished when the 30-minute time-out stopped the run at 10 mOhm. The runs at
 100 mOhm and at the bench's default ESR were stopped before that to free
 cores. Phase margin and pole ratio at ss_cold and 20 mA are not measured on
-the drawn core. The same corner from the schematics also fell back to the
-transient operating point (`--schematic`).
+the drawn core. The same command with `--schematic` also fell back to the
+transient operating point, and that fallback was still running after 18
+minutes, so the stall is not the drawn core's alone.
 
 At ff_hot and 1 mA the drawn core gives a phase margin of 46.2 degrees at
 10 mOhm and 48.0 degrees at 100 mOhm, with a first-stage pole ratio of 45.7
