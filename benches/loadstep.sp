@@ -20,14 +20,17 @@ istep vout 0 pwl(0 0 5u 0 6u 19m 35u 19m 36u 0)
 * vin-ok line near its settled level and the gate near its vsg for the load
 .nodeset v(vout)=1.2 v(pad)=1.2 v(n1)=1.2 v(n2)=1.2 v(n3)=1.2 v(xcore.fb)=0.6 v(vin_ok)={vlogic}
 + v(xcore.gate)={vdd-0.8-40*iload} v(xcore.out2)={vdd-0.8-40*iload}
-.options method=gear
+* the vin-ok detector is bistable through its hysteresis, so its settled state is set too
++ v(xcore.xbias.good)={vdd} v(xcore.xbias.goodb)=0 v(xcore.xbias.okv)={vdd} v(xcore.xbias.rd)=0
++ v(xcore.xbias.lost_logic)=0
+* a shunt on every node lets the detector's long stacks find their operating point
+.options method=gear rshunt=1e12
 .control
 set num_threads=1
 
 * when an operating point fails, ngspice falls back to a transient of 10 us,
-* too short to charge 1 uF; 200 us in 10 ns steps reaches regulation, where
-* 1 ns steps took more than 10 minutes at tt with worst-case passives
-optran 1 1 1 10n 200u 0
+* too short to charge 1 uF; 200 us from 1 ns steps reaches regulation
+optran 1 1 1 1n 200u 0
 op
 let vout_op = v(vout)
 let cap_op = v(n3)
