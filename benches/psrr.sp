@@ -17,9 +17,6 @@ rload vout 0 {1.2/iload}
 * vin-ok line near its settled level and the gate near its vsg for the load
 .nodeset v(vout)=1.2 v(pad)=1.2 v(n1)=1.2 v(n2)=1.2 v(n3)=1.2 v(xcore.fb)=0.6 v(vin_ok)={vlogic}
 + v(xcore.gate)={vdd-0.8-40*iload} v(xcore.out2)={vdd-0.8-40*iload}
-* the vin-ok detector is bistable through its hysteresis, so its settled state is set too
-+ v(xcore.xbias.good)={vdd} v(xcore.xbias.goodb)=0 v(xcore.xbias.okv)={vdd} v(xcore.xbias.rd)=0
-+ v(xcore.xbias.lost_logic)=0
 * a shunt on every node lets the detector's long stacks find their operating point
 .options rshunt=1e12
 .control
