@@ -127,5 +127,5 @@ find an operating point, not misses of a row, and they remain open in
 signoff/pending (crossing_operating_points). The same loop bench with 1 ns
 fallback steps had measured ss_hot and ff_cold in an earlier run, but at
 tt_wcs one case ran for more than 10 minutes. The benches now use 1 ns steps
-again, settled nodesets for the VIN-ok detector and a 1 TOhm shunt on every
-node, and the crossings have not been run again with them.
+again and a 1 TOhm shunt on every node, and the crossings have not been run
+again with them.

@@ -205,8 +205,8 @@ made them. Commands with --schematic ran before the drawn core was merged.
    * - R18
      - loop bench stops at ff, -40 C, 3.6 V, 1 mA and 100 mOhm
      - medium
-     - the new detector settles in the operating point; the fallback
-       transient takes 10 ns steps
+     - a 1 TOhm shunt on every node of the small-signal benches lets the
+       operating point settle
      - `signoff sim signoff/litos.toml loop --corner ff_hot --at temp=-40
        --at iload=1e-3 --at esr=0.1 --schematic`: op_ok 1, 61.0 degrees, in
        20 s; the crossings in doc/crossings.rst

@@ -292,3 +292,21 @@ At ff_hot and 1 mA the drawn core gives a phase margin of 46.2 degrees at
 (`signoff sim signoff/litos.toml loop --corner ff_hot --at iload=1e-3`).
 `signoff sim signoff/litos_amp.toml startup --corner tt` gives vout_v of
 1.2002 V at 1 and 20 mA, with code 15.
+
+Operating points of the small-signal benches after the new detector
+-------------------------------------------------------------------
+
+With the new VIN-ok detector, the loop bench's operating point failed at
+ss_cold and 20 mA and fell over to the 200 us transient in 1 ns steps, which
+had not finished after 30 minutes. Fallback steps of 10 ns finished at tt
+with worst-case passives in 2 min 14 s (`signoff sim benches/crossings.toml
+loop --corner tt_wcs --at iload=1e-3 --at esr=0.01 --schematic`), but at
+ss_hot they stopped with "timestep too small" (doc/crossings.rst). Nodesets
+on the detector's settled nodes did not help at ss_cold and held ff_hot at
+1 mA in the fallback for more than 15 minutes. A 1 TOhm shunt on every node
+(`.options rshunt=1e12`, as reg and startup already had) alone gave 62.7
+degrees at ss_cold, 20 mA and 10 mOhm and 48.0 degrees at ff_hot, 1 mA and
+100 mOhm, each in about a minute (`signoff sim signoff/litos.toml loop
+--corner ss_cold --at iload=20e-3 --at esr=0.01` and the same at ff_hot),
+on a copy of the tree with only that change. The loop, supply-rejection,
+noise and load-step benches now carry the shunt and 1 ns steps.
