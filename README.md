@@ -39,38 +39,48 @@ which injects its test signal there.
 
 ## Results
 
-All figures are from the schematic (transistors with estimated wire loads,
-no layout, no model). They come from one whole run, `signoff run
-signoff/litos.toml` as `.ci/run` made it on a clean clone of commit 90c1e1d on
-2026-12-25. Corners are tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C, worst-case
-passives) and ff_hot (3.6 V, 125 C, best-case passives).
+The design was changed in this round (resized amplifier and trim DAC, the new
+VIN-ok detector, the drawn core), and no whole `signoff run` of the present
+tree has finished yet: `.ci/run` on a clean clone of commit 647090e was
+started and had not ended when these notes were written. The figures below
+each name the run that made them. All are from the schematic unless the run
+says otherwise.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-| --- | --- | --- | --- | --- | --- |
-| Output after enable and calibration, 1 and 20 mA (V) | 1.188 to 1.212 | 1.2000 | 1.2000 | 1.2001 | met |
-| Output error over line and load (%) | at most 1.0 | 0.003 | 0.002 | 0.015 | met |
-| Output error, 10 mismatch seeds at tt (%) | at most 1.0 | 0.21 | | | met |
-| Output error at -40 and 125 C, code from 27 C (%) | at most 1.0 | 0.019 | 0.063 | 0.025 | met |
-| The same, 10 mismatch seeds at tt (%) | at most 1.0 | 0.36 | | | met |
-| Input offset before trim, 10 seeds at tt (mV) | reported | -2.48 to 4.25 | | | reported |
-| Residual offset after trim, 10 seeds at tt (mV) | at most 1.0 (stretch) | 0.88 | | | met |
-| Phase margin, 1 to 20 mA, 10 and 100 mOhm (deg) | at least 45 | 57.8 | 50.8 | 52.1 | met |
-| Supply rejection at 1 kHz, 20 mA (dB) | at least 50 | 70.4 | 71.1 | 68.4 | met |
-| Supply rejection at 100 kHz, 20 mA (dB) | at least 25 | 38.1 | 40.4 | 34.4 | met |
-| Undershoot, 1 to 20 mA in 1 us (mV) | at most 50 | 8.5 | 6.5 | 20.6 | met |
-| Enable to within 1%, 1 and 20 mA (us) | at most 100 | 35.0 | 43.1 | 35.9 | met |
-| Ground current at 1 mA, clock stopped (uA) | at most 150 | 74.9 | | | met |
-| Output noise, 10 Hz to 100 kHz, from .noise (uVrms) | at most 60 (stretch) | 38.1 | 33.1 | 44.4 | met |
+| Figure | tt | ss_cold | ff_hot | Run |
+| --- | --- | --- | --- | --- |
+| Output error, 10 mismatch seeds (%) | | at most 0.19 over both corners | | reg A |
+| Input offset before trim, 10 seeds (mV) | | -2.95 to 1.96 over both corners | | reg A |
+| Residual offset after trim, 10 seeds (mV) | | at most 0.44 | at most 0.74 | reg A |
+| Step at the MSB, 10 seeds (mV) | | 0.34 to 0.57 | 0.53 to 0.76 | reg A |
+| Codes between the one found and the best, 10 seeds | | at most 1 | at most 1 | reg A |
+| Phase margin, 20 mA, 10 mOhm (deg) | | 62.7 | | loop B |
+| Phase margin, 1 mA, 100 mOhm (deg) | | | 48.0 | loop B |
+| Phase margin, ff, -40 C, 3.6 V, 1 mA, 100 mOhm (deg) | | | 61.0 | loop C |
+| VIN-ok rising trip, hysteresis (V, mV) | 2.414, 179 | 2.415, 182 | 2.414, 179 | bias deck |
+| Output after start-up, drawn core extracted (V) | 1.2002 | | | startup D |
 
-Each figure is the worst of its runs at that corner. Mismatch rows run at tt
-only. The startup bench also prints the code found (01111 at every corner),
-the overshoot after release (at most 16.5 mV, ff_hot, 1 mA) and the peak
-supply current during the ramp (63.7 mA at ss_cold, 107.8 mA at ff_hot). The
-whole run took 6 min 19 s on 8 cores, the planted fault included, and made
-85 bench runs. The CI run before the last commit of bench clean-up took
-15 min 55 s, 9 min of it in the planted fault. Rows
-of the model, the logic bench and the flow are not built yet and stand in
-signoff/pending with every other open item.
+- reg A: `signoff sim signoff/litos.toml reg --corner ss_cold,ff_hot --samples 10 --schematic` on commit 6696c88, before the detector took its REF threshold from VLOGIC.
+- loop B: `signoff sim signoff/litos.toml loop --corner ss_cold --at iload=20e-3 --at esr=0.01`, and the same at ff_hot with 1 mA and 100 mOhm, on a copy of the tree at commit aa55513 with the 1 TOhm shunt of the present benches, drawn core extracted.
+- loop C: `signoff sim signoff/litos.toml loop --corner ff_hot --at temp=-40 --at iload=1e-3 --at esr=0.1 --schematic` on commit 6696c88.
+- bias deck: `python3 tests/blockrun.py tests/cases/bias_tb.sp CORNER` on commit e30ed25.
+- startup D: `signoff sim signoff/litos_amp.toml startup --corner tt` on the drawn core, branch of commit e11ef96.
+
+The drawn core passes the kit's DRC with no error, matches in LVS and meets
+the project's own latch-up reach and wide-line spacing check
+(`make layout` on commit aa55513). Its cells measure:
+
+| Cell | Area (um2) | Wiring (fF) |
+| --- | --- | --- |
+| litos_erramp | 5250.0 | 336.6 |
+| litos_trimdac | 6718.3 | 197.2 |
+| litos_upshift | 1963.2 | 80.7 |
+
+![drawn core](doc/plots/litos_amp_layout.png)
+
+The first regulator's whole run (commit 90c1e1d) met every row then locked
+at tt, ss_cold and ff_hot; its table is kept in the history of this file.
+The crossings are in doc/crossings.rst, and every open item is in
+signoff/pending.
 
 ## Use
 
