@@ -22,7 +22,8 @@ rload vout 0 {1.2/iload}
 * enable at 2 us, supplies settled
 ven en 0 pwl(0 0 2u 0 2.01u {vlogic})
 
-.options method=gear
+* a shunt on every node lets the detector's long stacks find their operating point
+.options method=gear rshunt=1e12
 .control
 set num_threads=1
 save vout vin vvin#branch vvlogic#branch ready run en t4 t3 t2 t1 t0
