@@ -310,3 +310,14 @@ degrees at ss_cold, 20 mA and 10 mOhm and 48.0 degrees at ff_hot, 1 mA and
 --corner ss_cold --at iload=20e-3 --at esr=0.01` and the same at ff_hot),
 on a copy of the tree with only that change. The loop, supply-rejection,
 noise and load-step benches now carry the shunt and 1 ns steps.
+
+Start-up operating point on the drawn core
+------------------------------------------
+
+`.ci/run` on a clean clone of commit 647090e: the startup bench stopped in
+its operating point at tt and ss_cold ("Transient op failed, timestep too
+small"), with the drawn core extracted and the new VIN-ok detector, while
+ff_hot ran (1.2002 V). The same 1 TOhm node shunt as in reg and sequences
+fixed it: `signoff sim signoff/litos.toml startup --corner tt,ss_cold
+--samples 0` gave 1.2002 V, code 01111 and 32.8 to 43.6 us at both corners,
+without a failed operating point.
