@@ -321,3 +321,22 @@ ff_hot ran (1.2002 V). The same 1 TOhm node shunt as in reg and sequences
 fixed it: `signoff sim signoff/litos.toml startup --corner tt,ss_cold
 --samples 0` gave 1.2002 V, code 01111 and 32.8 to 43.6 us at both corners,
 without a failed operating point.
+
+Bias-absent detector that never let vin_ok rise
+-----------------------------------------------
+
+A first cure for IBIAS lost in regulation put a weak pull-up (two 0.3/10 um
+PMOS gated at vss) against a 2/1 um NMOS sink from nbias, and let the node
+empty the VIN-ok filter. The block deck bias_tb.sp gave no rise of vin_ok at
+any corner, because the pull-up carried more than the sink's 0.5 uA with
+IBIAS present. It was removed, and the case stays open in signoff/pending.
+
+Drawn core at ff_hot and at the first-stage pole
+------------------------------------------------
+
+`.ci/run` on a clean clone of commit 647090e, with the core extracted: reg
+at ff_hot ended every seed 3 to 4 codes from the best one (residual 1.7 to
+2.5 mV, output error at most 0.40%), where the schematic ends one code off;
+and the first-stage pole at ss_cold and 20 mA fell to 5.2 to 5.3 times the
+crossover, where the schematic gave 8.15. Neither is mended; both stand in
+signoff/pending.
