@@ -11,14 +11,16 @@ ven en 0 pwl(0 0 1u 0 1.01u {vlogic})
 
 xcore vin 0 vlogic ibias ref vout vout t4 t3 t2 t1 t0 run cmp vin_ok litos_core
 
-* line: vin up in 2 us to the corner's value, then 2.7 v, then 3.6 v, each step with a 1 us edge
-vvin vin 0 pwl(0 0 2u {vdd} 80u {vdd} 81u 2.7 110u 2.7 111u 3.6 170u 3.6 171u 2.7)
+* line: vin up in 2 us to the corner's value until 120 us, then 2.7 v, then 3.6 v,
+* each step with a 1 us edge. at 1 ma a start-up overshoot drains only through
+* the load, about 1 mv/us, so the code's offset is read late, from 115 to 120 us
+vvin vin 0 pwl(0 0 2u {vdd} 120u {vdd} 121u 2.7 150u 2.7 151u 3.6 210u 3.6 211u 2.7)
 vvlogic vlogic 0 {vlogic}
 vrefsrc refsrc 0 0.6
 
-* load: 1 ma, and 20 ma from 140 us
+* load: 1 ma, and 20 ma from 180 us
 rload vout 0 1.2k
-istep vout 0 pwl(0 0 140u 0 141u 19m)
+istep vout 0 pwl(0 0 180u 0 181u 19m)
 
 * every run powers up from vin at 0 v, because a lone operating point with the
 * supplies up can fail over to a transient one and stop; the shunt lets the
@@ -29,22 +31,23 @@ set num_threads=1
 save vout ready t4 t3 t2 t1 t0 ref xcore.fb
 
 * search, then regulation with the found code held by the logic
-tran 10n 200u 0 50n
-meas tran bit4 find v(t4) at=70u
-meas tran bit3 find v(t3) at=70u
-meas tran bit2 find v(t2) at=70u
-meas tran bit1 find v(t1) at=70u
-meas tran bit0 find v(t0) at=70u
+tran 10n 240u 0 50n
+meas tran bit4 find v(t4) at=110u
+meas tran bit3 find v(t3) at=110u
+meas tran bit2 find v(t2) at=110u
+meas tran bit1 find v(t1) at=110u
+meas tran bit0 find v(t0) at=110u
 let code = 16*(bit4 gt 0.6) + 8*(bit3 gt 0.6) + 4*(bit2 gt 0.6) + 2*(bit1 gt 0.6) + (bit0 gt 0.6)
 echo "code = $&code"
 
 let offset = (v(xcore.fb) - v(ref))*1000
-meas tran offset_found avg offset from=75u to=80u
-meas tran corner_light avg v(vout) from=75u to=80u
-meas tran low_light avg v(vout) from=105u to=110u
-meas tran high_light avg v(vout) from=135u to=140u
-meas tran high_heavy avg v(vout) from=165u to=170u
-meas tran low_heavy avg v(vout) from=195u to=200u
+meas tran offset_early avg offset from=105u to=110u
+meas tran offset_found avg offset from=115u to=120u
+meas tran corner_light avg v(vout) from=115u to=120u
+meas tran low_light avg v(vout) from=145u to=150u
+meas tran high_light avg v(vout) from=175u to=180u
+meas tran high_heavy avg v(vout) from=205u to=210u
+meas tran low_heavy avg v(vout) from=235u to=240u
 let errors = vector(5)
 let errors[0] = abs(corner_light - 1.2)
 let errors[1] = abs(low_light - 1.2)
@@ -53,13 +56,29 @@ let errors[3] = abs(high_heavy - 1.2)
 let errors[4] = abs(low_heavy - 1.2)
 let error_pct = maximum(errors)/1.2*100
 let offset_residual_mv = abs(offset_found)
+let offset_settle_mv = offset_found - offset_early
 echo "error_pct = $&error_pct"
 echo "offset_residual_mv = $&offset_residual_mv"
+echo "offset_settle_mv = $&offset_settle_mv"
 set found = "$&code"
 set offset_found = "$&offset_found"
 
-* the same amplifier held at mid-scale and one code below, for the untrimmed offset,
-* the lsb and the msb step
+* neighbours of the found code, clamped to the dac range
+let lower = $found - 1
+let upper = $found + 1
+if lower lt 0
+  let lower = 0
+end
+if upper gt 31
+  let upper = 31
+end
+set lower = "$&lower"
+set upper = "$&upper"
+
+* the same amplifier held at mid-scale, one code below and at the found code's
+* two neighbours, for the untrimmed offset, the lsb, the msb step and the local
+* slope. each code gets its own power-up: a code step with the loop running kicks
+* the output by millivolts, and at 1 ma that takes longer than 20 us to settle
 alterparam hold=1
 alterparam code=16
 reset
@@ -75,18 +94,6 @@ tran 10n 70u 0 50n
 let offset = (v(xcore.fb) - v(ref))*1000
 meas tran offset_below avg offset from=65u to=70u
 set offset_below = "$&offset_below"
-
-* neighbours of the found code, clamped to the dac range
-let lower = $found - 1
-let upper = $found + 1
-if lower lt 0
-  let lower = 0
-end
-if upper gt 31
-  let upper = 31
-end
-set lower = "$&lower"
-set upper = "$&upper"
 alterparam code=$lower
 reset
 save vout ref xcore.fb
