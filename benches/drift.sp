@@ -44,7 +44,7 @@ alterparam code=$found
 reset
 option temp=-40
 save vout
-tran 10n 80u 0 50n
+tran 10n 80u 0 200n
 meas tran cold_light avg v(vout) from=45u to=50u
 meas tran cold_heavy avg v(vout) from=75u to=80u
 set cold_light = "$&cold_light"
@@ -52,7 +52,7 @@ set cold_heavy = "$&cold_heavy"
 reset
 option temp=125
 save vout
-tran 10n 80u 0 50n
+tran 10n 80u 0 200n
 meas tran hot_light avg v(vout) from=45u to=50u
 meas tran hot_heavy avg v(vout) from=75u to=80u
 

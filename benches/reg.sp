@@ -31,7 +31,7 @@ set num_threads=1
 save vout ready t4 t3 t2 t1 t0 ref xcore.fb
 
 * search, then regulation with the found code held by the logic
-tran 10n 240u 0 50n
+tran 10n 240u 0 200n
 meas tran bit4 find v(t4) at=110u
 meas tran bit3 find v(t3) at=110u
 meas tran bit2 find v(t2) at=110u
@@ -83,28 +83,28 @@ alterparam hold=1
 alterparam code=16
 reset
 save vout ref xcore.fb
-tran 10n 70u 0 50n
+tran 10n 70u 0 200n
 let offset = (v(xcore.fb) - v(ref))*1000
 meas tran offset_mid avg offset from=65u to=70u
 set offset_mid = "$&offset_mid"
 alterparam code=15
 reset
 save vout ref xcore.fb
-tran 10n 70u 0 50n
+tran 10n 70u 0 200n
 let offset = (v(xcore.fb) - v(ref))*1000
 meas tran offset_below avg offset from=65u to=70u
 set offset_below = "$&offset_below"
 alterparam code=$lower
 reset
 save vout ref xcore.fb
-tran 10n 70u 0 50n
+tran 10n 70u 0 200n
 let offset = (v(xcore.fb) - v(ref))*1000
 meas tran offset_lower avg offset from=65u to=70u
 set offset_lower = "$&offset_lower"
 alterparam code=$upper
 reset
 save vout ref xcore.fb
-tran 10n 70u 0 50n
+tran 10n 70u 0 200n
 let offset = (v(xcore.fb) - v(ref))*1000
 meas tran offset_upper avg offset from=65u to=70u
 

@@ -196,7 +196,7 @@ def size(vout, iload, cload, table_folder=None):
     target = LSB_INPUT * amps["ff_hot"]["gm1"]
     lu = round(unit_length(nmos_hot, target) * 1e7) / 1e7
     figures["unit_target_na"] = target * 1e9
-    figures["lu_um"] = lu * 1e6
+    figures["lu_estimate_um"] = lu * 1e6
     for corner in gmid.CORNERS:
         current = unit_current(tables["sg13_hv_nmos", corner], lu)
         figures[f"unit_{corner}_na"] = current * 1e9
@@ -204,7 +204,9 @@ def size(vout, iload, cload, table_folder=None):
     if not UNIT_RANGE[0] <= figures["unit_ff_hot_na"] * 1e-9 <= UNIT_RANGE[1]:
         warnings.append(f"unit current {figures['unit_ff_hot_na']:.3g} nA at ff_hot is outside {UNIT_RANGE[0] * 1e9:g} to {UNIT_RANGE[1] * 1e9:g} nA")
 
-    params = {"litos_pass": {"ng": ng, "rzl": rzl}, "litos_trimdac": {"lu": lu}}
+    # the dac unit length stays as drawn: the estimate above comes from 10 um wide
+    # table devices, and the length in use was set on the reg bench over the seeds
+    params = {"litos_pass": {"ng": ng, "rzl": rzl}}
     return figures, params, warnings
 
 
@@ -221,7 +223,7 @@ def spice_number(text):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m litos.size", description="Size the pass device, Rz and the trim DAC unit.")
+    parser = argparse.ArgumentParser(prog="python -m litos.size", description="Size the pass device and Rz, and estimate the trim DAC unit.")
     parser.add_argument("--vout", type=spice_number, required=True)
     parser.add_argument("--iload", type=spice_number, required=True)
     parser.add_argument("--cload", type=spice_number, required=True)
@@ -229,7 +231,7 @@ def main(argv=None):
     parser.add_argument("--dry-run", action="store_true", help="print the sizes and write nothing")
     args = parser.parse_args(argv)
 
-    files = {"litos_pass": Path(args.spice_dir) / "litos_pass.sp", "litos_trimdac": Path(args.spice_dir) / "litos_trimdac.sp"}
+    files = {"litos_pass": Path(args.spice_dir) / "litos_pass.sp"}
     try:
         if not all(VIN[corner] > args.vout for corner in VIN):
             raise SizeError(f"VOUT {args.vout:g} V leaves no headroom at every corner")

@@ -139,6 +139,14 @@ xmlu4 lost_logic vlogic lv3 vin sg13_hv_pmos w=0.3u l=10u
 xmlh lost_logic vlogic vss vss sg13_hv_nmos w=0.5u l=1u
 xmld good lost_logic vss vss sg13_hv_nmos w=0.5u l=0.45u
 
+* ibias-absent discharge: without ibias nbias falls, the long pull-up wins
+* and nobias empties the filter, so vin_ok falls and the logic turns the pass off
+xmbu1 bu nbias vin vin sg13_hv_pmos w=0.3u l=10u
+xmbu2 nobias nbias bu vin sg13_hv_pmos w=0.3u l=10u
+* same size as the bias diode, so it sinks up to 5 ua against under 1 ua of pull-up
+xmbn nobias nbias vss vss sg13_hv_nmos w=20u l=1u ng=2
+xmbd good nobias vss vss sg13_hv_nmos w=0.5u l=0.45u
+
 * two inverters square the filter ramp
 xmip goodb good vin vin sg13_hv_pmos w=0.5u l=2u
 xmin goodb good vss vss sg13_hv_nmos w=0.5u l=2u

@@ -96,7 +96,7 @@ to within 1%. Further targets:
 
 | Target | Does |
 | --- | --- |
-| `make size` | builds sg13_hv gm/ID tables with ngspice in build/ and writes the pass, Rz and DAC sizes into spice/ |
+| `make size` | builds sg13_hv gm/ID tables with ngspice in build/, writes the pass device's fingers and Rz into spice/, and prints the DAC unit estimate |
 | `make bench B=loop CORNER=ss_cold` | runs one bench through `signoff sim` |
 | `make sweep P=rz` | maps phase margin and crossover against Rz at 1 and 20 mA, ss_cold and ff_hot, into doc/plots/rz_sweep.png |
 | `make logic` | builds the Verilator library of the calibration logic for d_cosim, once |
@@ -104,6 +104,12 @@ to within 1%. Further targets:
 | `make layout` | `make gds`, then the latch-up reach and wide-line spacing check (litos/layout_rules.py), then the kit's DRC, Magic's extraction and LVS through `signoff run signoff/litos_amp.toml --only drc,lvs,pex` |
 | `make layout-plot` | writes doc/plots/litos_amp_layout.png from the GDS |
 | `make crossings` | runs the block decks, then loop and startup, at the crossings of the ranges (benches/crossings.toml); the results are in doc/crossings.rst |
+
+`make size` owns only the pass device and Rz. The amplifier's devices and the
+DAC unit length are set by hand, because they were fixed on the reg bench over
+the mismatch seeds and are drawn in layout/litos_amp.py; the script reads the
+amplifier's sizes from spice/ (a test holds them equal to the netlist) and its
+DAC unit figure is an estimate from 10 um wide table devices.
 
 The project needs `signoff`, the sign-off command installed on the runner,
 with ngspice, Verilator, Icarus Verilog, Yosys, KLayout, Magic and Netgen. Its last line decides:
