@@ -4,7 +4,7 @@ CORNER ?= tt
 PYTHON_EXE ?= /opt/eda/bin/python3
 CROSSING_CORNERS := ss_hot,ff_cold,tt_wcs,tt_bcs
 
-.PHONY: all size bench sweep cal check crossings gds layout layout-plot clean
+.PHONY: range-case all size bench sweep cal check crossings gds layout layout-plot clean
 
 all: logic
 
@@ -31,6 +31,17 @@ crossings: logic
 	$(PYTHON) -m litos.crossings || status=1; \
 	signoff sim benches/crossings.toml loop startup --corner $(CROSSING_CORNERS) --out build/crossings || status=1; \
 	exit $$status
+
+# a planted input offset beyond the trim range, on a patched copy, schematic at tt
+range-case: logic
+	rm -rf build/range-case
+	mkdir -p build/range-case/build
+	rsync -a --exclude build --exclude .git ./ build/range-case/
+	cp -r build/cosim build/range-case/build/
+	cd build/range-case && patch -p1 < tests/faults/pair_halved.patch
+	-cd build/range-case && signoff sim signoff/litos.toml reg --corner tt --samples 0 --schematic --out build/reg
+	grep -E '^(code|offset_untrimmed_mv|offset_residual_mv|null_code_error|code_miss) ' build/range-case/build/reg/spec/reg/tt/run.log
+	awk '$$1 == "code_miss" { found = 1; miss = $$3 } END { exit !(found && miss >= 2) }' build/range-case/build/reg/spec/reg/tt/run.log
 
 # the drawn core: script, own rule checks, then the kit's DRC, extraction and LVS
 gds:
