@@ -48,7 +48,7 @@ PULLUP = (10.0, 0.4)
 
 # the gate swings about 250 times load_a, in antiphase, so the two are kept
 # apart with the quiet nets between them
-ERRAMP_ORDER = ['load_a', 'vss', 'load_b', 'ref', 'fbin', 'fb', 'tail', 'vin', 'pbias', 'nbias',
+ERRAMP_ORDER = ['load_a', '', 'vss', '', 'load_b', '', 'ref', 'fbin', 'fb', 'tail', 'vin', 'pbias', 'nbias',
                 'run', 'runb', 'sense', 'senseb', 'starve', 'out2', 'gate']
 
 # drawing rules (um)

@@ -29,8 +29,10 @@ cwgate gate vss 40f
 cwout2 out2 vss 10f
 cwfb fb vss 20f
 cwref ref vss 20f
-cwloada load_a vss 40f
-cwloadb load_b vss 40f
+* load_a and load_b only between the drawn amplifier and dac, which sit side by
+* side, so about 100 um; the wiring inside both cells comes from their extraction
+cwloada load_a vss 10f
+cwloadb load_b vss 10f
 cwnbias nbias vss 30f
 cwpbias pbias vss 30f
 cwvout vout vss 50f
