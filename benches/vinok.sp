@@ -1,7 +1,8 @@
 LITOS vin-ok trips and hysteresis of litos_bias alone, VIN ramped at 3 mV/us
 
-* vin from 2.0 v to 2.6 v and back, then up to the corner's supply
-vvin vin 0 pwl(0 2.0 5u 2.0 205u 2.6 215u 2.6 415u 2.0 416u {vdd})
+* vin up to 2.0 v, to 2.6 v and back, then up to the corner's supply. the run
+* starts from vin at 0 v, because a lone operating point at 2 v failed on a seed
+vvin vin 0 pwl(0 0 5u 2.0 25u 2.0 225u 2.6 235u 2.6 435u 2.0 436u {vdd})
 vvlogic vlogic 0 {vlogic}
 vnominal nominal 0 {vlogic}
 vrefsrc refsrc 0 0.6
@@ -16,11 +17,11 @@ cnbias nbias 0 30f
 cpbias pbias 0 30f
 cvin_ok vin_ok 0 5f
 
-.options method=gear
+.options method=gear rshunt=1e12
 .control
 set num_threads=1
 save vin vin_ok nominal vvin#branch
-tran 50n 440u
+tran 50n 460u
 let level = v(vin_ok) / v(nominal)
 meas tran trip_rise_v find v(vin) when level=0.5 rise=1
 meas tran trip_fall_v find v(vin) when level=0.5 fall=1
@@ -30,8 +31,8 @@ echo "hysteresis_mv = $&hysteresis_mv"
 echo "trip_headroom_mv = $&trip_headroom_mv"
 
 * supply current once ok, the bench's 5 ua of ibias included
-meas tran ivin avg vvin#branch from=430u to=440u
-meas tran ok_level find level at=440u
+meas tran ivin avg vvin#branch from=450u to=460u
+meas tran ok_level find level at=460u
 let ivin_ua = -1e6 * ivin
 echo "ivin_ua = $&ivin_ua"
 .endc
