@@ -1,6 +1,6 @@
 LITOS IBIAS lost while the regulator runs at 1 mA
 
-.param iload=1m esr=0.01 hold=0 code=16
+.param iload=1m esr=0.01 hold=0 code=16 clock_pulses=0
 .include spice/litos_core.sp
 .include benches/board.inc
 .include benches/logic.inc

@@ -1,6 +1,6 @@
 LITOS output error at -40 and 125 C with the code found at 27 C
 
-.param iload=1m esr=0.01 hold=0 code=16
+.param iload=1m esr=0.01 hold=0 code=16 clock_pulses=0
 .include spice/litos_core.sp
 .include benches/board.inc
 .include benches/logic.inc

@@ -1,7 +1,10 @@
 * calibration logic in d_cosim, fed by a 1 MHz clock that runs while ready is low
 * with hold set, the trim inputs take the bench's code, run is held high and the
-* clock stops after one cycle, since its edges only cost time steps then
-vclock clock 0 pulse(0 {vlogic} 0.5u 5n 5n 495n {1u + hold})
+* clock stops after one cycle, since its edges only cost time steps then.
+* clock_pulses (0 for a clock that never stops) ends the source's edges in a bench
+* with one enable: each edge costs some ten time steps after ready too, where the
+* gate only masks it
+vclock clock 0 pulse(0 {vlogic} 0.5u 5n 5n 495n {1u + hold} {clock_pulses})
 aclock [clock en] [clock_d en_d] to_logic
 acmp [cmpbuf vinokbuf] [cmp_d vin_ok_d] to_logic
 aready_inv ready_d ready_n_d gate_inv

@@ -24,9 +24,10 @@ rload vout 0 {1.2/iload}
 set num_threads=1
 
 * when an operating point fails, ngspice falls back to a transient of 10 us,
-* too short to charge 1 uF; 200 us in 10 ns steps reaches regulation, where
-* 1 ns steps took over 15 minutes a run on the drawn core
-optran 1 1 1 10n 200u 0
+* too short to charge 1 uF; 200 us in steps of at most 100 ns reaches regulation
+* (the newton solve that follows gave the same point as 10 ns steps, in a fifth
+* of the time; 1 ns steps took over 15 minutes a run on the drawn core)
+optran 1 1 1 100n 200u 0
 op
 let vout_op = v(vout)
 let cap_op = v(n3)

@@ -1,6 +1,9 @@
 LITOS output error over line and load with the code found by the search
 
 .param iload=1m esr=0.01 hold=0 code=16
+* the search ends some 16 clocks after enable; 60 clocks leave room at every
+* corner, and a search that has not ended by then shows as a wrong code and ready low
+.param clock_pulses=60
 .include spice/litos_core.sp
 .include benches/board.inc
 .include benches/logic.inc
@@ -94,19 +97,39 @@ tran 10n 70u 0 200n
 let offset = (v(xcore.fb) - v(ref))*1000
 meas tran offset_below avg offset from=65u to=70u
 set offset_below = "$&offset_below"
-alterparam code=$lower
-reset
-save vout ref xcore.fb
-tran 10n 70u 0 200n
-let offset = (v(xcore.fb) - v(ref))*1000
-meas tran offset_lower avg offset from=65u to=70u
-set offset_lower = "$&offset_lower"
-alterparam code=$upper
-reset
-save vout ref xcore.fb
-tran 10n 70u 0 200n
-let offset = (v(xcore.fb) - v(ref))*1000
-meas tran offset_upper avg offset from=65u to=70u
+* a neighbour that is mid-scale or the code below it is not run again
+if $lower eq 16
+  set offset_lower = "$offset_mid"
+else
+  if $lower eq 15
+    set offset_lower = "$offset_below"
+  else
+    alterparam code=$lower
+    reset
+    save vout ref xcore.fb
+    tran 10n 70u 0 200n
+    let offset = (v(xcore.fb) - v(ref))*1000
+    meas tran offset_held avg offset from=65u to=70u
+    set offset_lower = "$&offset_held"
+  end
+end
+if $upper eq 16
+  set offset_upper = "$offset_mid"
+else
+  if $upper eq 15
+    set offset_upper = "$offset_below"
+  else
+    alterparam code=$upper
+    reset
+    save vout ref xcore.fb
+    tran 10n 70u 0 200n
+    let offset = (v(xcore.fb) - v(ref))*1000
+    meas tran offset_held avg offset from=65u to=70u
+    set offset_upper = "$&offset_held"
+  end
+end
+echo "offset_lower_mv = $offset_lower"
+echo "offset_upper_mv = $offset_upper"
 
 * figures
 let offset_untrimmed_mv = $offset_mid
@@ -123,7 +146,7 @@ echo "msb_step_mv = $&msb_step_mv"
 * a slope that is not positive means a dac that does not move the offset the way the
 * search expects, and counts as a miss of the whole range
 let found = $found
-let slope = ($offset_lower - offset_upper)/($upper - $lower)
+let slope = ($offset_lower - $offset_upper)/($upper - $lower)
 let null_code = found + $offset_found/slope
 let best = floor(null_code + 0.5)
 let code_miss = abs(best - found)

@@ -1,6 +1,6 @@
 LITOS power sequence: en tied high while VIN ramps slowly through the vin-ok trip
 
-.param iload=1m esr=0.01 hold=0 code=16
+.param iload=1m esr=0.01 hold=0 code=16 clock_pulses=0
 .include spice/litos_core.sp
 .include benches/board.inc
 .include benches/logic.inc

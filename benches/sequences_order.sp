@@ -1,6 +1,6 @@
 LITOS power sequences: VLOGIC late, REF late and a re-enable, with en tied high
 
-.param iload=1m esr=0.01 hold=0 code=16
+.param iload=1m esr=0.01 hold=0 code=16 clock_pulses=0
 .param vlogic_late=1 ref_late=0
 .include spice/litos_core.sp
 .include benches/board.inc

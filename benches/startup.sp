@@ -1,6 +1,6 @@
 LITOS power-up from enable, with the calibration logic in d_cosim
 
-.param iload=1m esr=0.01 hold=0 code=16 rsupply=1m
+.param iload=1m esr=0.01 hold=0 code=16 clock_pulses=0 rsupply=1m
 .include spice/litos_core.sp
 .include spice/litos_pass.sp
 .include spice/litos_bias.sp

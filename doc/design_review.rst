@@ -240,9 +240,13 @@ made them. Commands with --schematic ran before the drawn core was merged.
    * - R23
      - first-stage pole only about five times fc(20 mA)
      - high
-     - 80 uA tail, pair at L 0.7 um; 40 fF budgeted on load_a and load_b
-     - row first_stage_pole_ratio (at least 8 at 20 mA); phase_margin on
-       the extracted core
+     - 80 uA tail, pair at L 0.7 um; 40 fF budgeted on load_a and load_b;
+       with the core drawn, free tracks beside load_a and load_b and a
+       top-level route of about 10 fF
+     - row first_stage_pole_ratio (at least 8 at 20 mA): 8.15 on the
+       schematic, 6.89 at best on the extracted core after three recorded
+       attempts (design failures), so it stays open in signoff/pending;
+       phase_margin met on the extracted core
    * - R24
      - devices of 20 and 40 um length
      - medium
@@ -269,8 +273,15 @@ made them. Commands with --schematic ran before the drawn core was merged.
      - IBIAS lost while regulating at ss_cold: vin_ok stays high for
        2.4 ms and the output reaches 2.60 V
      - high
-     - a bias-absent detector that needs no bias; not built
-     - open in signoff/pending (ibias_loss)
+     - a bias-absent detector in litos_bias: a weak PMOS pull-up (two
+       0.3/10 um from VIN) against a 20/1 um sink mirrored from nbias; with
+       no bias the node rises and empties the VIN-ok filter
+     - bench bias_loss (5 uA of IBIAS taken away at 80 us), `signoff sim
+       signoff/litos.toml bias_loss --corner tt,ss_cold,ff_hot --samples 0`
+       on branch ibias (commit 1b403fc): vin_ok falls 0.83, 1.79 and
+       1.02 us after the loss, the output peaks at 1.198 to 1.201 V and
+       ready stays low; rows bias_loss_vin_ok, bias_loss_vout and
+       bias_loss_ready at every corner
    * - R28
      - a VLOGIC dropout under about 5 us gave the logic no reset
      - medium
@@ -284,9 +295,10 @@ made them. Commands with --schematic ran before the drawn core was merged.
        beyond it scored no miss
      - medium
      - the null is not clamped
-     - `signoff sim signoff/litos.toml reg --corner tt --schematic`:
-       code_miss 0 on the nominal run after the change; no planted case of
-       an offset beyond the range is built
+     - `make range-case`: reg at tt on a copy with the planted patch
+       tests/faults/pair_halved.patch (one pair side at half its width)
+       gave code 00000, untrimmed offset -79.3 mV, residual 69.8 mV and
+       code_miss 118; the target fails unless code_miss is at least 2
 
 Changes to the plan
 -------------------

@@ -338,5 +338,86 @@ Drawn core at ff_hot and at the first-stage pole
 at ff_hot ended every seed 3 to 4 codes from the best one (residual 1.7 to
 2.5 mV, output error at most 0.40%), where the schematic ends one code off;
 and the first-stage pole at ss_cold and 20 mA fell to 5.2 to 5.3 times the
-crossover, where the schematic gave 8.15. Neither is mended; both stand in
-signoff/pending.
+crossover, where the schematic gave 8.15. The ff_hot miss was the bench (next
+section); the pole ratio stays open after three attempts (the section after).
+
+Search offset read during the start-up overshoot
+------------------------------------------------
+
+At ff_hot and 1 mA the output overshoots to about 1.23 V at 40 us, and the
+overshoot drains only through the 1.2 kOhm load, about 1 mV/us, while the
+gate slews back at about 33 mV/us. The reg bench read the found code's
+offset at 75 to 80 us, still on that tail: -2.4 mV, where the same code
+settled gives +0.13 mV, and code_miss counted 3 to 4. The logic was right;
+the reading was early. The bench now keeps VIN at the corner's value until
+120 us, reads the offset from 115 to 120 us and prints offset_settle_mv
+(the change between 105-110 and 115-120 us). `signoff sim
+signoff/litos.toml reg --corner ff_hot` on commit 7201d33: code 01111,
+code_miss 0, offset_settle_mv 0.02. `signoff run signoff/litos.toml` on the
+same commit met search_code_miss (at most 1) on every seed at every corner.
+
+Held codes stepped in one run
+-----------------------------
+
+To save run time, the held-code part of reg stepped mid-scale, the code
+below and the two neighbours every 20 us within one power-up. Each step
+kicked the output by millivolts, which at 1 mA had not drained after
+20 us: offset_upper read -4.55 mV at tt against -0.39 mV from its own
+power-up. Each held code keeps its own power-up.
+
+Operating points that fall back to a transient
+----------------------------------------------
+
+With the up-shifters' VLOGIC-absent detectors, the DC operating point of the
+closed loop fails in gmin and source stepping: the detectors' long stacks
+carry no current and their middle nodes float. Nodesets on those nodes, or a
+1 GOhm node shunt, let it converge, but the nodesets named nets inside the
+drawn cells and the 1 GOhm shunt loads high-impedance nodes, so neither was
+kept. The loop, supply-rejection, noise and load-step benches keep
+ngspice's transient fallback. In 1 ns steps it took more than 15 minutes a
+run on the drawn core and brought `.ci/run` on commit 5f35f47 to 117
+minutes; in 10 ns steps over 200 us it takes about a minute (commit
+7201d33, op_ok 1 at every point of `signoff run signoff/litos.toml`).
+
+First-stage pole ratio on the drawn core (three attempts, not met)
+-----------------------------------------------------------------
+
+Row first_stage_pole_ratio asks the first-stage pole at load_a to lie at
+least 8 times above the 20 mA crossover. With the core drawn it gave 5.32
+and 5.18 at ss_cold and 20 mA (10 and 100 mOhm). Three attempts, each with
+`signoff sim signoff/litos.toml loop --corner ss_cold --at iload=20e-3`:
+
+1. Free tracks beside load_a and load_b in the amplifier's row order
+   (layout/litos_amp.py): the extracted in-cell wire on load_a fell from
+   38 to 28 fF and on load_b from 65 to 52 fF; the ratio rose to 5.73.
+2. With (1), the top-level route between the side-by-side drawn cells
+   estimated again from its length, about 100 um, 10 fF on each of load_a
+   and load_b in place of 40 fF: 6.89, with 64.9 degrees of phase margin.
+   Kept.
+3. With (2), a weaker second-stage driver (0.5/2 um) to lower its gate
+   capacitance on load_a: the crossover rose from 424 to 486 kHz and the
+   ratio fell to 6.36. Reverted.
+
+What is left on load_a is mostly the Metal3 track's perimeter (about
+0.066 fF/um) and the pair's drains. A higher ratio asks a larger tail
+current or a shorter pair, which R17 and R23 sized against offset and
+matching. The row stays open in signoff/pending with its best figure.
+
+VIN-ok bench operating point on one seed
+----------------------------------------
+
+`signoff run signoff/litos.toml` on commit 7201d33: vinok at ss_cold,
+sample 1 stopped with "Transient op failed" at VIN 2.0 V. The bench now
+starts VIN from 0 V with a 1 TOhm node shunt, as reg does, and reaches
+2.0 V in 5 us before its ramp. Four ramp rows whose deck sets VIN itself
+were refused for not using the corner's supply; they now say why.
+
+Faults that reran every seed
+----------------------------
+
+A fault reruns the whole row that it names. comparator_node named
+search_code_miss, which runs reg on 10 seeds at three corners (33 runs),
+and rz_width named phase_margin (18 loop runs); with spec they took 55 of
+the 117 minutes of `.ci/run` on commit 5f35f47. Each fault now names a row
+on the nominal device at every corner that the same runs of spec already
+judge, so a fault costs three runs.
