@@ -9,7 +9,10 @@ LITOS power-up from enable, with the calibration logic in d_cosim
 .include benches/board.inc
 
 * supply resistance, a few ohms in the cases that let the inrush pull vin down
-vvin supply 0 {vdd}
+* vin rises from 0 v in 1 us, so the run starts from an operating point with
+* every supply at 0 v: with vin up, the lone operating point failed at ff_cold
+* with 3 ohm of supply resistance (the crossings)
+vvin supply 0 pwl(0 0 1u {vdd})
 rsupply supply vin {rsupply}
 vvlogic vlogic 0 {vlogic}
 vrefsrc refsrc 0 0.6
@@ -19,25 +22,25 @@ vrefsrc refsrc 0 0.6
 xcore vin 0 vlogic ibias ref vout vout t4 t3 t2 t1 t0 run cmp vin_ok litos_core
 rload vout 0 {1.2/iload}
 
-* enable at 2 us, supplies settled
-ven en 0 pwl(0 0 2u 0 2.01u {vlogic})
+* enable at 20 us, supplies and vin_ok settled
+ven en 0 pwl(0 0 20u 0 20.01u {vlogic})
 
 * a shunt on every node lets the detector's long stacks find their operating point
 .options method=gear rshunt=1e12
 .control
 set num_threads=1
 save vout vin vvin#branch vvlogic#branch ready run en t4 t3 t2 t1 t0
-tran 10n 130u 0 50n
+tran 10n 148u 0 50n
 
 let band = abs(v(vout) - 1.2) - 0.012
 meas tran t_enable when v(en)=0.6 rise=1
 meas tran t_ready when v(ready)=0.6 rise=1
 meas tran t_band when band=0 cross=last
-meas tran vout_v avg v(vout) from=120u to=130u
-meas tran vout_peak max v(vout) from=2u to=130u
+meas tran vout_v avg v(vout) from=138u to=148u
+meas tran vout_peak max v(vout) from=20u to=148u
 let supply_ma = -i(vvin)*1000
-meas tran peak_supply_ma max supply_ma from=2u to=130u
-meas tran vin_min_v min v(vin) from=2u to=130u
+meas tran peak_supply_ma max supply_ma from=20u to=148u
+meas tran vin_min_v min v(vin) from=20u to=148u
 
 * ready rises once
 let high = v(ready) gt 0.6
@@ -46,13 +49,13 @@ let ready_rises = mean(high[1,count-1] gt high[0,count-2]) * (count - 1)
 
 * ground current with the clock stopped: supply less load, plus vlogic
 let ground = -i(vvin) - v(vout)/@rload[resistance] - i(vvlogic)
-meas tran ground_a avg ground from=110u to=130u
+meas tran ground_a avg ground from=128u to=148u
 
-meas tran bit4 find v(t4) at=125u
-meas tran bit3 find v(t3) at=125u
-meas tran bit2 find v(t2) at=125u
-meas tran bit1 find v(t1) at=125u
-meas tran bit0 find v(t0) at=125u
+meas tran bit4 find v(t4) at=143u
+meas tran bit3 find v(t3) at=143u
+meas tran bit2 find v(t2) at=143u
+meas tran bit1 find v(t1) at=143u
+meas tran bit0 find v(t0) at=143u
 let code = 16*(bit4 gt 0.6) + 8*(bit3 gt 0.6) + 4*(bit2 gt 0.6) + 2*(bit1 gt 0.6) + (bit0 gt 0.6)
 let t_settle_us = (t_band - t_enable)*1e6
 let t_ready_us = (t_ready - t_enable)*1e6

@@ -36,16 +36,13 @@ benches/crossings.toml.
 
 `make crossings` runs the block decks through `python3 -m litos.crossings`,
 then `signoff sim benches/crossings.toml loop startup` at the four
-crossings. The runs below were made on the schematic (the drawn core was
-not yet merged), with `--schematic` added to the signoff command.
+crossings, with the drawn core extracted.
 
 Block decks
 -----------
 
-`python3 -m litos.crossings` on the tree of commit d75f28e, before the
-VIN-ok detector took its REF threshold from VLOGIC: 20 runs (bias_tb,
-divider_tb, downshift_tb, trimdac_tb and upshift_tb at each crossing), none
-failed.
+`make crossings` on commit 800d2bf: 20 runs (bias_tb, divider_tb,
+downshift_tb, trimdac_tb and upshift_tb at each crossing), none failed.
 
 .. list-table::
    :header-rows: 1
@@ -92,40 +89,43 @@ The figures above were read from the printed values.
 Loop and start-up
 -----------------
 
-`signoff sim benches/crossings.toml loop startup --corner
-ss_hot,ff_cold,tt_wcs,tt_bcs --schematic -j 3` on the tree of commit
-f18f2ae, whose small-signal benches then took their fallback operating
-point in 10 ns steps (15 min 25 s, 3 cores).
+`make crossings` on commit 800d2bf, whose small-signal benches take their
+fallback operating point in steps of at most 100 ns: 24 loop runs (three
+loads and two ESRs at each crossing) and 16 start-up runs (1 and 20 mA,
+each with and without 3 Ohm of supply resistance).
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
-     - Loop, phase margin (deg)
-     - Start-up, output (V)
+     - Loop: phase margin (deg), first-stage pole ratio at 20 mA
+     - Start-up: output (V), enable to 1% (us), ground current (uA)
    * - ss_hot
-     - 55.2 to 76.8 over the six load and ESR cases, but every case failed
-       its operating point, and 10 of the 24 runs of the crossing set
-       stopped with "timestep too small" in the fallback transient; the
-       polarity runs stopped at node cmp
-     - 1.2001 and 1.2002 at 20 mA and at 1 mA through 3 Ohm; the runs at
-       1 mA and at 20 mA through 3 Ohm stopped in their operating point
+     - 55.5 to 78.7; 14.7 and 14.8
+     - 1.2002 to 1.2003; 60.5 to 69.1; 112.6 to 118.1
    * - ff_cold
-     - 57.9 to 76.9; four cases needed the fallback transient
-     - 1.2001 at 1 and 20 mA and at 1 mA through 3 Ohm; 20 mA through
-       3 Ohm stopped in its operating point
+     - 58.8 to 81.1; 9.59 and 9.84
+     - 1.2001; 23.8 to 42.1; 141.1 to 142.3; the run at 1 mA through
+       3 Ohm stopped in its operating point (below)
    * - tt_wcs
-     - 63.3 to 75.7
-     - 1.2001 and 1.2002, all four runs
+     - 64.2 to 79.9; 9.12 and 9.29
+     - 1.2002; 33.3 to 41.9; 127.0 to 127.9
    * - tt_bcs
-     - 52.8 to 75.9
-     - 1.2001 and 1.2002, all four runs
+     - 53.4 to 78.6; 10.9 and 11.1
+     - 1.2002; 32.2 to 44.3; 129.6 to 130.5
 
-Every phase margin that was measured is above 45 degrees, and every output
-that was measured lies within 1%. The failures are failures of ngspice to
-find an operating point, not misses of a row, and they remain open in
-signoff/pending (crossing_operating_points). The same loop bench with 1 ns
-fallback steps had measured ss_hot and ff_cold in an earlier run, but at
-tt_wcs one case ran for more than 10 minutes. The benches now use 1 ns steps
-again and a 1 TOhm shunt on every node, and the crossings have not been run
-again with them.
+Every loop run found its operating point (op_ok 1 in all 24) and its
+polarity, every phase margin lies above 45 degrees, every output within 1%
+and every start-up within 100 us, with ready rising once. The ground
+current reaches 142.3 uA at ff_cold, against the 150 uA that the
+specification states at the typical corner.
+
+The start-up run at ff_cold, 1 mA and 3 Ohm stopped with "Transient op
+failed, timestep too small": the bench began from an operating point with
+VIN already up. The start-up bench now ramps VIN from 0 V in 1 us and
+enables at 20 us, as reg does. `signoff sim benches/crossings.toml startup
+--corner ff_cold,ss_hot` on the tree with that change (committed after
+800d2bf): all 8 runs gave their figures; at ff_cold, 1 mA and 3 Ohm,
+1.2002 V, 40.2 us from enable to 1% and ready rising once; the other seven
+runs repeat the enable-to-1% figures above
+within 0.1 us.

@@ -421,3 +421,13 @@ and rz_width named phase_margin (18 loop runs); with spec they took 55 of
 the 117 minutes of `.ci/run` on commit 5f35f47. Each fault now names a row
 on the nominal device at every corner that the same runs of spec already
 judge, so a fault costs three runs.
+
+Start-up at the ff_cold crossing with supply resistance
+-------------------------------------------------------
+
+`make crossings` on commit 800d2bf: the startup bench at ff_cold (ff,
+-40 C, 3.6 V, best-case passives), 1 mA and 3 Ohm stopped with "Transient
+op failed, timestep too small". The bench began from an operating point
+with VIN already up, which the detectors' idle stacks make fragile. It now
+ramps VIN from 0 V in 1 us and enables at 20 us; the same crossing then gave
+1.2002 V, 40.2 us from enable to 1% and ready rising once (doc/crossings.rst).

@@ -71,7 +71,7 @@ the project's own latch-up reach and wide-line spacing check
 
 | Cell | Area (um2) | Wiring (fF) |
 | --- | --- | --- |
-| litos_erramp | 5250.0 | 336.6 |
+| litos_erramp | 5614.4 | 319.1 |
 | litos_trimdac | 6718.3 | 197.2 |
 | litos_upshift | 1963.2 | 80.7 |
 
@@ -103,6 +103,7 @@ to within 1%. Further targets:
 | `make gds` | draws litos_erramp, litos_trimdac and litos_upshift into build/gds/ with layout/litos_amp.py |
 | `make layout` | `make gds`, then the latch-up reach and wide-line spacing check (litos/layout_rules.py), then the kit's DRC, Magic's extraction and LVS through `signoff run signoff/litos_amp.toml --only drc,lvs,pex` |
 | `make layout-plot` | writes doc/plots/litos_amp_layout.png from the GDS |
+| `make range-case` | plants an input offset beyond the trim range in a copy (tests/faults/pair_halved.patch), runs reg at tt and fails unless code_miss counts at least 2 |
 | `make crossings` | runs the block decks, then loop and startup, at the crossings of the ranges (benches/crossings.toml); the results are in doc/crossings.rst |
 
 `make size` owns only the pass device and Rz. The amplifier's devices and the
@@ -154,6 +155,7 @@ dropout empties the filter, so vin_ok stays low for at least 3 us after
 VLOGIC returns and litos_cal starts again from off. With VLOGIC at 0 V the
 up-shifters hold run low and the output stays off.
 
-IBIAS lost while the regulator runs is not yet detected fast enough: at
-ss_cold vin_ok falls only after about 2.5 ms, and the output rises before it
-does (see signoff/pending).
+IBIAS lost while the regulator runs empties the filter as well: a weak
+pull-up from VIN, held down by a sink mirrored from nbias, rises once the bias
+is gone, so vin_ok falls within a few microseconds and the regulator turns off
+instead of letting the output rise (bench bias_loss).
