@@ -228,9 +228,11 @@ made them. Commands with --schematic ran before the drawn core was merged.
      - high
      - row search_code_miss on reg: codes between the one found and the
        code that nulls the offset, placed from its two neighbours
-     - row search_code_miss at most 1 on every seed at every corner; the
-       fault tests/faults/comparator_node.patch (the comparator reads
-       load_a) fails it
+     - row search_code_miss: 0 to 1 on every seed at every corner with the
+       core extracted (`signoff run signoff/litos.toml` on a clean clone of
+       commit 18d46f1); the fault tests/faults/comparator_node.patch (the
+       comparator reads load_a) fails the same figure on the nominal device
+       of each corner (row search_code_miss_nominal), in the same run
    * - R22
      - no hysteresis, so the inrush through 2 Ohm restarts the regulator
      - high
@@ -276,10 +278,10 @@ made them. Commands with --schematic ran before the drawn core was merged.
      - a bias-absent detector in litos_bias: a weak PMOS pull-up (two
        0.3/10 um from VIN) against a 20/1 um sink mirrored from nbias; with
        no bias the node rises and empties the VIN-ok filter
-     - bench bias_loss (5 uA of IBIAS taken away at 80 us), `signoff sim
-       signoff/litos.toml bias_loss --corner tt,ss_cold,ff_hot --samples 0`
-       on branch ibias (commit 1b403fc): vin_ok falls 0.83, 1.79 and
-       1.02 us after the loss, the output peaks at 1.198 to 1.201 V and
+     - bench bias_loss (5 uA of IBIAS taken away at 80 us) in `signoff run
+       signoff/litos.toml` on a clean clone of commit 18d46f1, core
+       extracted: vin_ok falls 1.02, 1.79 and 0.83 us after the loss at tt,
+       ss_cold and ff_hot, the output peaks at 1.201, 1.200 and 1.199 V and
        ready stays low; rows bias_loss_vin_ok, bias_loss_vout and
        bias_loss_ready at every corner
    * - R28

@@ -376,8 +376,13 @@ drawn cells and the 1 GOhm shunt loads high-impedance nodes, so neither was
 kept. The loop, supply-rejection, noise and load-step benches keep
 ngspice's transient fallback. In 1 ns steps it took more than 15 minutes a
 run on the drawn core and brought `.ci/run` on commit 5f35f47 to 117
-minutes; in 10 ns steps over 200 us it takes about a minute (commit
-7201d33, op_ok 1 at every point of `signoff run signoff/litos.toml`).
+minutes; in 10 ns steps over 200 us it took about two minutes at 1 mA,
+twice a run (the AC analysis computes its operating point again). In steps
+of at most 100 ns the same fallback at ss_cold and 1 mA took 28 s against
+117 s and gave the same operating point to ten digits (vout, gate, out2,
+load_a), and a whole loop run at 1 mA takes under a minute. op_ok is 1 at
+every point of `signoff run signoff/litos.toml` on a clean clone of commit
+18d46f1.
 
 First-stage pole ratio on the drawn core (three attempts, not met)
 -----------------------------------------------------------------
@@ -420,7 +425,11 @@ search_code_miss, which runs reg on 10 seeds at three corners (33 runs),
 and rz_width named phase_margin (18 loop runs); with spec they took 55 of
 the 117 minutes of `.ci/run` on commit 5f35f47. Each fault now names a row
 on the nominal device at every corner that the same runs of spec already
-judge, so a fault costs three runs.
+judge (search_code_miss_nominal, and phase_margin_light at 1 mA and
+10 mOhm, where the halved Rz gave 25 to 44 degrees), so a fault costs three
+runs. With the faster fallback above, `signoff run signoff/litos.toml` on a
+clean clone of commit 18d46f1 took 998 s, its faults 95 s, and both faults
+were caught.
 
 Start-up at the ff_cold crossing with supply resistance
 -------------------------------------------------------
