@@ -4,7 +4,7 @@ CORNER ?= tt
 PYTHON_EXE ?= /opt/eda/bin/python3
 CROSSING_CORNERS := ss_hot,ff_cold,tt_wcs,tt_bcs
 
-.PHONY: range-case all size bench sweep cal check crossings gds layout layout-plot clean
+.PHONY: range-case all size bench sweep cal check crossings gds layout layout-plot plots clean
 
 all: logic
 
@@ -50,6 +50,10 @@ gds:
 layout: gds
 	$(PYTHON) -m litos.layout_rules build/gds/litos_erramp.gds build/gds/litos_trimdac.gds build/gds/litos_upshift.gds
 	signoff run signoff/litos_amp.toml --only drc,lvs,pex
+
+# the datasheet's curves at tt from the loop, psrr, startup and loadstep benches
+plots: logic
+	$(PYTHON) -m litos.plots --corner $(CORNER)
 
 layout-plot: gds
 	$(PYTHON_EXE) layout/plot.py build/gds doc/plots/litos_amp_layout.png

@@ -50,5 +50,10 @@ let load_regulation_mv = (before - settled)*1000
 echo "undershoot_mv = $&undershoot_mv"
 echo "release_overshoot_mv = $&overshoot_mv"
 echo "load_regulation_mv = $&load_regulation_mv"
+
+* curves for the datasheet, in the run folder
+set wr_singlescale
+set wr_vecnames
+wrdata loadstep_tran.txt v(vout)
 .endc
 .end

@@ -99,5 +99,10 @@ let pole1_khz = pole1_hz/1000
 let pole1_ratio = pole1_hz/fc_hz
 echo "pole1_khz = $&pole1_khz"
 echo "pole1_ratio = $&pole1_ratio"
+
+* curves for the datasheet, in the run folder
+set wr_singlescale
+set wr_vecnames
+wrdata loop_ac.txt loop_db loop_deg
 .endc
 .end

@@ -45,5 +45,11 @@ let psrr_worst_db = -ripple_worst
 echo "psrr_1k_db = $&psrr_1k_db"
 echo "psrr_100k_db = $&psrr_100k_db"
 echo "psrr_worst_db = $&psrr_worst_db"
+
+* curves for the datasheet, in the run folder
+let psrr_db = -ripple_db
+set wr_singlescale
+set wr_vecnames
+wrdata psrr_ac.txt psrr_db
 .endc
 .end

@@ -69,5 +69,10 @@ echo "iq_ua = $&iq_ua"
 echo "overshoot_mv = $&overshoot_mv"
 echo "peak_supply_ma = $&peak_supply_ma"
 echo "ready_rises = $&ready_rises"
+
+* curves for the datasheet, in the run folder
+set wr_singlescale
+set wr_vecnames
+wrdata startup_tran.txt v(vout) v(ready) v(en) supply_ma
 .endc
 .end

@@ -1,0 +1,412 @@
+LITOS 1.2 V, 20 mA LDO regulator with offset calibration
+========================================================
+
+LITOS is a low-dropout regulator for IHP SG13G2 that makes 1.200 V at 1 to
+20 mA from a 2.7 to 3.6 V rail, from -40 to 125 C. A PMOS pass device on
+sg13_hv drives a 1 uF capacitor off chip through its bondwire. The output
+holds within 1% without fuses, because the error amplifier's offset is
+trimmed at every enable: a successive-approximation search in the
+calibration logic (litos_cal), clocked at 1 MHz, sets a 5-bit current DAC on
+the amplifier's first-stage load. The loop is compensated by a series Rz and
+Cc from the pass gate to the output, whose zero lies below crossover from 1
+to 20 mA.
+
+.. code-block:: text
+
+    IBIAS, VIN, VLOGIC, REF ─► litos_bias ─► pbias, nbias, vin_ok
+    REF ─ 10 kΩ ─► ref ─┐
+                        ├─► litos_erramp ─ out2 ─ gate switch ─ gate ─► litos_pass ─► VOUT
+    fb (run = 1) ───────┘        ▲                      │                               │
+     or ref (run = 0)            │                      └─► litos_downshift ─► cmp      └─ litos_divider ─► fb
+                       litos_trimdac ◄─ litos_upshift × 5 ◄─ trim[4:0]
+    CLK, EN, cmp, vin_ok ─► litos_cal (VLOGIC) ─► trim[4:0], run, READY
+
+Every figure below names the run that made it. Run W is `signoff run
+signoff/litos.toml` on a clean clone of commit 18d46f1, with litos_erramp,
+litos_trimdac and litos_upshift extracted from their layout (capacitance
+only) and the other blocks from their netlists. Figures marked "extracted"
+come from run W. Its corners are tt (3.3 V, 27 C, VLOGIC 1.2 V), ss_cold
+(2.7 V, -40 C, worst-case passives, VLOGIC 1.08 V) and ff_hot (3.6 V, 125 C,
+best-case passives, VLOGIC 1.32 V); the mismatch figures take the nominal
+device and 10 fixed seeds at each corner. The behavioural model is not
+built yet, so no figure here comes from a model.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Pin
+     - Domain
+     - Function
+   * - VIN
+     - supply
+     - 2.7 to 3.6 V rail; supplies the pass device and every analog block
+   * - VSS
+     - ground
+     - ground and substrate
+   * - VLOGIC
+     - supply
+     - 1.2 V logic supply of litos_cal and the level shifters
+   * - IBIAS
+     - VIN
+     - 5 uA bias current into the regulator
+   * - REF
+     - VIN
+     - 0.6 V reference, taken through 10 kOhm
+   * - VOUT
+     - VIN
+     - regulated output, to the bondwire and the 1 uF capacitor
+   * - SENSE
+     - VIN
+     - divider top, tied to VOUT
+   * - EN
+     - VLOGIC
+     - enable, active high; may be tied high
+   * - CLK
+     - VLOGIC
+     - 1 MHz calibration clock; needed while EN is high and READY is low
+   * - READY
+     - VLOGIC
+     - high once calibration has ended and the loop regulates
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - VIN
+     - 2.7
+     - 3.3
+     - 3.6
+     - V
+   * - VLOGIC
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 125
+     - C
+   * - Load current
+     - 1
+     -
+     - 20
+     - mA
+   * - Output capacitor (ESL 2 nH, through a 1 nH bondwire of Q 20)
+     -
+     - 1
+     -
+     - uF
+   * - Output capacitor ESR
+     - 10
+     -
+     - 100
+     - mOhm
+   * - IBIAS
+     -
+     - 5
+     -
+     - uA
+   * - REF, through 10 kOhm
+     -
+     - 0.6
+     -
+     - V
+   * - CLK frequency
+     -
+     - 1
+     -
+     - MHz
+
+Electrical characteristics
+--------------------------
+
+Min and max are taken over tt, ss_cold and ff_hot and, where a mismatch
+count is given, over 11 devices at each corner. Typ is the nominal device at
+tt. All are extracted, run W.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 26 8 8 8 8 8
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Unit
+   * - Output error after calibration
+     - line 2.7 to 3.6 V, load 1 to 20 mA, 33 devices
+     -
+     - 0.02
+     - 0.24
+     - 1
+     - %
+   * - Output error, code kept from 27 C
+     - -40 and 125 C, 1 and 20 mA, 33 devices
+     -
+     - 0.41
+     - 0.63
+     - 1
+     - %
+   * - Input offset before trim
+     - 33 devices
+     - -1.87
+     - -0.39
+     - 1.55
+     -
+     - mV
+   * - Input offset after trim
+     - 33 devices
+     -
+     - 0.10
+     - 0.73
+     - 1 (stretch)
+     - mV
+   * - Trim step (LSB)
+     - 33 devices
+     - 0.32
+     - 0.51
+     - 0.84
+     -
+     - mV
+   * - Phase margin
+     - 1 to 20 mA, ESR 10 and 100 mOhm
+     - 46.5
+     - 59.3
+     -
+     - 45 min
+     - deg
+   * - Loop crossover
+     - 1 and 20 mA, tt
+     - 77.6
+     -
+     - 325
+     -
+     - kHz
+   * - Supply rejection at 1 kHz
+     - 20 mA
+     - 64.8
+     - 66.7
+     -
+     - 50 min
+     - dB
+   * - Supply rejection at 100 kHz
+     - 20 mA
+     - 30.8
+     - 34.4
+     -
+     - 25 min
+     - dB
+   * - Undershoot
+     - 1 to 20 mA in 1 us
+     -
+     - 11.7
+     - 25.3
+     - 50
+     - mV
+   * - Output noise
+     - 10 Hz to 100 kHz, 1 and 20 mA, from .noise
+     -
+     - 31.2
+     - 35.5
+     - 60 (stretch)
+     - uVrms
+   * - Enable to output within 1%
+     - calibration included, 1 and 20 mA, 0 and 3 Ohm of supply
+     - 32.8
+     - 42.8
+     - 51.4
+     - 100
+     - us
+   * - Enable to READY
+     - CLK at 1 MHz
+     -
+     - 11.5
+     -
+     -
+     - us
+   * - Ground current
+     - 1 mA, after calibration, CLK stopped
+     - 117.8
+     - 129.1
+     - 132.9
+     - 150 at tt
+     - uA
+   * - Peak supply current at start-up
+     - 1 and 20 mA
+     - 53.9
+     - 94.7
+     - 106.2
+     -
+     - mA
+   * - vin_ok hysteresis
+     - VIN ramp of 3 mV/us, 30 devices
+     - 175
+     -
+     - 183
+     - 150 to 200
+     - mV
+
+The first-stage pole lies at least 8 times above the 20 mA crossover on the
+schematic, but at 6.69 to 6.89 times at ss_cold with the core extracted, a
+project row that is still open. The phase margin at those points is 64.9
+and 78.4 degrees.
+
+Calibration
+-----------
+
+At enable, a switch opens the path from the amplifier to the pass gate, a
+PMOS holds the gate at VIN, and both amplifier inputs are tied to the
+reference. The second-stage output then reads the amplifier's offset, and
+the down-shifter passes its sign to litos_cal as cmp. The search sets each
+trim bit from the MSB down, keeps it when cmp is low, and clears it when cmp
+is high, because the offset falls as the code rises. The found code is held
+until EN or vin_ok falls.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Entered
+     - run
+     - trim
+     - Duration
+   * - off
+     - EN or vin_ok low (asynchronous)
+     - 0
+     - 10000
+     - while either is low
+   * - sync
+     - EN and vin_ok high
+     - 0
+     - 10000
+     - 2 clocks
+   * - search
+     - after sync
+     - 0
+     - bit 4 to bit 0
+     - 10 clocks, 2 a bit
+   * - regulate
+     - after bit 0
+     - 1
+     - found
+     - until EN or vin_ok falls
+
+READY rises with run and falls with it, asynchronously. CLK must run while
+EN is high and READY is low, and may stop once READY is high; it must start
+again after a brown-out for the search to repeat. At 1 MHz, READY rises
+11.5 us after EN at every corner, and the output is then within 1% after
+33 to 51 us in all (run W). The trim spans codes 00000 to 11111 about
+mid-scale 10000, so about 16 LSB either way, 5 to 13 mV of input offset over
+the corners. An offset beyond either end leaves the search at the end code.
+
+.. figure:: plots/startup.png
+
+   Start-up at tt from EN, at 1 and 20 mA (`make plots`, startup bench).
+
+Power sequencing
+----------------
+
+VIN, VLOGIC, EN and REF may come up in any order. vin_ok, the logic's reset
+and the regulator's supply flag, rises about 4 us after all of these hold:
+VIN above 2.41 V, REF above 3/7 of VLOGIC, VLOGIC above about 0.9 V and
+IBIAS present. It falls once VIN drops below 2.23 V, so about 180 mV of
+hysteresis rides out the regulator's own inrush through a few ohms of
+supply resistance. Each case below is a row of run W at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Case
+     - Behaviour
+   * - EN tied high, VIN ramped slowly
+     - READY rises once, at VIN 2.48 V, and the output regulates at 2.7 and
+       3.6 V with the same code
+   * - VIN first, VLOGIC later, EN high
+     - the logic starts from off; vin_ok rises 4.1 to 5.5 us after VLOGIC
+       passes half its value, then the search runs
+   * - VLOGIC absent
+     - the up-shifters hold run low and the output stays below 0.5 mV
+   * - REF late
+     - vin_ok waits for REF, then the search runs and the output
+       regulates (1.197 to 1.206 V)
+   * - VIN dip with CLK stopped (brown-out)
+     - READY falls and the pass gate is held off; the search repeats once
+       VIN and CLK return, and the output regulates again
+   * - EN low, then high again
+     - the search repeats and the output regulates
+   * - IBIAS lost while regulating
+     - vin_ok falls 0.8 to 1.8 us later, the output stays below 1.212 V and
+       READY stays low
+
+Inrush
+------
+
+There is no soft-start or current limit. When run rises, the amplifier
+drives the gate low and the pass device charges the output capacitor at
+its full current. The peak current from VIN is 54 to 106 mA over the
+corners in run W, and 157 mA at ff, -40 C and 3.6 V (the crossings in the
+crossings record). A supply resistance of 3 Ohm lowers the peak and delays
+settling by at most 5 us.
+
+Curves
+------
+
+`make plots` runs the loop, supply-rejection, start-up and load-step benches
+at tt and writes the curves below. The code found against input offset
+comes from the behavioural model, which is not built yet.
+
+.. figure:: plots/loop.png
+
+   Loop gain and phase at 1 and 20 mA, ESR 10 mOhm, tt.
+
+.. figure:: plots/psrr.png
+
+   Supply rejection at 20 mA, tt.
+
+.. figure:: plots/loadstep.png
+
+   Output during a 1 to 20 mA load step with a 1 us edge, tt.
+
+Drawn core
+----------
+
+litos_erramp, litos_trimdac and litos_upshift are drawn by layout/litos_amp.py
+and pass the kit's DRC, LVS and extraction (`make layout`). The input pair is
+a common-centroid quad with dummies, the mirror interdigitated, and the DAC
+units one array with each binary group spread about its centre and a dummy
+ring, inside a substrate-tie ring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Area (um2)
+   * - litos_erramp
+     - 73.67 x 76.21
+     - 5614.4
+   * - litos_trimdac
+     - 73.84 x 90.98
+     - 6718.3
+   * - litos_upshift (six are used)
+     - 69.26 x 28.34
+     - 1963.2
+
+.. figure:: plots/litos_amp_layout.png
+
+   The drawn core.

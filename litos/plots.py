@@ -1,0 +1,150 @@
+import argparse
+import subprocess
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "signoff/litos.toml"
+OUT = ROOT / "build" / "plots"
+PLOTS = ROOT / "doc" / "plots"
+
+# bench, its --at settings, the data file that the deck writes
+RUNS = {
+    "loop_1ma": ("loop", ["iload=1e-3", "esr=0.01"], "loop_ac.txt"),
+    "loop_20ma": ("loop", ["iload=20e-3", "esr=0.01"], "loop_ac.txt"),
+    "psrr": ("psrr", [], "psrr_ac.txt"),
+    "startup_1ma": ("startup", ["iload=1e-3"], "startup_tran.txt"),
+    "startup_20ma": ("startup", ["iload=20e-3"], "startup_tran.txt"),
+    "loadstep": ("loadstep", [], "loadstep_tran.txt"),
+}
+
+
+class PlotError(Exception):
+    pass
+
+
+def read_columns(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise PlotError(f"{path}: fewer than two data rows")
+    names = lines[0]
+    columns = {name: [] for name in names}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise PlotError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as error:
+            raise PlotError(f"{path}:{number}: {error}") from None
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    return columns
+
+
+def column(columns, name, path="data"):
+    for key, values in columns.items():
+        if key.lower() == name.lower():
+            return values
+    raise PlotError(f"{path}: no column {name} (has {', '.join(columns)})")
+
+
+def simulate(key, corner):
+    bench, settings, data = RUNS[key]
+    out = OUT / key
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", str(out)]
+    for setting in settings:
+        command += ["--at", setting]
+    subprocess.run(command, cwd=ROOT, check=False)
+    found = sorted(out.glob(f"spec/{bench}/*/{data}"))
+    if len(found) != 1:
+        raise PlotError(f"{key}: expected one {data} under {out}, found {len(found)}")
+    return read_columns(found[0])
+
+
+def figure(width=4.2, height=2.8):
+    fig, axis = plt.subplots(figsize=(width, height), dpi=100)
+    axis.grid(True, which="both", linewidth=0.3)
+    return fig, axis
+
+
+def save(fig, name):
+    fig.tight_layout()
+    fig.savefig(PLOTS / name)
+    plt.close(fig)
+
+
+def plot_loop(data):
+    fig, (gain, phase) = plt.subplots(2, 1, figsize=(4.2, 4.0), dpi=100, sharex=True)
+    for label, columns in data.items():
+        frequency = column(columns, "frequency")
+        gain.semilogx(frequency, column(columns, "loop_db"), label=label)
+        phase.semilogx(frequency, column(columns, "loop_deg"), label=label)
+    gain.set_ylabel("loop gain (dB)")
+    phase.set_ylabel("phase (deg)")
+    phase.set_xlabel("frequency (Hz)")
+    for axis in (gain, phase):
+        axis.grid(True, which="both", linewidth=0.3)
+    gain.legend(fontsize=7)
+    save(fig, "loop.png")
+
+
+def plot_psrr(columns):
+    fig, axis = figure()
+    axis.semilogx(column(columns, "frequency"), column(columns, "psrr_db"))
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("supply rejection (dB)")
+    save(fig, "psrr.png")
+
+
+def plot_startup(data):
+    fig, axis = figure()
+    for label, columns in data.items():
+        time_us = [t * 1e6 for t in column(columns, "time")]
+        axis.plot(time_us, column(columns, "v(vout)"), label=f"vout, {label}")
+    columns = next(iter(data.values()))
+    time_us = [t * 1e6 for t in column(columns, "time")]
+    axis.plot(time_us, column(columns, "v(en)"), linewidth=0.6, label="en")
+    axis.plot(time_us, column(columns, "v(ready)"), linewidth=0.6, label="ready")
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("voltage (V)")
+    axis.legend(fontsize=7)
+    save(fig, "startup.png")
+
+
+def plot_loadstep(columns):
+    fig, axis = figure()
+    time_us = [t * 1e6 for t in column(columns, "time")]
+    axis.plot(time_us, [v * 1e3 for v in column(columns, "v(vout)")])
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("vout (mV)")
+    save(fig, "loadstep.png")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="tt")
+    args = parser.parse_args(argv)
+    PLOTS.mkdir(parents=True, exist_ok=True)
+    try:
+        runs = {key: simulate(key, args.corner) for key in RUNS}
+        plot_loop({"1 mA": runs["loop_1ma"], "20 mA": runs["loop_20ma"]})
+        plot_psrr(runs["psrr"])
+        plot_startup({"1 mA": runs["startup_1ma"], "20 mA": runs["startup_20ma"]})
+        plot_loadstep(runs["loadstep"])
+    except PlotError as error:
+        print(f"plots: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

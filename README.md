@@ -115,6 +115,7 @@ to within 1%. Further targets:
 | `make gds` | draws litos_erramp, litos_trimdac and litos_upshift into build/gds/ with layout/litos_amp.py |
 | `make layout` | `make gds`, then the latch-up reach and wide-line spacing check (litos/layout_rules.py), then the kit's DRC, Magic's extraction and LVS through `signoff run signoff/litos_amp.toml --only drc,lvs,pex` |
 | `make layout-plot` | writes doc/plots/litos_amp_layout.png from the GDS |
+| `make plots` | runs the loop, supply-rejection, start-up and load-step benches at tt (CORNER= for another) and writes the datasheet's curves into doc/plots/ with litos/plots.py |
 | `make range-case` | plants an input offset beyond the trim range in a copy (tests/faults/pair_halved.patch), runs reg at tt and fails unless code_miss counts at least 2 |
 | `make crossings` | runs the block decks, then loop and startup, at the crossings of the ranges (benches/crossings.toml); the results are in doc/crossings.rst |
 
@@ -140,7 +141,7 @@ failed stands in signoff/pending. Python packages are in requirements.txt.
 | layout/ | the klayout.db script that draws the core, and its plot |
 | signoff/ | the configurations (litos.toml for the regulator, litos_amp.toml for the drawn core), the locked limits and the pending list |
 | tests/ | unit and block tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | the design review table, the record of design failures, the crossings, and in doc/attempts/ the three attempts at the first-stage pole ratio |
+| doc/ | the datasheet, the design review table, the record of design failures, the crossings, and in doc/attempts/ the three attempts at the first-stage pole ratio |
 
 ## Operation
 
