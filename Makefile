@@ -4,7 +4,7 @@ CORNER ?= tt
 PYTHON_EXE ?= /opt/eda/bin/python3
 CROSSING_CORNERS := ss_hot,ff_cold,tt_wcs,tt_bcs
 
-.PHONY: range-case all size bench sweep cal check crossings gds layout layout-plot clean
+.PHONY: flow range-case all size bench sweep cal check crossings gds layout layout-plot clean
 
 all: logic
 
@@ -53,6 +53,10 @@ layout: gds
 
 layout-plot: gds
 	$(PYTHON_EXE) layout/plot.py build/gds doc/plots/litos_amp_layout.png
+
+# litos_cal through the stock OpenROAD flow, with routing violations and slack at the slow and fast corners
+flow:
+	$(PYTHON) flow/run.py
 
 clean:
 	rm -rf build
