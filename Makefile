@@ -4,7 +4,7 @@ CORNER ?= tt
 PYTHON_EXE ?= /opt/eda/bin/python3
 CROSSING_CORNERS := ss_hot,ff_cold,tt_wcs,tt_bcs
 
-.PHONY: range-case all size bench sweep cal check crossings gds layout layout-plot clean
+.PHONY: range-case all size bench sweep cal check crossings gds layout layout-plot clean logic-bench
 
 all: logic
 
@@ -31,6 +31,10 @@ crossings: logic
 	$(PYTHON) -m litos.crossings || status=1; \
 	signoff sim benches/crossings.toml loop startup --corner $(CROSSING_CORNERS) --out build/crossings || status=1; \
 	exit $$status
+
+# self-checking bench and reset test of litos_cal in Icarus
+logic-bench:
+	$(PYTHON) -m litos.logicbench
 
 # a planted input offset beyond the trim range, on a patched copy, schematic at tt
 range-case: logic

@@ -1,0 +1,4 @@
+module logic_endless;
+    logic clk = 1'b0;
+    always #1 clk = ~clk;
+endmodule
