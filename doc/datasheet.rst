@@ -313,6 +313,18 @@ again after a brown-out for the search to repeat. At 1 MHz, READY rises
 mid-scale 10000, so about 16 LSB either way, 5 to 13 mV of input offset over
 the corners. An offset beyond either end leaves the search at the end code.
 
+litos_cal holds 12 flip-flops on one asynchronous reset (EN and vin_ok).
+Its self-checking testbench, around a model of the offset, the trim step and
+the comparator, runs offsets across and beyond the trim range, offsets on
+every code boundary, EN changing on a clock edge, vin_ok dips in every
+search clock and in regulation, and a stopped clock restarted after a
+brown-out: 1685 checks with no failure, and no unknown output after reset
+(`signoff sim signoff/litos.toml logic` on commit 4d2466d). Through the
+kit's stock OpenROAD flow at the slow (1.08 V, 125 C) and fast (1.32 V,
+-40 C) corners with a 5% derate, it routes with no violation, and its worst
+slack is 0.39 ns at slow and 0.14 ns at fast, both in hold
+(`signoff sim signoff/litos.toml flow` on commit a72812f).
+
 .. figure:: plots/startup.png
 
    Start-up at tt from EN, at 1 and 20 mA (`make plots`, startup bench).
