@@ -4,7 +4,7 @@ CORNER ?= tt
 PYTHON_EXE ?= /opt/eda/bin/python3
 CROSSING_CORNERS := ss_hot,ff_cold,tt_wcs,tt_bcs
 
-.PHONY: range-case all size bench sweep cal check crossings gds layout layout-plot clean
+.PHONY: model model-records range-case all size bench sweep cal check crossings gds layout layout-plot clean
 
 all: logic
 
@@ -58,3 +58,10 @@ clean:
 	rm -rf build
 
 include mk/logic.mk
+
+# behavioural model of the core, compiled for ngspice
+model: build/model/litos.osdi
+
+build/model/litos.osdi: model/litos.va
+	mkdir -p build/model
+	openvaf $< -o $@
