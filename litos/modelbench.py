@@ -128,35 +128,41 @@ wrdata closed_gate.txt {vectors}
 """
 
 
-# the pass device and its Rz, Cc alone, gate servoed to each load current at dc
+# the pass device and its Rz, Cc alone, gate swept at dc to find each load current
 
-def servo_deck(env, vout, currents):
-    runs = "".join(f"""alterparam itarget={current:.9g}
-reset
-op
-let op_gate_{index} = v(gate)
-let op_current_{index} = i(vvout)
-print op_gate_{index}
-print op_current_{index}
-""" for index, current in enumerate(currents))
-    return f"""LITOS pass device gate voltage for each load current
+def sweep_deck(env, vout, vdd):
+    return f"""LITOS pass device current against gate voltage
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
-.param itarget=1m
 vvin vin 0 {{vdd}}
 vvout vout 0 {vout:.9g}
+vvgate gate 0 {vdd - 1:.6g}
 xpass vin gate vout 0 litos_pass
-bservo gate 0 v={{vdd-1.0}}+1e6*(i(vvout)-itarget)
 .control
 set num_threads=1
-{runs}.endc
+set wr_singlescale
+dc vvgate {max(vdd - 2.5, 0):.6g} {vdd - 0.2:.6g} 0.5m
+wrdata pass_sweep.txt i(vvout)
+.endc
 .end
 """
+
+
+def gate_for(sweep_gate, sweep_current, target):
+    # current falls as the gate rises
+    order = np.argsort(sweep_current)
+    current = sweep_current[order]
+    if np.any(np.diff(current) <= 0) or not current[0] < target < current[-1]:
+        raise BenchError(f"pass current {target:g} A is not reached in the gate sweep")
+    return float(np.interp(target, current, sweep_gate[order]))
 
 
 def pass_deck(env, vout, gates):
     runs = "".join(f"""alterparam vgate={gate:.10g}
 reset
+op
+let op_current_{index} = i(vvout)
+print op_current_{index}
 alter @vvgate[acmag]=1
 alter @vvout[acmag]=0
 ac dec 20 10 10meg
@@ -305,14 +311,14 @@ def measure(env, folder):
 
     # pass device
     currents = [load + op["op_divider"] for load in LOADS]
-    log = ngspice(folder, "servo", servo_deck(env, op["op_vout"], currents))
-    printed = values(log, [f"op_{kind}_{index}" for kind in ("gate", "current") for index in range(len(LOADS))],
-                     "servo.sp")
+    ngspice(folder, "sweep", sweep_deck(env, op["op_vout"], vdd))
+    sweep_gate, sweep_current = read_sweep(folder / "pass_sweep.txt")
+    gates = [gate_for(sweep_gate, sweep_current, current) for current in currents]
+    log = ngspice(folder, "pass", pass_deck(env, op["op_vout"], gates))
+    printed = values(log, [f"op_current_{index}" for index in range(len(LOADS))], "pass.sp")
     for index, current in enumerate(currents):
         if abs(printed[f"op_current_{index}"] - current) > 1e-3 * current:
-            raise BenchError(f"pass servo missed {current:g} A")
-    gates = [printed[f"op_gate_{index}"] for index in range(len(LOADS))]
-    ngspice(folder, "pass", pass_deck(env, op["op_vout"], gates))
+            raise BenchError(f"pass device missed {current:g} A")
     device = []
     for index in range(len(LOADS)):
         gate_data = modelfit.read_wrdata(folder / f"pass_gate_{index}.txt")
@@ -320,7 +326,7 @@ def measure(env, folder):
         device.append(modelfit.pass_device(gate_data["frequency"], gate_data, vout_data))
     params = {}
     params["ip0"] = currents[0]
-    params["vsg0"] = vdd - printed["op_gate_0"]
+    params["vsg0"] = vdd - gates[0]
     params["vsd0"] = vdd - op["op_vout"]
     for name, key in (("gm0", "gm"), ("gds0", "gds"), ("cgs0", "cgs"), ("cgd0", "cgd")):
         value, slope = modelfit.power_law(currents, [entry[key] for entry in device], currents[0])

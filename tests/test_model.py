@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from litos import modelfit
-from litos.modelbench import loop_margin
+from litos.modelbench import BenchError, gate_for, loop_margin
 from litos.modelfit import FitError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -202,3 +202,12 @@ def test_comparator_trip_and_width():
     assert width == pytest.approx(0.01, rel=0.05)
     with pytest.raises(FitError, match="crosses"):
         modelfit.comparator(sweep, 1.2 - output, 1.2)
+
+
+def test_gate_for_current():
+    gate = np.linspace(1.0, 3.0, 201)
+    current = 1e-3 * (3.0 - gate) ** 2
+    assert gate_for(gate, current, 1e-3) == pytest.approx(2.0, abs=1e-3)
+    assert gate_for(gate[::-1], current[::-1], 2.25e-3) == pytest.approx(1.5, abs=1e-3)
+    with pytest.raises(BenchError, match="not reached"):
+        gate_for(gate, current, 10e-3)
