@@ -6,27 +6,27 @@ CROSSING_CORNERS := ss_hot,ff_cold,tt_wcs,tt_bcs
 
 .PHONY: flow logic-bench model range-case all size bench sweep cal check crossings gds layout layout-plot plots clean
 
-all: logic
+all: logic model
 
 size:
 	$(PYTHON) -m litos.size --vout 1.2 --iload 20m --cload 1u
 
-bench: logic
+bench: logic model
 	@test -n "$(B)" || { echo "usage: make bench B=loop CORNER=ss_cold"; exit 2; }
 	signoff sim $(CONFIG) $(B) --corner $(CORNER)
 
-sweep: logic
+sweep: logic model
 	@test -n "$(P)" || { echo "usage: make sweep P=rz"; exit 2; }
 	$(PYTHON) -m litos.sweep $(P)
 
-cal: logic
+cal: logic model
 	signoff sim $(CONFIG) startup --corner $(CORNER) --at iload=1e-3
 
 check: logic
 	$(PYTHON) -m pytest -q tests
 
 # the block decks, then loop and startup, at the crossings of the specification's ranges
-crossings: logic
+crossings: logic model
 	status=0; \
 	$(PYTHON) -m litos.crossings || status=1; \
 	signoff sim benches/crossings.toml loop startup --corner $(CROSSING_CORNERS) --out build/crossings || status=1; \
@@ -37,11 +37,11 @@ logic-bench:
 	$(PYTHON) -m litos.logicbench
 
 # a planted input offset beyond the trim range, on a patched copy, schematic at tt
-range-case: logic
+range-case: logic model
 	rm -rf build/range-case
 	mkdir -p build/range-case/build
 	rsync -a --exclude build --exclude .git ./ build/range-case/
-	cp -r build/cosim build/range-case/build/
+	cp -r build/cosim build/model build/range-case/build/
 	cd build/range-case && patch -p1 < tests/faults/pair_halved.patch
 	-cd build/range-case && signoff sim signoff/litos.toml reg --corner tt --samples 0 --schematic --out build/reg
 	grep -E '^(code|offset_untrimmed_mv|offset_residual_mv|null_code_error|code_miss) ' build/range-case/build/reg/spec/reg/tt/run.log
@@ -56,7 +56,7 @@ layout: gds
 	signoff run signoff/litos_amp.toml --only drc,lvs,pex
 
 # the datasheet's curves at tt from the loop, psrr, startup and loadstep benches
-plots: logic
+plots: logic model
 	$(PYTHON) -m litos.plots --corner $(CORNER)
 
 layout-plot: gds
