@@ -440,3 +440,23 @@ op failed, timestep too small". The bench began from an operating point
 with VIN already up, which the detectors' idle stacks make fragile. It now
 ramps VIN from 0 V in 1 us and enables at 20 us; the same crossing then gave
 1.2002 V, 40.2 us from enable to 1% and ready rising once (doc/crossings.rst).
+
+Model bench: pass-gate search at ss_cold
+----------------------------------------
+
+The first model bench set the pass gate for each load current (1, 4.5 and
+20 mA) by a Newton loop on litos_pass alone. At ss_cold it diverged (gate
+at -3498 V), and the bench stopped with a non-zero exit, as it must. The
+bench now sweeps the gate in DC, interpolates the gate for each current and
+checks the current within 0.1%; `signoff sim signoff/litos.toml model
+--corner ss_cold,ff_hot` on the model branch then gave 1.70 and 0.64
+degrees between the model's and the transistors' margins.
+
+Flow in parallel make
+---------------------
+
+The stock flow's makefile, run with `make -j 2`, stopped with "No rule to
+make target ... 2_1_floorplan.sdc", because a later rule wants the file
+before the floorplan writes it. flow/run.py runs make with one job and
+gives OpenROAD two threads (NUM_CORES=2); the whole flow then takes about a
+minute.

@@ -94,6 +94,19 @@ at tt, ss_cold and ff_hot; its table is kept in the history of this file.
 The crossings are in doc/crossings.rst, and every open item is in
 signoff/pending.
 
+## Planted faults
+
+Each fault is a patch that signoff applies to a copy of the project, and
+each must turn a passing item into a failing one.
+
+| Patch | Slip | Caught by |
+| --- | --- | --- |
+| tests/faults/rz_width.patch | Rz drawn 4 um wide instead of 2 um, half its value | row phase_margin_light (25 to 44 degrees at 1 mA on a copy, `signoff sim signoff/litos.toml loop --corner tt,ss_cold,ff_hot --at iload=1e-3 --at esr=0.01`) |
+| tests/faults/comparator_node.patch | the comparator's down-shifter reads load_a instead of out2 | row search_code_miss_nominal |
+| tests/faults/divider_unit.patch | the divider unit next to ground 105 um long instead of 116.5 um | row regulates (1.2313 V at tt and 1 mA on a copy, `signoff sim signoff/litos.toml startup --corner tt --at iload=1e-3`); the model follows it, and its phase margin at tt moves from 60.33 to 60.15 degrees (model bench on the same copy), so the model's row still holds |
+| tests/faults/cal_sense.patch | litos_cal reads the comparator with the wrong sense | row logic_bench (902 failures on a copy, `python3 -m litos.logicbench`) |
+| tests/faults/dac_lsb_dummy.patch | the DAC map puts a dummy where the bit-0 unit belongs | LVS of litos_trimdac (signoff/litos_amp.toml) |
+
 ## Use
 
 Two commands set up and check the design:
