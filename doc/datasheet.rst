@@ -28,8 +28,8 @@ only) and the other blocks from their netlists. Figures marked "extracted"
 come from run W. Its corners are tt (3.3 V, 27 C, VLOGIC 1.2 V), ss_cold
 (2.7 V, -40 C, worst-case passives, VLOGIC 1.08 V) and ff_hot (3.6 V, 125 C,
 best-case passives, VLOGIC 1.32 V); the mismatch figures take the nominal
-device and 10 fixed seeds at each corner. The behavioural model is not
-built yet, so no figure here comes from a model.
+device and 10 fixed seeds at each corner. Figures of the behavioural model
+are marked as such in the section on the model.
 
 Pins
 ----
@@ -393,6 +393,47 @@ comes from the behavioural model, which is not built yet.
 .. figure:: plots/loadstep.png
 
    Output during a 1 to 20 mA load step with a 1 us edge, tt.
+
+Behavioural model
+-----------------
+
+model/litos.va describes the core in continuous-time Verilog-A, one module
+a block: the first stage (gm1, output resistance and capacitance, input
+offset, and the trim DAC's current per code), the second stage and gate
+node, the pass device's gm, gds and gate capacitances as power laws of load
+current, Rz and Cc, the divider, and the comparator as a tanh of its input.
+`make model` compiles it with OpenVAF. At each corner the model bench
+measures every parameter on the transistors, with the drawn core extracted,
+and runs the model's loop and the transistors' loop at 1 mA and 10 mOhm in
+the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model phase margin (deg)
+     - Transistor phase margin (deg)
+     - Difference (deg)
+     - Crossover, model and transistors (kHz)
+   * - tt
+     - 60.33
+     - 59.28
+     - 1.05
+     - 77.5, 77.5
+   * - ss_cold
+     - 68.77
+     - 67.08
+     - 1.70
+     - 104.5, 104.4
+   * - ff_hot
+     - 47.14
+     - 46.49
+     - 0.64
+     - 54.6, 54.6
+
+These are from `signoff sim signoff/litos.toml model --corner tt` on commit
+55e3982 and `--corner ss_cold,ff_hot` on commit f44e6f3. The limit on the
+difference is 5 degrees.
 
 Drawn core
 ----------

@@ -65,9 +65,12 @@ def simulate(key, corner):
         command += ["--at", setting]
     subprocess.run(command, cwd=ROOT, check=False)
     found = sorted(out.glob(f"spec/{bench}/*/{data}"))
-    if len(found) != 1:
-        raise PlotError(f"{key}: expected one {data} under {out}, found {len(found)}")
-    return read_columns(found[0])
+    if not found:
+        raise PlotError(f"{key}: no {data} under {out}")
+
+    # rows with more settings (startup's supply resistance) add runs; the
+    # plain one has the shortest folder name
+    return read_columns(min(found, key=lambda path: len(path.parent.name)))
 
 
 def figure(width=4.2, height=2.8):

@@ -48,29 +48,30 @@ mismatch figures are over the nominal device and 10 fixed seeds at each
 corner. The schematic column repeats the last figures with the whole
 regulator from netlists, from the runs named under the table.
 
-| Figure | Limit | Schematic | Extracted, tt | Extracted, ss_cold | Extracted, ff_hot |
-| --- | --- | --- | --- | --- | --- |
-| Output error over line and load, 11 devices (%) | at most 1 | at most 0.19 (reg A) | 0.02 to 0.13 | 0.003 to 0.13 | 0.11 to 0.24 |
-| Output error at -40 and 125 C with the code found at 27 C, 11 devices (%) | at most 1 | | 0.29 to 0.63 | 0.33 to 0.54 | 0.07 to 0.25 |
-| Input offset before trim, 11 devices (mV) | stretch, none | -2.95 to 1.96 (reg A) | -1.87 to 1.34 | -1.78 to 1.45 | -1.61 to 1.55 |
-| Residual offset after trim, 11 devices (mV) | stretch, at most 1 | at most 0.74 (reg A) | at most 0.41 | at most 0.38 | at most 0.73 |
-| Step at the MSB, 11 devices (mV) | at least 0 | 0.34 to 0.76 (reg A) | 0.40 to 0.71 | 0.32 to 0.64 | 0.51 to 0.84 |
-| Codes between the one found and the best, 11 devices | at most 1 | at most 1 (reg A) | 0 to 1 | 0 to 1 | 0 to 1 |
-| Phase margin, 1 to 20 mA, 10 and 100 mOhm (deg) | at least 45 | | 59.3 to 79.7 | 64.9 to 78.4 | 46.5 to 76.3 |
-| First-stage pole over crossover, 20 mA | at least 8 (own row) | | at least 9.95 | 6.69 and 6.89, open | at least 16.0 |
-| Supply rejection at 1 kHz, 100 kHz (dB) | at least 50, 25 | | 66.7, 34.4 | 67.8, 37.1 | 64.8, 30.8 |
-| Undershoot, 1 to 20 mA step (mV) | at most 50 | | 11.7 | 9.1 | 25.3 |
-| Output noise at 1 and 20 mA (uVrms) | stretch, at most 60 | | 30.1 to 31.2 | 26.7 to 27.6 | 34.7 to 35.5 |
-| Enable to within 1%, 1 and 20 mA, with and without 3 Ohm of supply (us) | at most 100 | | 32.8 to 43.0 | 40.4 to 45.0 | 35.7 to 51.4 |
-| Ground current at 1 mA (uA) | at most 150 at tt | | 128.2 to 129.1 | 117.8 to 118.8 | 131.1 to 132.9 |
-| Inrush peak from the supply (mA) | none | | 81 to 98 | 54 to 63 | 87 to 106 |
-| VIN-ok hysteresis, 10 seeds (mV) | 150 to 200 | 179 to 182 (bias deck) | 175 to 179 | 178 to 183 | 175 to 178 |
-| vin_ok low after IBIAS is lost (us) | at most 5 | | 1.02 | 1.79 | 0.83 |
-| VIN at which ready first rises on a slow ramp (V) | 2.3 to 2.7 | | 2.478 | 2.478 | 2.478 |
+| Figure | Limit | Schematic | Extracted, tt | Extracted, ss_cold | Extracted, ff_hot | Model, tt / ss_cold / ff_hot |
+| --- | --- | --- | --- | --- | --- | --- |
+| Output error over line and load, 11 devices (%) | at most 1 | at most 0.19 (reg A) | 0.02 to 0.13 | 0.003 to 0.13 | 0.11 to 0.24 | |
+| Output error at -40 and 125 C with the code found at 27 C, 11 devices (%) | at most 1 | | 0.29 to 0.63 | 0.33 to 0.54 | 0.07 to 0.25 | |
+| Input offset before trim, 11 devices (mV) | stretch, none | -2.95 to 1.96 (reg A) | -1.87 to 1.34 | -1.78 to 1.45 | -1.61 to 1.55 | |
+| Residual offset after trim, 11 devices (mV) | stretch, at most 1 | at most 0.74 (reg A) | at most 0.41 | at most 0.38 | at most 0.73 | |
+| Step at the MSB, 11 devices (mV) | at least 0 | 0.34 to 0.76 (reg A) | 0.40 to 0.71 | 0.32 to 0.64 | 0.51 to 0.84 | |
+| Codes between the one found and the best, 11 devices | at most 1 | at most 1 (reg A) | 0 to 1 | 0 to 1 | 0 to 1 | |
+| Phase margin, 1 to 20 mA, 10 and 100 mOhm (deg) | at least 45 | | 59.3 to 79.7 | 64.9 to 78.4 | 46.5 to 76.3 | 60.3 / 68.8 / 47.1 at 1 mA, 10 mOhm, against 59.3 / 67.1 / 46.5 on the transistors (model M) |
+| First-stage pole over crossover, 20 mA | at least 8 (own row) | | at least 9.95 | 6.69 and 6.89, open | at least 16.0 | |
+| Supply rejection at 1 kHz, 100 kHz (dB) | at least 50, 25 | | 66.7, 34.4 | 67.8, 37.1 | 64.8, 30.8 | |
+| Undershoot, 1 to 20 mA step (mV) | at most 50 | | 11.7 | 9.1 | 25.3 | |
+| Output noise at 1 and 20 mA (uVrms) | stretch, at most 60 | | 30.1 to 31.2 | 26.7 to 27.6 | 34.7 to 35.5 | |
+| Enable to within 1%, 1 and 20 mA, with and without 3 Ohm of supply (us) | at most 100 | | 32.8 to 43.0 | 40.4 to 45.0 | 35.7 to 51.4 | |
+| Ground current at 1 mA (uA) | at most 150 at tt | | 128.2 to 129.1 | 117.8 to 118.8 | 131.1 to 132.9 | |
+| Inrush peak from the supply (mA) | none | | 81 to 98 | 54 to 63 | 87 to 106 | |
+| VIN-ok hysteresis, 10 seeds (mV) | 150 to 200 | 179 to 182 (bias deck) | 175 to 179 | 178 to 183 | 175 to 178 | |
+| vin_ok low after IBIAS is lost (us) | at most 5 | | 1.02 | 1.79 | 0.83 | |
+| VIN at which ready first rises on a slow ramp (V) | 2.3 to 2.7 | | 2.478 | 2.478 | 2.478 | |
 
 - Run W: named above; each figure is the range of the values that its runs printed (build/signoff/litos/spec/).
 - reg A: `signoff sim signoff/litos.toml reg --corner ss_cold,ff_hot --samples 10 --schematic` on commit 6696c88, before the detector took its REF threshold from VLOGIC.
 - bias deck: `python3 tests/blockrun.py tests/cases/bias_tb.sp CORNER` on commit e30ed25.
+- model M: `signoff sim signoff/litos.toml model --corner tt` on commit 55e3982 and `--corner ss_cold,ff_hot` on commit f44e6f3 (the model bench, which measures the model's parameters on the transistors with the core extracted and runs both loops at 1 mA); the model's margin lies within 1.7 degrees of the transistors' at every corner (row model_pm, at most 5).
 
 The first-stage pole ratio at ss_cold is the one row that the drawn core
 misses: three attempts are recorded in doc/attempts/ and in the design
