@@ -196,9 +196,9 @@ def dac_deck(env, load_a, load_b):
                     for bit in range(5))
     runs = []
     for code in (0, 31):
-        settings = " ".join(f"code{bit}={(code >> bit) & 1}" for bit in range(5))
-        runs.append(f"""alterparam {settings}
-reset
+        # ngspice takes only the first assignment of an alterparam line
+        settings = "".join(f"alterparam code{bit}={(code >> bit) & 1}\n" for bit in range(5))
+        runs.append(f"""{settings}reset
 op
 let dac_a_{code} = i(vloada)
 let dac_b_{code} = i(vloadb)
