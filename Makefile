@@ -4,7 +4,7 @@ CORNER ?= tt
 PYTHON_EXE ?= /opt/eda/bin/python3
 CROSSING_CORNERS := ss_hot,ff_cold,tt_wcs,tt_bcs
 
-.PHONY: flow logic-bench model range-case all size bench sweep cal check crossings gds layout layout-plot plots clean
+.PHONY: flow logic-bench model model-records range-case all size bench sweep cal check crossings gds layout layout-plot plots clean
 
 all: logic model
 
@@ -61,6 +61,11 @@ plots: logic model
 
 layout-plot: gds
 	$(PYTHON_EXE) layout/plot.py build/gds doc/plots/litos_amp_layout.png
+
+# the model alone at tt: search over input offset in d_cosim, loop and supply rejection over load
+# from the tt model bench's parameter file (RECORDS="other/model_params.sp --set itrim=..." to change)
+model-records: logic model
+	$(PYTHON) -m litos.modelrecords $(RECORDS)
 
 # litos_cal through the stock OpenROAD flow, with routing violations and slack at the slow and fast corners
 flow:

@@ -36,3 +36,22 @@ only bound the stages in large signal and are taken from the schematic. The
 pass device's gm follows gm0*(id/ip0)^kgm, and its gds and gate capacitances
 follow power laws fitted over the three load currents. The comparator's
 width is the 10 to 90% input span of the down-shifter over 2 atanh(0.8).
+
+## Core with trim and run inputs
+
+litos_core_trim.sp has the ports of litos_core less vin_ok, so that litos_cal
+in d_cosim can drive it. The trim inputs are read as voltages against vlogic
+and set the DAC current on load_a, and run works the input mux, the gate
+switch (1 mS) and the hold as in the core. Two departures keep ngspice
+running. The hold and a soft clamp keep the gate 0.46 V or more below vin,
+because the pass module returns nan with vsg under about 0.44 V, and the pass
+device's gate capacitances are fixed at their 1 mA values, because a
+transient with them following the current stops at its first step.
+
+`make model-records` runs `python3 -m litos.modelrecords` at tt from the
+model bench's parameter file. It runs the enable and the search for untrimmed
+input offsets of -15 to +15 mV in 0.25 mV steps, then the residual offset in
+regulation at 1 mA with each code found, and the model's loop gain and supply
+rejection at 1, 4.5 and 20 mA (10 mOhm). It writes calibration.csv,
+loop_<load>.csv and psrr_<load>.csv to build/model-records, and
+doc/plots/model_code_offset.png and doc/plots/model_loop_load.png.
