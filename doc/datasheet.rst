@@ -380,7 +380,7 @@ Curves
 
 `make plots` runs the loop, supply-rejection, start-up and load-step benches
 at tt and writes the curves below. The code found against input offset
-comes from the behavioural model, which is not built yet.
+comes from the behavioural model (records from the model, above).
 
 .. figure:: plots/loop.png
 
@@ -434,6 +434,58 @@ the same run.
 These are from `signoff sim signoff/litos.toml model --corner tt` on commit
 55e3982 and `--corner ss_cold,ff_hot` on commit f44e6f3. The limit on the
 difference is 5 degrees.
+
+Records from the model
+~~~~~~~~~~~~~~~~~~~~~~
+
+`make model-records` runs the model at tt from the parameters that the
+model bench wrote, with litos_cal in d_cosim driving a model core whose trim
+and run come from the logic (model/litos_core_trim.sp). The figures below
+are from `python3 -m litos.modelrecords
+build/p-model2/spec/model/tt/model_params.sp`, after `signoff sim
+signoff/litos.toml model --corner tt,ss_cold,ff_hot --out build/p-model2`
+on commit af26754. They are model figures.
+
+The search ran for 121 untrimmed input offsets from -15 to +15 mV in
+0.25 mV steps, at 1 mA. With a trim step of 0.527 mV the trim spans
++-8.17 mV. Inside that span every residual lies within one step (worst
+0.513 mV, at +0.25 mV), and beyond it every search ends at the end code,
+00000 or 11111. READY rose 11.5 us after EN at every offset. The residual
+is read from the operating point in regulation with the code found, because
+the model has no slew-rate enhancer and its start-up transient had not
+settled within 200 us.
+
+.. figure:: plots/model_code_offset.png
+
+   Code found and residual offset against untrimmed input offset (model, tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load (mA)
+     - Phase margin (deg)
+     - Crossover (kHz)
+     - Supply rejection at 1 kHz (dB)
+     - Supply rejection at 100 kHz (dB)
+   * - 1
+     - 60.3
+     - 77.6
+     - 66.4
+     - 37.0
+   * - 4.5
+     - 71.2
+     - 154.3
+     - 66.4
+     - 34.2
+   * - 20
+     - 73.7
+     - 322.1
+     - 66.4
+     - 34.1
+
+.. figure:: plots/model_loop_load.png
+
+   Loop gain and phase of the model at 1, 4.5 and 20 mA, 10 mOhm, tt.
 
 Drawn core
 ----------
