@@ -65,6 +65,7 @@ layout-plot: gds
 # the model alone at tt: search over input offset in d_cosim, loop and supply rejection over load
 # from the tt model bench's parameter file (RECORDS="other/model_params.sp --set itrim=..." to change)
 model-records: logic model
+	signoff sim $(CONFIG) model --corner tt -j 1 --out build/modelsim
 	$(PYTHON) -m litos.modelrecords $(RECORDS)
 
 # litos_cal through the stock OpenROAD flow, with routing violations and slack at the slow and fast corners

@@ -441,10 +441,8 @@ Records from the model
 `make model-records` runs the model at tt from the parameters that the
 model bench wrote, with litos_cal in d_cosim driving a model core whose trim
 and run come from the logic (model/litos_core_trim.sp). The figures below
-are from `python3 -m litos.modelrecords
-build/p-model2/spec/model/tt/model_params.sp`, after `signoff sim
-signoff/litos.toml model --corner tt,ss_cold,ff_hot --out build/p-model2`
-on commit af26754. They are model figures.
+are from `make model-records` on the tree of commit cb43f60, whose Makefile
+runs the model bench at tt first. They are model figures.
 
 The search ran for 121 untrimmed input offsets from -15 to +15 mV in
 0.25 mV steps, at 1 mA. With a trim step of 0.527 mV the trim spans
