@@ -441,7 +441,7 @@ Records from the model
 `make model-records` runs the model at tt from the parameters that the
 model bench wrote, with litos_cal in d_cosim driving a model core whose trim
 and run come from the logic (model/litos_core_trim.sp). The figures below
-are from `make model-records` on the tree of commit cb43f60, whose Makefile
+are from `make model-records` on the tree of commit 055d8c2, whose Makefile
 runs the model bench at tt first. They are model figures.
 
 The search ran for 121 untrimmed input offsets from -15 to +15 mV in

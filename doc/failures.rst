@@ -460,3 +460,16 @@ make target ... 2_1_floorplan.sdc", because a later rule wants the file
 before the floorplan writes it. flow/run.py runs make with one job and
 gives OpenROAD two threads (NUM_CORES=2); the whole flow then takes about a
 minute.
+
+Model bench: DAC code set on one line
+-------------------------------------
+
+The model bench's DAC deck set the five code bits in one `alterparam`
+line. ngspice takes only the first assignment of such a line, so the run
+meant for code 11111 ran code 00001, and the trim current per code came out
+31 times too small (9.84 nA at tt). The phase margins did not depend on
+it, but the model's search over input offset then had a trim step of
+0.020 mV. The deck now sets one bit a line: 257.8 nA, a step of 0.527 mV at
+tt (`signoff sim signoff/litos.toml model --corner tt,ss_cold,ff_hot` on
+commit af26754, margins unchanged at 0.64 to 1.70 degrees from the
+transistors').
