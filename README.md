@@ -73,6 +73,18 @@ regulator from netlists, from the runs named under the table.
 - bias deck: `python3 tests/blockrun.py tests/cases/bias_tb.sp CORNER` on commit e30ed25.
 - model M: `signoff sim signoff/litos.toml model --corner tt` on commit 55e3982 and `--corner ss_cold,ff_hot` on commit f44e6f3 (the model bench, which measures the model's parameters on the transistors with the core extracted and runs both loops at 1 mA); the model's margin lies within 1.7 degrees of the transistors' at every corner (row model_pm, at most 5).
 
+The calibration logic has its own rows, with no process corner:
+
+| Figure | Limit | Value |
+| --- | --- | --- |
+| Failures of the self-checking testbench (1685 checks) | 0 | 0 |
+| Unknown outputs after reset | 0 | 0 |
+| Routing violations in the stock OpenROAD flow | 0 | 0 |
+| Worst slack at the slow and the fast corner, 5% derate (ns) | at least 0 | 0.392 and 0.136, both hold |
+
+These are from `signoff sim signoff/litos.toml logic flow --out build/p-lf`
+on the tree of commit 1fc81da.
+
 The first-stage pole ratio at ss_cold is the one row that the drawn core
 misses: three attempts are recorded in doc/attempts/ and in the design
 failures, and the row stays open in signoff/pending with its best figure.
