@@ -221,8 +221,10 @@ made them. Commands with --schematic ran before the drawn core was merged.
    * - R20
      - inrush of 64 to 108 mA while 1 uF charges
      - information
-     - stated in the datasheet, which is not written yet
-     - startup bench prints peak_supply_ma
+     - stated in the datasheet (section Inrush)
+     - startup bench prints peak_supply_ma: 54 to 106 mA over the corners
+       in `signoff run signoff/litos.toml` on a clean clone of commit
+       18d46f1, and 157 mA at the ff_cold crossing (doc/crossings.rst)
    * - R21
      - a rail code or a dead search passes every gating row
      - high
