@@ -1,8 +1,9 @@
 LITOS output error over line and load with the code found by the search
 
 .param iload=1m esr=0.01 hold=0 code=16
-* the search ends some 16 clocks after enable; 60 clocks leave room at every
-* corner, and a search that has not ended by then shows as a wrong code and ready low
+* ready rises about 16 us into the run (vin_ok some 5 us after vin, then 12
+* clocks); 60 clocks leave room at every corner, and a search that has not ended
+* by then shows as a wrong code and ready low
 .param clock_pulses=60
 .include spice/litos_core.sp
 .include benches/board.inc

@@ -431,9 +431,8 @@ the same run.
      - 0.64
      - 54.6, 54.6
 
-These are from `signoff sim signoff/litos.toml model --corner tt` on commit
-55e3982 and `--corner ss_cold,ff_hot` on commit f44e6f3. The limit on the
-difference is 5 degrees.
+These are from the model bench in `.ci/run` on a clean clone of commit
+ab0159e. The limit on the difference is 5 degrees.
 
 Records from the model
 ~~~~~~~~~~~~~~~~~~~~~~

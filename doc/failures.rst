@@ -473,3 +473,17 @@ it, but the model's search over input offset then had a trim step of
 tt (`signoff sim signoff/litos.toml model --corner tt,ss_cold,ff_hot` on
 commit af26754, margins unchanged at 0.64 to 1.70 degrees from the
 transistors').
+
+Slips in the project's own scripts
+----------------------------------
+
+Three slips of this round stopped a run rather than hid a figure. The
+first-stage pole row carried an `out_of_reach` list of sentences, which
+signoff reads as file names ("there is no file 1: ..."), in `signoff run`
+on commit 18d46f1; the key is for the locked limits only, so it was taken
+out and the attempts stay in doc/attempts/ and signoff/pending. The reg
+bench's skip of held codes first read `lower` and `upper` as vectors after a
+later transient had made another plot current ("vector upper is not
+available"); it now tests the control variables `$lower` and `$upper`.
+`make plots` expected one start-up run at 1 mA, but the supply-resistance
+rows add a second; it now takes the run with the fewest settings.

@@ -71,7 +71,7 @@ regulator from netlists, from the runs named under the table.
 - Run W: named above; each figure is the range of the values that its runs printed (build/signoff/litos/spec/).
 - reg A: `signoff sim signoff/litos.toml reg --corner ss_cold,ff_hot --samples 10 --schematic` on commit 6696c88, before the detector took its REF threshold from VLOGIC.
 - bias deck: `python3 tests/blockrun.py tests/cases/bias_tb.sp CORNER` on commit e30ed25.
-- model M: `signoff sim signoff/litos.toml model --corner tt` on commit 55e3982 and `--corner ss_cold,ff_hot` on commit f44e6f3 (the model bench, which measures the model's parameters on the transistors with the core extracted and runs both loops at 1 mA); the model's margin lies within 1.7 degrees of the transistors' at every corner (row model_pm, at most 5).
+- model M: the model bench (`signoff sim signoff/litos.toml model`), which measures the model's parameters on the transistors with the core extracted and runs both loops at 1 mA, in `.ci/run` on a clean clone of commit ab0159e; the model's margin lies within 1.7 degrees of the transistors' at every corner (row model_pm, at most 5).
 
 The calibration logic has its own rows, with no process corner:
 
