@@ -1,10 +1,14 @@
 LITOS power-up from enable, with the calibration logic in d_cosim
 
 .param iload=1m esr=0.01 hold=0 code=16 clock_pulses=0 rsupply=1m
+* every block, since a configuration of one drawn block supplies that block alone
 .include spice/litos_core.sp
 .include spice/litos_pass.sp
+.include spice/litos_erramp.sp
 .include spice/litos_bias.sp
 .include spice/litos_divider.sp
+.include spice/litos_trimdac.sp
+.include spice/litos_upshift.sp
 .include spice/litos_downshift.sp
 .include benches/board.inc
 
