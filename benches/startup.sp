@@ -1,9 +1,10 @@
 LITOS power-up from enable, with the calibration logic in d_cosim
 
-.param iload=1m esr=0.01 hold=0 code=16 clock_pulses=0 rsupply=1m
+.param iload=1m esr=0.01 hold=0 code=16 clock_pulses=0 rsupply=1m sink=0
 * every block, since a configuration of one drawn block supplies that block alone
 .include spice/litos_core.sp
 .include spice/litos_pass.sp
+.include spice/litos_ilimit.sp
 .include spice/litos_erramp.sp
 .include spice/litos_bias.sp
 .include spice/litos_divider.sp
@@ -24,7 +25,12 @@ vrefsrc refsrc 0 0.6
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 xcore vin 0 vlogic ibias ref vout vout t4 t3 t2 t1 t0 run cmp vin_ok litos_core
-rload vout 0 {1.2/iload}
+* the load, a resistor or (sink=1) a current sink of the same current whose
+* compliance ends below about 30 mv, as an electronic load's does
+rload vout 0 {sink > 0.5 ? 1e12 : 1.2/iload}
+vsinkmeter vout sinkin 0
+.param isink = {sink > 0.5 ? iload : 0}
+bsink sinkin 0 i = isink*v(sinkin)/sqrt(v(sinkin)*v(sinkin) + 9e-4)
 
 * enable at 20 us, supplies and vin_ok settled
 ven en 0 pwl(0 0 20u 0 20.01u {vlogic})
@@ -33,7 +39,7 @@ ven en 0 pwl(0 0 20u 0 20.01u {vlogic})
 .options method=gear rshunt=1e12
 .control
 set num_threads=1
-save vout vin vvin#branch vvlogic#branch ready run en t4 t3 t2 t1 t0
+save vout vin vvin#branch vvlogic#branch vsinkmeter#branch ready run en t4 t3 t2 t1 t0
 tran 10n 148u 0 50n
 
 let band = abs(v(vout) - 1.2) - 0.012
@@ -52,7 +58,7 @@ let count = length(high)
 let ready_rises = mean(high[1,count-1] gt high[0,count-2]) * (count - 1)
 
 * ground current with the clock stopped: supply less load, plus vlogic
-let ground = -i(vvin) - v(vout)/@rload[resistance] - i(vvlogic)
+let ground = -i(vvin) - v(vout)/@rload[resistance] - i(vsinkmeter) - i(vvlogic)
 meas tran ground_a avg ground from=128u to=148u
 
 meas tran bit4 find v(t4) at=143u

@@ -137,7 +137,7 @@ def sweep_deck(env, vout, vdd):
 vvin vin 0 {{vdd}}
 vvout vout 0 {vout:.9g}
 vvgate gate 0 {vdd - 1:.6g}
-xpass vin gate vout 0 litos_pass
+xpass vin gate vout 0 isense litos_pass
 .control
 set num_threads=1
 set wr_singlescale
@@ -179,7 +179,7 @@ wrdata pass_vout_{index}.txt v(vout) i(vvin)
 vvin vin 0 {{vdd}}
 vvout vout 0 dc {vout:.9g} ac 0
 vvgate gate 0 dc {{vgate}} ac 0
-xpass vin gate vout 0 litos_pass
+xpass vin gate vout 0 isense litos_pass
 .control
 set num_threads=1
 set wr_singlescale

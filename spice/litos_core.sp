@@ -9,7 +9,8 @@ xbias vin vss vlogic ibias ref pbias nbias vin_ok litos_bias
 
 * amplifier, pass device and divider
 xamp vin vss pbias nbias ref fb out2 gate load_a load_b runh runhb litos_erramp
-xpass vin gate vout vss litos_pass
+xpass vin gate vout vss isense litos_pass
+xlimit vin vss pbias nbias isense gate fb runh runhb litos_ilimit
 xdiv sense fb vss litos_divider
 
 * trim dac and its level shifters
