@@ -4,16 +4,34 @@
 * trip drop, the reference sink through three 25 kohm units, so the limit is
 * a resistor ratio against the sense unit and does not move with the sheet
 * resistance; the sink runs near 1.3 ua, above the mirror ratio, from its drain voltage
-xrr1 vin trip1 vss rppd w=0.5u l=52u
-xrr2 trip1 trip2 vss rppd w=0.5u l=52u
-xrr3 trip2 trip vss rppd w=0.5u l=52u
+xrr1 vin trip1 vss rppd w=0.5u l=49.3u
+xrr2 trip1 trip2 vss rppd w=0.5u l=49.3u
+xrr3 trip2 trip3 vss rppd w=0.5u l=49.3u
+xrr4 trip3 trip vss rppd w=0.5u l=49.3u
 
 * common-gate comparator, sense node against the trip node
-* 40 um2 a side keeps the pair's offset near 1 mv against the 100 mv trip
-xmr bias bias trip vin sg13_hv_pmos w=10u l=4u ng=1
-xms detect bias isense vin sg13_hv_pmos w=10u l=4u ng=1
-xnr bias nbias vss vss sg13_hv_nmos w=4u l=1u ng=1
-xns detect nbias vss vss sg13_hv_nmos w=4u l=1u ng=1
+* 160 um2 a pmos and 64 um2 a sink, because the comparator's offset sets the
+* limit's spread: 1 mv moves the limit by about 1.2 ma
+* each sink is four in series of two 8 um devices, so the devices keep the
+* bias diode's 1 um length and the reference tracks it over corners
+xmr bias bias trip vin sg13_hv_pmos w=20u l=8u ng=2
+xms detect bias isense vin sg13_hv_pmos w=20u l=8u ng=2
+xnr00 bias nbias nr1 vss sg13_hv_nmos w=8u l=1u ng=1
+xnr01 bias nbias nr1 vss sg13_hv_nmos w=8u l=1u ng=1
+xnr10 nr1 nbias nr2 vss sg13_hv_nmos w=8u l=1u ng=1
+xnr11 nr1 nbias nr2 vss sg13_hv_nmos w=8u l=1u ng=1
+xnr20 nr2 nbias nr3 vss sg13_hv_nmos w=8u l=1u ng=1
+xnr21 nr2 nbias nr3 vss sg13_hv_nmos w=8u l=1u ng=1
+xnr30 nr3 nbias vss vss sg13_hv_nmos w=8u l=1u ng=1
+xnr31 nr3 nbias vss vss sg13_hv_nmos w=8u l=1u ng=1
+xns00 detect nbias ns1 vss sg13_hv_nmos w=8u l=1u ng=1
+xns01 detect nbias ns1 vss sg13_hv_nmos w=8u l=1u ng=1
+xns10 ns1 nbias ns2 vss sg13_hv_nmos w=8u l=1u ng=1
+xns11 ns1 nbias ns2 vss sg13_hv_nmos w=8u l=1u ng=1
+xns20 ns2 nbias ns3 vss sg13_hv_nmos w=8u l=1u ng=1
+xns21 ns2 nbias ns3 vss sg13_hv_nmos w=8u l=1u ng=1
+xns30 ns3 nbias vss vss sg13_hv_nmos w=8u l=1u ng=1
+xns31 ns3 nbias vss vss sg13_hv_nmos w=8u l=1u ng=1
 
 * the comparator's pole, well below the gate's pole with rz
 xcd detect vin cap_cmim w=10u l=10u
