@@ -18,7 +18,9 @@ bsink vout 0 i = v(set)*min(1, max(v(vout), 0)/1.1)
 
 .nodeset v(vout)=1.2 v(pad)=1.2 v(n1)=1.2 v(n2)=1.2 v(n3)=1.2 v(xcore.fb)=0.6 v(vin_ok)={vlogic}
 + v(xcore.gate)={vdd-0.8-40*iload} v(xcore.out2)={vdd-0.8-40*iload}
-.options method=gear rshunt=1e12
+* a shunt on every node lets the detector's long stacks find their operating point,
+* and a femtofarad on every node lets the transient operating point step on
+.options method=gear rshunt=1e10 cshunt=1e-15
 .control
 set num_threads=1
 optran 1 1 1 100n 200u 0

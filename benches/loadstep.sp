@@ -20,8 +20,9 @@ istep vout 0 pwl(0 0 5u 0 6u 19m 35u 19m 36u 0)
 * vin-ok line near its settled level and the gate near its vsg for the load
 .nodeset v(vout)=1.2 v(pad)=1.2 v(n1)=1.2 v(n2)=1.2 v(n3)=1.2 v(xcore.fb)=0.6 v(vin_ok)={vlogic}
 + v(xcore.gate)={vdd-0.8-40*iload} v(xcore.out2)={vdd-0.8-40*iload}
-* a shunt on every node lets the detector's long stacks find their operating point
-.options method=gear rshunt=1e12
+* a shunt on every node lets the detector's long stacks find their operating point,
+* and a femtofarad on every node lets the transient operating point step on
+.options method=gear rshunt=1e10 cshunt=1e-15
 .control
 set num_threads=1
 

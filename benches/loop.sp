@@ -24,8 +24,10 @@ vinject sense vout dc 0 ac 1
 .nodeset v(vout)=1.2 v(sense)=1.2 v(pad)=1.2 v(n1)=1.2 v(n2)=1.2 v(n3)=1.2 v(xcore.fb)=0.6 v(vin_ok)={vlogic}
 + v(xcore.gate)={vdd-0.8-40*iload} v(xcore.out2)={vdd-0.8-40*iload}
 
-* a shunt on every node lets the detector's long stacks find their operating point
-.options method=gear rshunt=1e12
+* a shunt on every node lets the detector's long stacks find their operating point,
+* and a femtofarad on every node lets the transient operating point step on;
+* 10 gohm moves fb by under 0.1 uv
+.options method=gear rshunt=1e10 cshunt=1e-15
 .control
 set num_threads=1
 

@@ -18,8 +18,9 @@ rload vout 0 {1.2/iload}
 * vin-ok line near its settled level and the gate near its vsg for the load
 .nodeset v(vout)=1.2 v(pad)=1.2 v(n1)=1.2 v(n2)=1.2 v(n3)=1.2 v(xcore.fb)=0.6 v(vin_ok)={vlogic}
 + v(xcore.gate)={vdd-0.8-40*iload} v(xcore.out2)={vdd-0.8-40*iload}
-* a shunt on every node lets the detector's long stacks find their operating point
-.options sparse rshunt=1e12
+* a shunt on every node lets the detector's long stacks find their operating point,
+* and a femtofarad on every node lets the transient operating point step on
+.options sparse rshunt=1e10 cshunt=1e-15
 .control
 set num_threads=1
 

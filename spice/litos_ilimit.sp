@@ -48,6 +48,8 @@ xrpre vin presrc vss rppd w=0.5u l=300u
 xnpre preset runhb preon vss sg13_hv_nmos w=1u l=0.45u ng=1
 xnpres preon nbias vss vss sg13_hv_nmos w=20u l=1u ng=2
 xspre preset runhb ramp vss sg13_hv_nmos w=1u l=0.45u ng=1
+* replica parked at vin while run is high, so no node of it floats
+xppre preset runhb vin vin sg13_hv_pmos w=1u l=0.4u ng=1
 
 * injector, four replica units with the degeneration a quarter
 xmi1 fb ramp insrc vin sg13_hv_pmos w=2u l=1u ng=1
