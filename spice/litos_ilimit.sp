@@ -34,10 +34,13 @@ xns30 ns3 nbias vss vss sg13_hv_nmos w=8u l=1u ng=1
 xns31 ns3 nbias vss vss sg13_hv_nmos w=8u l=1u ng=1
 
 * the comparator's pole, well below the gate's pole with rz
-xcd detect vin cap_cmim w=10u l=10u
+xcd detect vin cap_cmim w=20u l=20u
 
 * gate pull-up, off while detect sits at the sense node
-xmu gate detect vin vin sg13_hv_pmos w=10u l=0.4u ng=1
+* its 5 kohm source resistor sets the limit loop's gain, so the loop crosses
+* well below the gate's pole with rz
+xmu gate detect pullsrc vin sg13_hv_pmos w=10u l=0.4u ng=1
+xru vin pullsrc vss rppd w=1u l=19u
 
 * soft start: while run is low the ramp node sits on the replica's gate, so the
 * injector puts four times the replica's current into fb and the loop, once
