@@ -487,3 +487,89 @@ later transient had made another plot current ("vector upper is not
 available"); it now tests the control variables `$lower` and `$upper`.
 `make plots` expected one start-up run at 1 mA, but the supply-resistance
 rows add a second; it now takes the run with the fewest settings.
+
+Current limit set by the reference sink's drain voltage
+-------------------------------------------------------
+
+The first limiter drew its reference current with a 4/1 um NMOS mirrored
+from the 20/1 um bias diode, for 1 uA through 100 kOhm. `signoff sim
+signoff/litos.toml limit --corner tt,ss_cold,ff_hot --schematic` gave a limit
+of 57.6 to 61.8 mA, with the gate at 0.09 V at ss_cold, so the pass device
+and not the limiter set it there. The sink sits about 2.4 V above the diode's
+drain and ran near 1.3 uA. The trip string was cut to three units, which gave
+43.9 to 46.5 mA.
+
+Comparator offset spreads the limit over the seeds
+--------------------------------------------------
+
+With 10/4 um comparator devices and 4/1 um sinks, ten seeds a corner of the
+same bench (`--samples 10`) spread the limit from 41.7 to 58.4 mA at tt. The
+trip less the sense node at the limit ran from -6.5 to 11.4 mV, so the
+comparator's offset, at about 1.2 mA a millivolt, was the cause. Sinks of
+8/4 um halved the offset but left a spread over the corners (44 mA at
+ss_cold, 50 mA at ff_hot), because a 4 um sink does not track the 1 um
+bias diode over process and temperature. The comparator devices are now
+20/8 um, and each sink is four in series of two 8/1 um devices, so it keeps
+the diode's length. The trip string was set for the centre: 41.9 to 47.9 mA
+at ss_cold, 44.6 to 50.6 mA at tt and 46.8 to 52.4 mA at ff_hot over the
+seeds, against 40 to 55 mA.
+
+Limit loop rang at a short's onset
+----------------------------------
+
+With the pin shorted, the supply current after the onset rang at about
+4.5 MHz for a microsecond (`signoff sim signoff/litos.toml short --corner tt
+--schematic`). The limit bench's two-injection loop gain gave 20 degrees of
+margin at a 4 MHz crossover, with the gate's pole of Rz and the gate
+capacitance just below it. A 5 kOhm source resistor on the pull-up cut the
+loop gain (36 to 58 degrees), and the comparator's capacitor went from 150 to
+600 fF, which put the crossover at 0.6 to 1 MHz and the margin at 57 to 71
+degrees. The short's peak rose from 75 to 77 mA at tt, against 100 mA.
+
+Soft start that never reset at ss_cold
+--------------------------------------
+
+A PMOS switch first tied the ramp capacitor to the replica's gate while run
+was low. At ss_cold the replica's gate sits near 0.5 V, which a PMOS with its
+gate at 0 V cannot pass, so the ramp stayed at its last level and start-up
+ran on the current limit alone (9.1 mV of overshoot, 47 mA of inrush). An
+NMOS switch driven by runb passes that level at every corner.
+
+Overshoot at ff_hot with the limit alone
+----------------------------------------
+
+Start-up on the current limit alone charged the output at the limit to the
+end of the ramp. `signoff sim signoff/litos.toml startup --corner
+tt,ss_cold,ff_hot --schematic` gave 12.96 mV of overshoot at ff_hot and 1 mA,
+against 12 mV, because the amplifier and its slew-rate enhancer need about
+0.28 us to lift the gate from the limit. A ramp of the limit's trip would not
+have helped, since the ramp ends near the full limit either way. The soft
+start now injects a falling current into fb, so the loop tracks a ramp and
+the end of start-up approaches 1.2 V at its own pace: at most 10.4 mV at
+ff_hot with a 20 mA current sink, 8.9 mV with 1 mA in a resistor.
+
+Operating points lost with the limiter and soft start in place
+--------------------------------------------------------------
+
+With both new circuits in the core, the loop bench's operating point failed
+at tt, 4.5 mA and 100 mOhm, and at tt, 20 mA and 10 mOhm. The second was the
+comparator-mode transient with code 11111 (trouble at vout on its first time
+point). Either circuit alone converged. The replica node of the soft start
+floated while run was high, and a PMOS now parks it on VIN. A supply ramp in
+the transient operating point settled on a wrong branch (no crossover at any
+point), and was dropped. The small-signal benches now shunt every node with
+10 GOhm and 1 fF (`rshunt`, `cshunt`), which moves fb by under 0.1 uV, and the
+loop bench's 18 points converge at all three corners.
+
+Bench slips of the protection benches
+-------------------------------------
+
+- A current-sink load written as `{sink > 0.5 ? iload : 0}*v(...)/...` in a
+  B source took the whole product as the ternary's false branch, so the sink
+  drew 20 mA at any voltage and the operating point settled with vout at
+  -13 V. The current now comes from a parameter of its own.
+- A switch that opened in 100 ns under the bondwire's 48 mA stopped the
+  short bench's transient on the release edge. The short is a conductance
+  that ramps.
+- A control-section reference `$forward_plot.forward` read as one variable
+  name; it is written `{$forward_plot}.forward`.
