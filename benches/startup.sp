@@ -40,32 +40,34 @@ ven en 0 pwl(0 0 20u 0 20.01u {vlogic})
 .control
 set num_threads=1
 save vout vin vvin#branch vvlogic#branch vsinkmeter#branch ready run en t4 t3 t2 t1 t0
-tran 10n 148u 0 50n
+tran 10n 188u 0 50n
 
 let band = abs(v(vout) - 1.2) - 0.012
 meas tran t_enable when v(en)=0.6 rise=1
 meas tran t_ready when v(ready)=0.6 rise=1
 meas tran t_band when band=0 cross=last
-meas tran vout_v avg v(vout) from=138u to=148u
-meas tran vout_peak max v(vout) from=20u to=148u
+meas tran vout_v avg v(vout) from=178u to=188u
+meas tran vout_peak max v(vout) from=20u to=188u
 let supply_ma = -i(vvin)*1000
-meas tran peak_supply_ma max supply_ma from=20u to=148u
-meas tran vin_min_v min v(vin) from=20u to=148u
+meas tran peak_supply_ma max supply_ma from=20u to=188u
+meas tran vin_min_v min v(vin) from=20u to=188u
 
 * ready rises once
 let high = v(ready) gt 0.6
 let count = length(high)
 let ready_rises = mean(high[1,count-1] gt high[0,count-2]) * (count - 1)
 
-* ground current with the clock stopped: supply less load, plus vlogic
+* ground current with the clock stopped: supply less load, plus vlogic, late
+* enough that the output has settled after the soft start's tail, since the
+* capacitor's charge would count here
 let ground = -i(vvin) - v(vout)/@rload[resistance] - i(vsinkmeter) - i(vvlogic)
-meas tran ground_a avg ground from=128u to=148u
+meas tran ground_a avg ground from=168u to=188u
 
-meas tran bit4 find v(t4) at=143u
-meas tran bit3 find v(t3) at=143u
-meas tran bit2 find v(t2) at=143u
-meas tran bit1 find v(t1) at=143u
-meas tran bit0 find v(t0) at=143u
+meas tran bit4 find v(t4) at=183u
+meas tran bit3 find v(t3) at=183u
+meas tran bit2 find v(t2) at=183u
+meas tran bit1 find v(t1) at=183u
+meas tran bit0 find v(t0) at=183u
 let code = 16*(bit4 gt 0.6) + 8*(bit3 gt 0.6) + 4*(bit2 gt 0.6) + 2*(bit1 gt 0.6) + (bit0 gt 0.6)
 let t_settle_us = (t_band - t_enable)*1e6
 let t_ready_us = (t_ready - t_enable)*1e6
