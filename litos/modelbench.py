@@ -5,8 +5,9 @@ from pathlib import Path
 
 import numpy as np
 
-from litos import modelfit
+from litos import modelfit, wrdata
 from litos.modelfit import FitError
+from litos.wrdata import WrdataError
 
 ROOT = Path.cwd()
 OSDI = ROOT / "build" / "model" / "litos.osdi"
@@ -141,6 +142,7 @@ xpass vin gate vout 0 litos_pass
 .control
 set num_threads=1
 set wr_singlescale
+set wr_vecnames
 dc vvgate {max(vdd - 2.5, 0):.6g} {vdd - 0.2:.6g} 0.5m
 wrdata pass_sweep.txt i(vvout)
 .endc
@@ -241,6 +243,7 @@ vin_sweep in 0 0
 .control
 set num_threads=1
 set wr_singlescale
+set wr_vecnames
 dc vin_sweep 0 {vdd:.6g} 1m
 wrdata comparator.txt v(cmp)
 .endc
@@ -248,50 +251,55 @@ wrdata comparator.txt v(cmp)
 """
 
 
-# the model's loop at 1 mA on the same board, broken the same way
+# the model's loop at one load, broken at the divider top as in the loop bench,
+# and its supply rejection when a file is named for it
 
-def model_deck(env, params_path):
-    return f"""LITOS behavioural model loop at 1 mA
-.include {env['SIGNOFF_HEADER']}
-.include {params_path}
-.param iload={LOAD} esr={ESR}
+def model_loop_deck(header, params, iload, gate_nodeset, loop_file, supply_file=None):
+    supply = "" if supply_file is None else f"""alter @vinject[acmag]=0
+alter @vvin[acmag]=1
+ac dec 40 1 100meg
+wrdata {supply_file} v(vout)
+"""
+    title = "loop and supply rejection" if supply_file else "loop"
+    return f"""LITOS behavioural model {title} at {iload * 1e3:g} mA
+{header}
+.include {params}
+.param iload={iload} esr={ESR}
 .include {ROOT}/model/litos_core_model.sp
 .include {ROOT}/benches/board.inc
-vvin vin 0 {{vdd}}
+vvin vin 0 dc {{vdd}} ac 0
 vvlogic vlogic 0 {{vlogic}}
 vrefsrc refsrc 0 0.6
 xcore vin 0 vlogic ibias ref vout sense cmp litos_core_model code=16
 rload vout 0 {{1.2/iload}}
 vinject sense vout dc 0 ac 1
 .nodeset v(vout)=1.2 v(sense)=1.2 v(pad)=1.2 v(n1)=1.2 v(n2)=1.2 v(n3)=1.2 v(xcore.fb)=0.6
-+ v(xcore.load_a)={{vla0}} v(xcore.gate)={{vg0}}
++ v(xcore.load_a)={{vla0}} v(xcore.gate)={gate_nodeset}
 .control
 pre_osdi {OSDI}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-let model_vout = v(vout)
-print model_vout
+let op_vout = v(vout)
+let op_cap = v(n3)
+print op_vout
+print op_cap
 ac dec 40 1 100meg
-wrdata model_loop.txt v(vout) v(sense)
-.endc
+wrdata {loop_file} v(vout) v(sense)
+{supply}.endc
 .end
 """
 
 
-def read_sweep(path):
-    if not path.is_file():
-        raise BenchError(f"{path.name} was not written")
-    rows = np.loadtxt(path, ndmin=2)
-    if rows.shape[1] < 2:
-        raise BenchError(f"{path.name} has no data column")
-    return rows[:, 0], rows[:, 1]
+def read_sweep(path, name):
+    data = wrdata.read(path)
+    return next(iter(data.values())), wrdata.column(data, name)
 
 
 def loop_margin(path):
-    data = modelfit.read_wrdata(path)
-    loop = -modelfit.column(data, "v(vout)") / modelfit.column(data, "v(sense)")
+    data = wrdata.read(path, complex=True)
+    loop = -wrdata.column(data, "v(vout)") / wrdata.column(data, "v(sense)")
     return modelfit.phase_margin(data["frequency"], loop)
 
 
@@ -305,14 +313,14 @@ def measure(env, folder):
     op = values(log, names, "closed.sp")
     if abs(op["op_vout"] - 1.2) > 50e-3 or abs(op["op_cap"] - op["op_vout"]) > 1e-3:
         raise BenchError(f"closed loop did not settle: vout {op['op_vout']:.4f} V, capacitor {op['op_cap']:.4f} V")
-    loop_run = modelfit.read_wrdata(folder / "closed_loop.txt")
-    load_a_run = modelfit.read_wrdata(folder / "closed_load_a.txt")
-    gate_run = modelfit.read_wrdata(folder / "closed_gate.txt")
+    loop_run = wrdata.read(folder / "closed_loop.txt", complex=True)
+    load_a_run = wrdata.read(folder / "closed_load_a.txt", complex=True)
+    gate_run = wrdata.read(folder / "closed_gate.txt", complex=True)
 
     # pass device
     currents = [load + op["op_divider"] for load in LOADS]
     ngspice(folder, "sweep", sweep_deck(env, op["op_vout"], vdd))
-    sweep_gate, sweep_current = read_sweep(folder / "pass_sweep.txt")
+    sweep_gate, sweep_current = read_sweep(folder / "pass_sweep.txt", "i(vvout)")
     gates = [gate_for(sweep_gate, sweep_current, current) for current in currents]
     log = ngspice(folder, "pass", pass_deck(env, op["op_vout"], gates))
     printed = values(log, [f"op_current_{index}" for index in range(len(LOADS))], "pass.sp")
@@ -321,8 +329,8 @@ def measure(env, folder):
             raise BenchError(f"pass device missed {current:g} A")
     device = []
     for index in range(len(LOADS)):
-        gate_data = modelfit.read_wrdata(folder / f"pass_gate_{index}.txt")
-        vout_data = modelfit.read_wrdata(folder / f"pass_vout_{index}.txt")
+        gate_data = wrdata.read(folder / f"pass_gate_{index}.txt", complex=True)
+        vout_data = wrdata.read(folder / f"pass_vout_{index}.txt", complex=True)
         device.append(modelfit.pass_device(gate_data["frequency"], gate_data, vout_data))
     params = {}
     params["ip0"] = currents[0]
@@ -353,7 +361,7 @@ def measure(env, folder):
 
     # comparator
     ngspice(folder, "comparator", comparator_deck(env, vdd))
-    sweep_in, sweep_out = read_sweep(folder / "comparator.txt")
+    sweep_in, sweep_out = read_sweep(folder / "comparator.txt", "v(cmp)")
     vth, vwidth = modelfit.comparator(sweep_in, sweep_out, vlogic)
 
     # divider from its dc current and tap
@@ -391,10 +399,11 @@ def main():
         for name, value in params.items():
             print(f"{name} = {value:.6g}")
 
-        ngspice(folder, "model", model_deck(env, params_path))
+        deck = model_loop_deck(f".include {env['SIGNOFF_HEADER']}", params_path, LOAD, "{vg0}", "model_loop.txt")
+        ngspice(folder, "model", deck)
         model_deg, model_fc = loop_margin(folder / "model_loop.txt")
         transistor_deg, transistor_fc = loop_margin(folder / "closed_loop.txt")
-    except (BenchError, FitError, OSError) as error:
+    except (BenchError, FitError, WrdataError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
 

@@ -3,44 +3,11 @@ from pathlib import Path
 
 import numpy as np
 
+from litos.wrdata import column
+
 
 class FitError(Exception):
     pass
-
-
-# ngspice wrdata with wr_singlescale and wr_vecnames
-
-def read_wrdata(path):
-    path = Path(path)
-    if not path.is_file():
-        raise FitError(f"{path}: no such file")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise FitError(f"{path}: fewer than two data rows")
-    header = lines[0]
-    if header[0] != "frequency" or len(header) % 2 != 1:
-        raise FitError(f"{path}: header is not frequency and complex pairs")
-    try:
-        rows = np.array([[float(value) for value in line] for line in lines[1:]])
-    except ValueError as error:
-        raise FitError(f"{path}: unreadable number ({error})") from None
-    if rows.shape[1] != len(header) or not np.all(np.isfinite(rows)):
-        raise FitError(f"{path}: ragged or non-finite rows")
-    frequency = rows[:, 0]
-    if np.any(np.diff(frequency) <= 0):
-        raise FitError(f"{path}: frequencies do not rise")
-    data = {"frequency": frequency}
-    for column in range(1, len(header), 2):
-        if header[column] != header[column + 1]:
-            raise FitError(f"{path}: column {header[column]} has no imaginary part")
-        data[header[column]] = rows[:, column] + 1j * rows[:, column + 1]
-    return data
-
-
-def column(data, name):
-    if name not in data:
-        raise FitError(f"no vector {name} in the AC data")
-    return data[name]
 
 
 # loop gain

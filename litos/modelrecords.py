@@ -8,10 +8,11 @@ from pathlib import Path
 
 import numpy as np
 
-from litos import modelfit
+from litos import modelfit, wrdata
 from litos.corners import CORNERS
-from litos.modelbench import BenchError, ngspice, values
+from litos.modelbench import BenchError, model_loop_deck, ngspice, values
 from litos.modelfit import FitError
+from litos.wrdata import WrdataError
 
 ROOT = Path(__file__).resolve().parents[1]
 OSDI = ROOT / "build" / "model" / "litos.osdi"
@@ -108,14 +109,14 @@ def value_at(frequency, values_db, target):
 
 
 def psrr_db(data):
-    ripple = np.abs(modelfit.column(data, "v(vout)"))
+    ripple = np.abs(wrdata.column(data, "v(vout)"))
     if np.any(ripple <= 0):
         raise RecordError("vout ripple is zero at some frequency")
     return -20 * np.log10(ripple)
 
 
 def loop_gain(data):
-    loop = -modelfit.column(data, "v(vout)") / modelfit.column(data, "v(sense)")
+    loop = -wrdata.column(data, "v(vout)") / wrdata.column(data, "v(sense)")
     return loop
 
 
@@ -248,43 +249,6 @@ set num_threads=1
 """
 
 
-def load_deck(iload, corner):
-    return f"""LITOS behavioural model loop and supply rejection at {iload * 1e3:g} mA
-.param vdd={corner['vin']} vlogic={corner['vlogic']} iload={iload} esr={ESR}
-.include params.sp
-.include {ROOT}/model/litos_core_model.sp
-.include {ROOT}/benches/board.inc
-vvin vin 0 dc {{vdd}} ac 0
-vvlogic vlogic 0 {{vlogic}}
-vrefsrc refsrc 0 0.6
-xcore vin 0 vlogic ibias ref vout sense cmp litos_core_model code=16
-rload vout 0 {{1.2/iload}}
-
-* loop broken at the divider top as in the loop bench, closed again for the supply run
-vinject sense vout dc 0 ac 1
-.nodeset v(vout)=1.2 v(sense)=1.2 v(pad)=1.2 v(n1)=1.2 v(n2)=1.2 v(n3)=1.2 v(xcore.fb)=0.6
-+ v(xcore.load_a)={{vla0}} v(xcore.gate)={{vdd-0.8-40*iload}}
-.control
-pre_osdi {OSDI}
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-op
-let op_vout = v(vout)
-let op_cap = v(n3)
-print op_vout
-print op_cap
-ac dec 40 1 100meg
-wrdata loop.txt v(vout) v(sense)
-alter @vinject[acmag]=0
-alter @vvin[acmag]=1
-ac dec 40 1 100meg
-wrdata psrr.txt v(vout)
-.endc
-.end
-"""
-
-
 # runs
 
 def run_folder(folder):
@@ -323,12 +287,14 @@ def loads(folder, params, corner):
     for name, iload in LOADS.items():
         run = run_folder(folder / name)
         (run / "params.sp").write_text(param_lines(params))
-        log = ngspice(run, "load", load_deck(iload, corner))
+        header = f".param vdd={corner['vin']} vlogic={corner['vlogic']}"
+        deck = model_loop_deck(header, "params.sp", iload, "{vdd-0.8-40*iload}", "loop.txt", "psrr.txt")
+        log = ngspice(run, "load", deck)
         op = values(log, ("op_vout", "op_cap"), f"{name}/load.sp")
         if abs(op["op_vout"] - 1.2) > 50e-3 or abs(op["op_cap"] - op["op_vout"]) > 1e-3:
             raise RecordError(f"{name}: model did not regulate, vout {op['op_vout']:.4f} V")
-        loop_data = modelfit.read_wrdata(run / "loop.txt")
-        supply_data = modelfit.read_wrdata(run / "psrr.txt")
+        loop_data = wrdata.read(run / "loop.txt", complex=True)
+        supply_data = wrdata.read(run / "psrr.txt", complex=True)
         loop = loop_gain(loop_data)
         margin, crossover = modelfit.phase_margin(loop_data["frequency"], loop)
         rejection = psrr_db(supply_data)
@@ -473,7 +439,7 @@ def main(argv=None):
         plot_calibration(plots / "model_code_offset.png", OFFSETS_MV, codes, residuals, lsb)
         plot_loops(plots / "model_loop_load.png", results)
         plot_psrr(out / "model_psrr_load.png", results)
-    except (RecordError, BenchError, FitError, OSError, subprocess.SubprocessError) as error:
+    except (RecordError, BenchError, FitError, WrdataError, OSError, subprocess.SubprocessError) as error:
         print(f"model records: {error}", file=sys.stderr)
         return 1
 

@@ -8,6 +8,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from litos.wrdata import WrdataError, column, read  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/litos.toml"
 OUT = ROOT / "build" / "plots"
@@ -28,35 +30,6 @@ class PlotError(Exception):
     pass
 
 
-def read_columns(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise PlotError(f"{path}: no such file")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise PlotError(f"{path}: fewer than two data rows")
-    names = lines[0]
-    columns = {name: [] for name in names}
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(names):
-            raise PlotError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError as error:
-            raise PlotError(f"{path}:{number}: {error}") from None
-        for name, value in zip(names, values):
-            columns[name].append(value)
-    return columns
-
-
-def column(columns, name, path="data"):
-    for key, values in columns.items():
-        if key.lower() == name.lower():
-            return values
-    raise PlotError(f"{path}: no column {name} (has {', '.join(columns)})")
-
-
 def simulate(key, corner):
     bench, settings, data = RUNS[key]
     out = OUT / key
@@ -70,7 +43,7 @@ def simulate(key, corner):
 
     # rows with more settings (startup's supply resistance) add runs; the
     # plain one has the shortest folder name
-    return read_columns(min(found, key=lambda path: len(path.parent.name)))
+    return read(min(found, key=lambda path: len(path.parent.name)))
 
 
 def figure(width=4.2, height=2.8):
@@ -143,7 +116,7 @@ def main(argv=None):
         plot_psrr(runs["psrr"])
         plot_startup({"1 mA": runs["startup_1ma"], "20 mA": runs["startup_20ma"]})
         plot_loadstep(runs["loadstep"])
-    except PlotError as error:
+    except (PlotError, WrdataError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
     return 0

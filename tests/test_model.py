@@ -1,5 +1,4 @@
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -7,8 +6,8 @@ import pytest
 from litos import modelfit
 from litos.modelbench import BenchError, gate_for, loop_margin
 from litos.modelfit import FitError
+from litos.wrdata import WrdataError
 
-CASES = Path(__file__).resolve().parent / "cases"
 FREQUENCY = np.logspace(0, 8, 321)
 OMEGA = 2 * np.pi * FREQUENCY
 
@@ -94,25 +93,10 @@ def test_missing_margin_fails():
 
 # reading ngspice output
 
-def test_missing_file_fails(tmp_path):
-    with pytest.raises(FitError, match="no such file"):
-        modelfit.read_wrdata(tmp_path / "absent.txt")
-
-
-def test_garbled_number_fails():
-    with pytest.raises(FitError, match="unreadable"):
-        modelfit.read_wrdata(CASES / "model_garbled.txt")
-
-
-def test_real_columns_fail():
-    with pytest.raises(FitError, match="complex pairs|imaginary"):
-        modelfit.read_wrdata(CASES / "model_no_imaginary.txt")
-
-
 def test_missing_vector_fails(tmp_path):
     loop = two_pole(1e4, 1e3, 1e6)
     write_wrdata(tmp_path / "loop.txt", {"v(vout)": loop})
-    with pytest.raises(FitError, match="v\\(sense\\)"):
+    with pytest.raises(WrdataError, match="v\\(sense\\)"):
         loop_margin(tmp_path / "loop.txt")
 
 

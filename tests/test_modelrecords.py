@@ -4,9 +4,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from litos import modelfit, modelrecords
-from litos.modelfit import FitError
+from litos import modelfit, modelrecords, wrdata
 from litos.modelrecords import RecordError
+from litos.wrdata import WrdataError
 
 CASES = Path(__file__).resolve().parent / "cases"
 FREQUENCY = np.logspace(0, 8, 321)
@@ -170,7 +170,7 @@ def test_psrr_known_answer(tmp_path):
     # ripple of 1e-3 at low frequency, rising 20 dB a decade above 10 khz
     ripple = 1e-3 * (1 + 1j * FREQUENCY / 1e4)
     write_wrdata(tmp_path / "psrr.txt", FREQUENCY, {"v(vout)": ripple})
-    data = modelfit.read_wrdata(tmp_path / "psrr.txt")
+    data = wrdata.read(tmp_path / "psrr.txt", complex=True)
     rejection = modelrecords.psrr_db(data)
     assert modelrecords.value_at(data["frequency"], rejection, 1e3) == pytest.approx(59.96, abs=0.05)
     assert modelrecords.value_at(data["frequency"], rejection, 1e6) == pytest.approx(20.0, abs=0.05)
@@ -181,15 +181,10 @@ def test_value_outside_sweep_fails():
         modelrecords.value_at([10.0, 1e3], [60.0, 50.0], 1e5)
 
 
-def test_garbled_psrr_fails():
-    with pytest.raises(FitError, match="unreadable"):
-        modelfit.read_wrdata(CASES / "modelrecords_psrr_garbled.txt")
-
-
 def test_psrr_without_vout_fails(tmp_path):
     write_wrdata(tmp_path / "psrr.txt", FREQUENCY, {"v(sense)": np.ones(len(FREQUENCY), dtype=complex)})
-    with pytest.raises(FitError, match="v\\(vout\\)"):
-        modelrecords.psrr_db(modelfit.read_wrdata(tmp_path / "psrr.txt"))
+    with pytest.raises(WrdataError, match="v\\(vout\\)"):
+        modelrecords.psrr_db(wrdata.read(tmp_path / "psrr.txt", complex=True))
 
 
 def test_loop_sign_and_margin(tmp_path):
@@ -197,7 +192,7 @@ def test_loop_sign_and_margin(tmp_path):
     s = 2j * math.pi * FREQUENCY
     loop = 1e4 / ((1 + s / (2 * math.pi * 100)) * (1 + s / (2 * math.pi * 1e6)))
     write_wrdata(tmp_path / "loop.txt", FREQUENCY, {"v(vout)": -loop, "v(sense)": np.ones_like(loop)})
-    data = modelfit.read_wrdata(tmp_path / "loop.txt")
+    data = wrdata.read(tmp_path / "loop.txt", complex=True)
     margin, crossover = modelfit.phase_margin(data["frequency"], modelrecords.loop_gain(data))
     b = 1 / 100**2 + 1 / 1e6**2
     a = 1 / (100 * 1e6) ** 2
