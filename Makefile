@@ -4,7 +4,7 @@ CORNER ?= tt
 PYTHON_EXE ?= /opt/eda/bin/python3
 CROSSING_CORNERS := ss_hot,ff_cold,tt_wcs,tt_bcs
 
-.PHONY: flow logic-bench model model-records range-case all size bench sweep cal check crossings gds layout layout-plot plots clean
+.PHONY: flow logic-bench model model-records range-case all size bench sweep cal check crossings gds layout layout-plot plots budget clean
 
 all: logic model
 
@@ -67,6 +67,10 @@ layout-plot: gds
 model-records: logic model
 	signoff sim $(CONFIG) model --corner tt -j 1 --out build/modelsim
 	$(PYTHON) -m litos.modelrecords $(RECORDS)
+
+# ground current at tt and 1 mA by block and branch, from the startup bench's transient
+budget: logic model
+	$(PYTHON) -m litos.budget
 
 # litos_cal through the stock OpenROAD flow, with routing violations and slack at the slow and fast corners
 flow:
