@@ -375,6 +375,140 @@ corners in run W, and 157 mA at ff, -40 C and 3.6 V (the crossings in the
 crossings record). A supply resistance of 3 Ohm lowers the peak and delays
 settling by at most 5 us.
 
+Ground current
+--------------
+
+At tt and 1 mA, once calibration has ended and CLK has stopped, the
+regulator draws 129.1 uA beyond its load. The error amplifier's tail is
+three quarters of it. It runs at 96.8 uA rather than the 80 uA it is sized
+for, because the PMOS bias diode carries 6.1 uA from the 5 uA of IBIAS (see
+the design failures), and the second stage runs at 3.1 uA for the same
+reason.
+
+Each line below is the current that its devices carry into ground, averaged
+over the window in which the startup bench reads its ground current (128 to
+148 us, with READY high). A branch is therefore counted where it returns to
+ground. The tail appears as the mirror's share and the trim DAC's share, and
+the pass device's current beyond the load as the divider's 10 uA. IBIAS is
+fed from VIN, so the IBIAS diode is part of the ground current. The bench
+lines are outside the regulator: the kit buffers that drive the trim and run
+inputs from VLOGIC, and the output capacitor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Branch
+     - Devices
+     - Current (uA)
+   * - litos_bias
+     - IBIAS diode
+     - ``xmnd``
+     - 5.00
+   * - litos_bias
+     - PMOS bias diode
+     - ``xmnp``
+     - 6.12
+   * - litos_bias
+     - VIN-ok detector, VIN divider string
+     - ``xrd*``
+     - 1.16
+   * - litos_bias
+     - VIN-ok detector, REF threshold divider on VLOGIC
+     - ``xrt*``
+     - 1.69
+   * - litos_bias
+     - VIN-ok detector, comparators
+     - ``xmla xmma xmlb xmmb``
+     - 1.49
+   * - litos_bias
+     - VIN-ok detector, filter path
+     - ``xmc* xmg* xmnn``
+     - 1.63
+   * - litos_bias
+     - VIN-ok detector, IBIAS and VLOGIC loss detectors
+     - ``xmb* xml*``
+     - 0.94
+   * - litos_bias
+     - VIN-ok detector, inverters and VLOGIC reader
+     - ``xmi* xmo* xmr* xmv*``
+     - 0.15
+   * - litos_erramp
+     - amplifier tail, through the mirror
+     - ``xmnb xmna``
+     - 92.93
+   * - litos_erramp
+     - second stage load
+     - ``xmd``
+     - 3.12
+   * - litos_erramp
+     - slew-rate enhancer
+     - ``xed xeis``
+     - 0.77
+   * - litos_trimdac
+     - trim DAC units, from the amplifier tail
+     - ``xu*``
+     - 3.85
+   * - litos_downshift
+     - down-shifter
+     - every device
+     - 0.04
+   * - litos_upshift
+     - up-shifters
+     - every device
+     - 0.16
+   * - litos_divider
+     - divider
+     - every device
+     - 10.00
+   * - bench
+     - kit buffers on VLOGIC
+     - ``xb*``
+     - 0.00
+   * - bench
+     - output capacitor, still charging
+     - ``cload``
+     - 0.00
+
+By block, with the sum of the lines against the bench's own figure:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Current (uA)
+   * - litos_bias
+     - 18.17
+   * - litos_erramp
+     - 96.83
+   * - litos_trimdac
+     - 3.85
+   * - litos_downshift
+     - 0.04
+   * - litos_upshift (6)
+     - 0.16
+   * - litos_divider
+     - 10.00
+   * - litos_core
+     - 0.00
+   * - litos_pass
+     - 0.00
+   * - bench
+     - 0.00
+   * - Sum of the lines
+     - 129.05
+   * - Startup bench, iq_ua
+     - 129.05
+   * - Difference
+     - +0.00
+
+The tables are from `make budget` on commit 033a28f, with every block from
+its netlist. The startup bench with the drawn core extracted gives the same
+129.05 uA (`signoff sim signoff/litos.toml startup --corner tt --at
+iload=1e-3` on commit c6ed9a6). The current limiter and the power-good
+block are not yet in the core. `make budget` places the devices of a new
+block on lines of its own without a change to the script.
+
 Curves
 ------
 

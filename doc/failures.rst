@@ -487,3 +487,23 @@ later transient had made another plot current ("vector upper is not
 available"); it now tests the control variables `$lower` and `$upper`.
 `make plots` expected one start-up run at 1 mA, but the supply-resistance
 rows add a second; it now takes the run with the fewest settings.
+
+Ground-current budget: bias diode above IBIAS
+---------------------------------------------
+
+The ground-current budget showed 6.12 uA in the PMOS bias diode's NMOS
+(xmnp) against 5.00 uA in the IBIAS diode (xmnd), so the amplifier's tail
+runs at 96.8 uA (92.9 through the mirror, 3.9 through the DAC units) and
+the second stage at 3.1 uA, 21% and 25% above the 80 and 2.5 uA of the
+netlist's comments (`make budget` on commit 033a28f, tt, 1 mA). The two NMOS are the
+same size but not at the same drain voltage. xmnd's drain is its gate at
+0.65 V, and xmnp's drain is pbias at 2.19 V (a DC operating point of
+litos_bias alone at tt with 5 uA into IBIAS), and at 1 um of length the
+difference shows as channel-length modulation. The ground current still
+meets its limit (129.1 uA against 150 uA at tt), and every figure of run W
+was taken with these currents, so this branch changes nothing in the
+design. A cascode on xmnp, or a drain voltage matched to xmnd's, would
+bring the tail to 80 uA and save about 20 uA. Because gm1, the first-stage
+pole and the trim step would move with it, the loop, reg and model benches
+would have to be run again. The model bench also gives the model a fixed
+tail of 80 uA, which sets only its first stage's largest output current.
