@@ -12,7 +12,7 @@ vrefsrc refsrc 0 0.6
 * enable at 1 us
 ven en 0 pwl(0 0 1u 0 1.01u {vlogic})
 
-xcore vin 0 vlogic ibias ref vout vout t4 t3 t2 t1 t0 run cmp vin_ok litos_core
+xcore vin 0 vlogic ibias ref vout vout t4 t3 t2 t1 t0 run cmp vin_ok pgood litos_core
 
 * 1 ma, and 20 ma from 50 us
 rload vout 0 1.2k

@@ -12,3 +12,4 @@ xb1 t1 c1 vlogic 0 sg13g2_buf_1
 xb0 t0 c0 vlogic 0 sg13g2_buf_1
 xbr run cr vlogic 0 sg13g2_buf_1
 xbc cmpbuf cmp vlogic 0 sg13g2_buf_1
+xbpg pgoodbuf pgood vlogic 0 sg13g2_buf_1

@@ -38,3 +38,4 @@ xb0 t0 c0 vlogic 0 sg13g2_buf_1
 xbr run cr vlogic 0 sg13g2_buf_1
 xbc cmpbuf cmp vlogic 0 sg13g2_buf_1
 xbv vinokbuf vin_ok vlogic 0 sg13g2_buf_1
+xbpg pgoodbuf pgood vlogic 0 sg13g2_buf_1

@@ -13,7 +13,7 @@ LITOS output error over line and load with the code found by the search
 * enable at 1 us
 ven en 0 pwl(0 0 1u 0 1.01u {vlogic})
 
-xcore vin 0 vlogic ibias ref vout vout t4 t3 t2 t1 t0 run cmp vin_ok litos_core
+xcore vin 0 vlogic ibias ref vout vout t4 t3 t2 t1 t0 run cmp vin_ok pgood litos_core
 
 * line: vin up in 2 us to the corner's value until 120 us, then 2.7 v, then 3.6 v,
 * each step with a 1 us edge. at 1 ma a start-up overshoot drains only through

@@ -6,7 +6,7 @@ LITOS power sequence: en tied high while VIN ramps slowly through the vin-ok tri
 .include benches/logic.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-xcore vin 0 vlogic ibias ref vout vout t4 t3 t2 t1 t0 run cmp vin_ok litos_core
+xcore vin 0 vlogic ibias ref vout vout t4 t3 t2 t1 t0 run cmp vin_ok pgood litos_core
 rload vout 0 {1.2/iload}
 vvlogic vlogic 0 {vlogic}
 vrefsrc refsrc 0 0.6

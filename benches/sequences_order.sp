@@ -7,7 +7,7 @@ LITOS power sequences: VLOGIC late, REF late and a re-enable, with en tied high
 .include benches/logic.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-xcore vin 0 vlogic ibias ref vout vout t4 t3 t2 t1 t0 run cmp vin_ok litos_core
+xcore vin 0 vlogic ibias ref vout vout t4 t3 t2 t1 t0 run cmp vin_ok pgood litos_core
 rload vout 0 {1.2/iload}
 vvin vin 0 pwl(0 0 10u {vdd})
 
@@ -29,10 +29,13 @@ ven en 0 pwl(0 {vlogic} 125u {vlogic} 125.01u {vlogic*(1-ref_late)} 135u {vlogic
 .control
 set num_threads=1
 save vout ready vlogic vin_ok ref half t4 t3 t2 t1 t0
+save pgood
 
 * vin up with vlogic at 0, then vlogic late
 tran 10n 130u 0 50n
 meas tran no_vlogic_vout_max_v max v(vout) from=0 to=40u
+meas tran no_vlogic_pgood_max_v max v(pgood) from=0 to=40u
+meas tran vlogic_ramp_pgood_max_v max v(pgood) from=40u to=50u
 meas tran t_vlogic_half when v(vlogic)=v(half) rise=1
 meas tran t_vin_ok_half when v(vin_ok)=v(half) rise=1
 meas tran vlogic_late_vout_v avg v(vout) from=120u to=130u

@@ -10,6 +10,7 @@ LITOS power-up from enable, with the calibration logic in d_cosim
 .include spice/litos_trimdac.sp
 .include spice/litos_upshift.sp
 .include spice/litos_downshift.sp
+.include spice/litos_pgood.sp
 .include benches/board.inc
 
 * supply resistance, a few ohms in the cases that let the inrush pull vin down
@@ -23,7 +24,7 @@ vrefsrc refsrc 0 0.6
 .include benches/logic.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-xcore vin 0 vlogic ibias ref vout vout t4 t3 t2 t1 t0 run cmp vin_ok litos_core
+xcore vin 0 vlogic ibias ref vout vout t4 t3 t2 t1 t0 run cmp vin_ok pgood litos_core
 rload vout 0 {1.2/iload}
 
 * enable at 20 us, supplies and vin_ok settled
@@ -34,6 +35,7 @@ ven en 0 pwl(0 0 20u 0 20.01u {vlogic})
 .control
 set num_threads=1
 save vout vin vvin#branch vvlogic#branch ready run en t4 t3 t2 t1 t0
+save pgood vlogic
 tran 10n 148u 0 50n
 
 let band = abs(v(vout) - 1.2) - 0.012
@@ -73,6 +75,13 @@ echo "iq_ua = $&iq_ua"
 echo "overshoot_mv = $&overshoot_mv"
 echo "peak_supply_ma = $&peak_supply_ma"
 echo "ready_rises = $&ready_rises"
+
+* pgood low from enable until ready, high at the end
+let search = (time ge t_enable) * (time le t_ready)
+let pgood_search = v(pgood) * search
+meas tran pgood_search_max_v max pgood_search
+let pgood_level = v(pgood) / v(vlogic)
+meas tran pgood_end_level min pgood_level from=138u to=148u
 
 * curves for the datasheet, in the run folder
 set wr_singlescale

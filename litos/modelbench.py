@@ -82,7 +82,7 @@ def closed_deck(env, folder):
 vvin vin 0 {{vdd}}
 vvlogic vlogic 0 {{vlogic}}
 vrefsrc refsrc 0 0.6
-xcore vin 0 vlogic ibias ref vout sense t4 t3 t2 t1 t0 run cmp vin_ok litos_core
+xcore vin 0 vlogic ibias ref vout sense t4 t3 t2 t1 t0 run cmp vin_ok pgood litos_core
 rload vout 0 {{1.2/iload}}
 vinject sense vout dc 0 ac 1
 iinjload 0 xcore.load_a dc 0 ac 0

@@ -2,7 +2,7 @@
 * sense is the divider top, tied to vout on the board side of every bench except
 * the loop bench, which breaks the loop there
 .subckt litos_core vin vss vlogic ibias ref vout sense trim4 trim3 trim2 trim1 trim0
-+ run cmp vin_ok
++ run cmp vin_ok pgood
 
 * bias and vin-ok
 xbias vin vss vlogic ibias ref pbias nbias vin_ok litos_bias
@@ -39,4 +39,7 @@ cwvout vout vss 50f
 cwsense sense vss 20f
 cwrunh runh vss 30f
 cwrunhb runhb vss 30f
+
+* power good
+xpg vin vss vlogic pbias ref vout run runhb pgood litos_pgood
 .ends litos_core

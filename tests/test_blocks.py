@@ -154,3 +154,23 @@ def test_run_refuses_bad_decks(text, tmp_path):
 def test_run_refuses_missing_deck(tmp_path):
     with pytest.raises(BlockRunError, match="no deck"):
         run(tmp_path / "no_such_tb.sp")
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
+def test_pgood(corner):
+    result = run("pgood_tb.sp", corner)
+
+    # high only with vin, run and vout all good, as fractions of vlogic
+    assert result["no_vin_max"] < 0.1
+    assert result["high_first"] > 0.9
+    assert result["run_low_max"] < 0.1
+    assert result["run_back_max"] < 0.1
+    assert result["high_again"] > 0.9
+    assert result["vout_low_level"] < 0.1
+    assert result["high_last"] > 0.9
+
+    # the rise delay starts again when run returns; the fall follows vout within a microsecond
+    assert 5 < result["run_delay_us"] < 20
+    assert 0 < result["vout_delay_us"] < 1
+
+    assert result["block_ua"] < 5
