@@ -71,6 +71,10 @@ Pins
    * - READY
      - VLOGIC
      - high once calibration has ended and the loop regulates
+   * - PGOOD
+     - VLOGIC
+     - power good, high while VOUT is above its threshold and run is high;
+       low without VIN or VLOGIC
 
 Operating conditions
 --------------------
@@ -364,6 +368,125 @@ supply resistance. Each case below is a row of run W at every corner.
    * - IBIAS lost while regulating
      - vin_ok falls 0.8 to 1.8 us later, the output stays below 1.212 V and
        READY stays low
+
+Power good
+----------
+
+PGOOD is asserted while the output is within a few percent of 1.2 V and the
+loop regulates. litos_pgood compares a fraction of VOUT with REF, so its
+threshold is set by a resistor ratio and not by a comparator offset. A string
+of 45 rppd units of about 52 kOhm runs from VOUT to ground and draws 0.5 uA.
+While PGOOD is high the comparator reads the tap 24 units above ground, which
+trips at 93.75% of 1.2 V. While PGOOD is low it reads the tap half a unit
+lower, at 95.7%, which gives the hysteresis. REF reaches the comparator's
+gate through 13 kOhm and 1 pF, so neither REF nor fb carries DC current. The
+comparator is a PMOS pair (10/4 um, in its own well) on an NMOS mirror
+(2/16 um) with about 1.4 uA of tail from pbias, followed by a second stage at
+the mirror's current density. Below the threshold the comparator empties a
+1 pF filter at once. Above it, about 0.13 uA from pbias charges the filter,
+which sets the rise delay. The filter is also emptied while run is low.
+
+PGOOD is driven from VLOGIC by a NAND of the filter's state and run, so it is
+low while run is low (off, sync and search), and a low VIN cannot lift it. A
+pull-down from the VIN side holds it low while VLOGIC is still below one
+threshold, and without VLOGIC it has no supply.
+
+The figures below come from the block bench, which drives VOUT through
+1 kOhm with litos_bias for the bias (`signoff sim signoff/litos.toml pgood
+--corner tt,ss_cold,ff_hot --samples 10 -j 2`). Min and max are over the
+nominal device and 10 seeds at each corner, 33 devices in all, and Typ is
+the nominal device at tt. The bench holds no drawn cell, so these figures
+are the same with and without extraction. The thresholds are read on a
+1 mV/us ramp, the falling one at PGOOD and the rising one at the comparator,
+since PGOOD itself waits for the rise delay. The delays run from the
+crossing of each threshold to PGOOD at half of VLOGIC.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 8 8 8 8 8
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Unit
+   * - Falling threshold
+     - VOUT falling at 1 mV/us, in percent of 1.2 V
+     - 93.33
+     - 93.60
+     - 93.95
+     - 92 to 95
+     - %
+   * - Rising threshold
+     - VOUT rising at 1 mV/us
+     - 95.56
+     - 95.84
+     - 96.19
+     -
+     - %
+   * - Hysteresis
+     - rising less falling threshold
+     - 2.21
+     - 2.24
+     - 2.26
+     - 1 to 3
+     - %
+   * - Fall delay
+     - VOUT from 1.2 to 1.0 V in 1 us
+     - 0.32
+     - 0.34
+     - 0.36
+     - 5
+     - us
+   * - Rise delay
+     - VOUT from 1.0 to 1.2 V in 1 us
+     - 8.55
+     - 10.26
+     - 11.47
+     - 5 to 20
+     - us
+   * - Supply current
+     - from VIN, VOUT and VLOGIC, VOUT at 1.2 V, PGOOD high
+     - 1.94
+     - 2.21
+     - 2.41
+     -
+     - uA
+
+The falling threshold spreads by 0.20% rms over 30 seeds at tt (`signoff sim
+signoff/litos.toml pgood --corner tt --samples 30 -j 2`), that is 1.3 mV rms
+at the compared node, string mismatch included, or 3.9 mV at three sigma. On
+a ramp ten times slower the nominal device at tt reads 93.71% and 95.74%
+(a scratch copy of the block bench's deck at 0.1 mV/us), so the comparator's
+lag adds about 0.2% to the hysteresis at 1 mV/us.
+
+During start-up at tt, PGOOD rises 40.4 us after EN at 1 mA and 41.6 us
+after EN at 20 mA, about 10 us after VOUT passes 1.15 V (a scratch copy of
+the startup deck that also times PGOOD).
+
+In the regulator the block adds 2.2 uA to the ground current at tt and 1 mA.
+`signoff sim signoff/litos.toml startup --corner tt --at iload=1e-3` gives
+131.27 uA with it and 129.05 uA on commit c6ed9a6, before it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Case
+     - PGOOD
+   * - VIN at 0, VLOGIC and run high, VOUT at 1.2 V
+     - below 3 uV at every corner (block bench)
+   * - VIN up, VLOGIC at 0
+     - below 41 mV at tt, ss_cold and ff_hot, a transient while VIN rises
+       (sequences_order)
+   * - VLOGIC rising after VIN, run low
+     - below 2 uV at tt, ss_cold and ff_hot (sequences_order)
+   * - From EN until READY, through the search
+     - below 1 uV at tt, ss_cold and ff_hot, 1 and 20 mA (startup)
+   * - 118 to 128 us after EN, output in regulation
+     - at VLOGIC at tt, ss_cold and ff_hot, 1 and 20 mA (startup)
 
 Inrush
 ------

@@ -487,3 +487,64 @@ later transient had made another plot current ("vector upper is not
 available"); it now tests the control variables `$lower` and `$upper`.
 `make plots` expected one start-up run at 1 mA, but the supply-resistance
 rows add a second; it now takes the run with the fewest settings.
+
+Power good
+----------
+
+The entries below were met while litos_pgood was built. Its block bench is
+`signoff sim signoff/litos.toml pgood`, whose deck holds no drawn cell.
+
+Comparator lag on the threshold ramp
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first comparator had its pair wells on VIN, a second-stage NMOS of
+2/16 um at da and 0.74 uA of tail. On a 2 mV/us ramp at tt the block bench
+read the falling threshold at 92.62% and the rising one at 96.39%, so 3.77%
+of hysteresis against 1.99% from the string. da rested at the tail, 1.86 V,
+and had to fall about 1 V across 32 um2 of gate with a current that grows
+with the overdrive, so the trip lagged the ramp by 13 mV at the compared
+node. The pair now sits in its own well, which lowers the tail and the top
+of da, the second-stage NMOS is 0.5/4 um at the same W/L, the tail is about
+1.4 uA, and the ramp is 1 mV/us. The same bench then read 93.60% and 95.84%
+at tt, and 93.71% and 95.74% on a ramp ten times slower.
+
+Timestep too small at the change of tap
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 30 seeds at each corner, two of 90 runs of the block bench stopped
+with 'timestep too small', ss_cold sample 8 on node ref and tt sample 30 on
+a string node, both as the filter's inverters switched the taps. The sense
+node had only the pair's gate and the switches on it, so the switches' edges
+reached the string and ref directly. 73 fF of cap_cmim on sense and 2 um of
+length in the second inverter let all 90 runs finish (`signoff sim
+signoff/litos.toml pgood --corner ss_cold,tt,ff_hot --samples 30 -j 2`).
+Either change alone also let both failing runs finish, so this is a margin
+against the solver and not a proof; a later change of the netlist moves
+every seed's draw.
+
+PGOOD at half of VLOGIC while VLOGIC rises
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With VIN up and VLOGIC rising from 40 to 50 us, the output inverter left
+PGOOD at about 58% of VLOGIC while VLOGIC was below one threshold, 0.21 V at
+its peak (sequences_order at tt, row pgood_vlogic_ramp). vin_ok from
+litos_bias does the same at that point, although a 73 fF capacitor carries
+its reader node up with VLOGIC. An NMOS from PGOOD to ground, gated from the
+VIN side while PGOOD is low, now holds it at 1.3 uV there.
+
+Loop bench operating point with a capacitor on the reader
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The block first also carried a 7 by 7 um cap_cmim from its VLOGIC reader
+node to VLOGIC, as litos_bias does. The loop bench then stopped at tt,
+1 mA and 10 mOhm before its first comparator-mode transient: gmin and
+source stepping failed, as they always do there, and the transient
+operating point that follows ended in NaN ("trouble with node ibias").
+Its twelve comparator-mode starts (three corners, 1 and 20 mA, codes 0 and
+31) failed three times at tt with the capacitor and none without it, on
+scratch copies of the run deck. The pull-down from the VIN side had already
+taken over the capacitor's job, so the capacitor was removed, and the loop
+bench then gave every row at tt (`signoff sim signoff/litos.toml loop
+--corner tt -j 2`). Removing either of two other capacitors of the block
+also cleared those three starts, so the cause lies in the solver rather than
+in one device.

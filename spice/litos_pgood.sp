@@ -2,8 +2,8 @@
 .subckt litos_pgood vin vss vlogic pbias ref vout run runb pgood
 
 * output string, 45 units of about 52 kohm, 0.5 ua at 1.2 v
-* tf, 24 units above ground, trips at 93.75% falling and tr, 23.5 units up, at 95.7%
-* rising; two half units between the taps give the hysteresis without a longer string
+* tf sits 24 units above ground (93.75% falling), tr 23.5 units (95.7% rising)
+* two half units between the taps give the hysteresis without a longer string
 xru1 vout u1 vss rppd w=0.5u l=100u
 xru2 u1 u2 vss rppd w=0.5u l=100u
 xru3 u2 u3 vss rppd w=0.5u l=100u
@@ -63,7 +63,7 @@ xmsf tf okv sense vss sg13_hv_nmos w=1u l=0.45u
 * where a bare gate node stopped ngspice on two seeds of the block bench
 xcs sense vss cap_cmim w=7u l=7u
 
-* comparator, da rises when sense is above refd
+* comparator on about 1.4 ua of tail, da rises when sense is above refd
 * 40 um2 a pair device and 32 um2 a mirror device keep the offset near 1.4 mv rms
 * the pair sits in its own well, which keeps the tail and the top of da low
 xmt tail pbias vin vin sg13_hv_pmos w=0.8u l=2u
@@ -98,14 +98,11 @@ xmrr rd run vlogic vlogic sg13_hv_pmos w=0.5u l=0.4u
 xmno rd okv rn vss sg13_hv_nmos w=1u l=0.45u
 xmnr rn run vss vss sg13_hv_nmos w=1u l=0.45u
 
-* rd rides up with vlogic, so pgood stays low while vlogic ramps
-xcr rd vlogic cap_cmim w=7u l=7u
-
 * output inverter, pmos wide for 1.08 v at -40 c
 xmvp pgood rd vlogic vlogic sg13_hv_pmos w=1u l=0.4u
 xmvn pgood rd vss vss sg13_hv_nmos w=0.5u l=0.45u
 
-* held low from the vin side too, since below one threshold of vlogic the
-* inverter leaves pgood at about half of vlogic
+* held low from the vin side, since below one threshold of vlogic the inverter
+* leaves pgood near half of vlogic
 xmvh pgood goodb vss vss sg13_hv_nmos w=0.5u l=0.45u
 .ends litos_pgood
