@@ -11,6 +11,7 @@ LITOS output pin shorted to ground through 0.1 Ohm after start-up, then released
 .include spice/litos_trimdac.sp
 .include spice/litos_upshift.sp
 .include spice/litos_downshift.sp
+.include spice/litos_pgood.sp
 .include benches/board.inc
 
 * vin from 0 v, enable at 20 us as in the startup bench; the clock stops at ready
@@ -20,7 +21,7 @@ vrefsrc refsrc 0 0.6
 .include benches/logic.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-xcore vin 0 vlogic ibias ref vout vout t4 t3 t2 t1 t0 run cmp vin_ok litos_core
+xcore vin 0 vlogic ibias ref vout vout t4 t3 t2 t1 t0 run cmp vin_ok pgood litos_core
 rload vout 0 {1.2/iload}
 ven en 0 pwl(0 0 20u 0 20.01u {vlogic})
 
@@ -33,7 +34,7 @@ bshort pad 0 i = v(pad)*v(control)/{rshort}
 .options method=gear rshunt=1e12
 .control
 set num_threads=1
-save vout vvin#branch ready t4 t3 t2 t1 t0
+save vout vvin#branch ready pgood vlogic t4 t3 t2 t1 t0
 tran 10n 290u 0 50n
 let supply_ma = -i(vvin)*1000
 
@@ -73,8 +74,17 @@ let code_after = 16*(bit4b gt 0.6) + 8*(bit3b gt 0.6) + 4*(bit2b gt 0.6) + 2*(bi
 let code_change = abs(code_after - code_before)
 echo "code_change = $&code_change"
 
+* power-good falls after vout passes 93.6% of 1.2 v, and is back at the end
+meas tran t_vout_low when v(vout)=1.1232 fall=1 td=119u
+let pgood_level = v(pgood)/v(vlogic)
+meas tran t_pgood_low when pgood_level=0.5 fall=1 td=119u
+let pgood_short_delay_us = (t_pgood_low - t_vout_low)*1e6
+meas tran pgood_after find pgood_level at=289u
+echo "pgood_short_delay_us = $&pgood_short_delay_us"
+echo "pgood_after_level = $&pgood_after"
+
 set wr_singlescale
 set wr_vecnames
-wrdata short_tran.txt v(vout) supply_ma v(ready)
+wrdata short_tran.txt v(vout) supply_ma v(ready) v(pgood)
 .endc
 .end

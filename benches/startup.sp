@@ -11,6 +11,7 @@ LITOS power-up from enable, with the calibration logic in d_cosim
 .include spice/litos_trimdac.sp
 .include spice/litos_upshift.sp
 .include spice/litos_downshift.sp
+.include spice/litos_pgood.sp
 .include benches/board.inc
 
 * supply resistance, a few ohms in the cases that let the inrush pull vin down
@@ -24,7 +25,7 @@ vrefsrc refsrc 0 0.6
 .include benches/logic.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-xcore vin 0 vlogic ibias ref vout vout t4 t3 t2 t1 t0 run cmp vin_ok litos_core
+xcore vin 0 vlogic ibias ref vout vout t4 t3 t2 t1 t0 run cmp vin_ok pgood litos_core
 * the load, a resistor or (sink=1) a current sink of the same current whose
 * compliance ends below about 30 mv, as an electronic load's does
 rload vout 0 {sink > 0.5 ? 1e12 : 1.2/iload}
@@ -40,6 +41,7 @@ ven en 0 pwl(0 0 20u 0 20.01u {vlogic})
 .control
 set num_threads=1
 save vout vin vvin#branch vvlogic#branch vsinkmeter#branch ready run en t4 t3 t2 t1 t0
+save pgood vlogic
 tran 10n 188u 0 50n
 
 let band = abs(v(vout) - 1.2) - 0.012
@@ -81,6 +83,13 @@ echo "iq_ua = $&iq_ua"
 echo "overshoot_mv = $&overshoot_mv"
 echo "peak_supply_ma = $&peak_supply_ma"
 echo "ready_rises = $&ready_rises"
+
+* pgood low from enable until ready, high at the end
+let search = (time ge t_enable) * (time le t_ready)
+let pgood_search = v(pgood) * search
+meas tran pgood_search_max_v max pgood_search
+let pgood_level = v(pgood) / v(vlogic)
+meas tran pgood_end_level min pgood_level from=178u to=188u
 
 * curves for the datasheet, in the run folder
 set wr_singlescale
