@@ -15,7 +15,7 @@ bench: logic model
 	@test -n "$(B)" || { echo "usage: make bench B=loop CORNER=ss_cold"; exit 2; }
 	signoff sim $(CONFIG) $(B) --corner $(CORNER)
 
-sweep: logic model
+sweep: logic model gds
 	@test -n "$(P)" || { echo "usage: make sweep P=rz"; exit 2; }
 	$(PYTHON) -m litos.sweep $(P)
 

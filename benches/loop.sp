@@ -18,6 +18,9 @@ rload vout 0 {1.2/iload}
 * vout is a few ohms against the divider's 120 kohm, so the injection point is sound
 vinject sense vout dc 0 ac 1
 
+* ac current into the pass gate, off until the gate's admittance is taken
+igate 0 xcore.gate dc 0 ac 0
+
 * the closed-loop operating point can fail over to a transient one, with the
 * capacitor still charging, unless the output network starts near 1.2 v, the
 * vin-ok line near its settled level and the gate near its vsg for the load
@@ -100,9 +103,37 @@ let pole1_ratio = pole1_hz/fc_hz
 echo "pole1_khz = $&pole1_khz"
 echo "pole1_ratio = $&pole1_ratio"
 
+* rz-cc zero, where rz and cc take equal voltages
+let rz_over_cc = mag((v(xcore.gate)-v(xcore.xpass.comp))/(v(xcore.xpass.comp)-v(vout)))
+meas ac zero_hz when rz_over_cc=1 rise=1
+let zero_khz = zero_hz/1000
+echo "zero_khz = $&zero_khz"
+
 * curves for the datasheet, in the run folder
 set wr_singlescale
 set wr_vecnames
 wrdata loop_ac.txt loop_db loop_deg
+
+* pole of rz with the gate capacitance, from the gate's admittance y
+* a second run drives the gate with the injection off, and the first run's ratio
+* of gate to load_a takes the second stage's answer out of y, so y is the gate node
+* with the loop open (pass gate, rz and cc to vout, driver and load through the
+* gate switch, hold and pull-up drains, wiring)
+* the pole is read where y turns 45 degrees capacitive, because f*re(y)/im(y) at
+* one frequency reads low while cc still carries reactive current
+let gate_loop = v(xcore.gate)
+let load_a_loop = v(xcore.load_a)
+set loop_plot = $curplot
+set fc_value = "$&fc_hz"
+alter @vinject[acmag]=0
+alter @igate[acmag]=1
+ac dec 40 1 100meg
+let admittance = 1/(v(xcore.gate) - {$loop_plot}.gate_loop*v(xcore.load_a)/{$loop_plot}.load_a_loop)
+let admittance_deg = 180/pi*cph(admittance)
+meas ac rz_pole_hz when admittance_deg=45 rise=1 from=$fc_value
+let rz_pole_khz = rz_pole_hz/1000
+let rz_pole_ratio = rz_pole_hz/$fc_value
+echo "rz_pole_khz = $&rz_pole_khz"
+echo "rz_pole_ratio = $&rz_pole_ratio"
 .endc
 .end

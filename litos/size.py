@@ -17,9 +17,14 @@ CG_MAX = 1.3e-12
 
 # loop
 BETA = 0.5
-ZERO_RATIO = 3.0
 LIGHT_LOAD = 1e-3
-CC = 9 * 75e-6 * 75e-6 * 1.5e-3
+CC_SQUARES = 14
+CC_SQUARE = 75e-6 * 75e-6 * 1.5e-3
+CC = CC_SQUARES * CC_SQUARE
+
+# the tables put the 1 mA crossover about a third above the loop bench, so the
+# bench sees the zero only about 2.7 times below it at tt and 1.5 at ff_hot
+ZERO_RATIO = 3.6
 RPPD_SHEET = 260.0
 RZ_WIDTH = 2e-6
 POLE_RATIO = 3.0

@@ -77,7 +77,7 @@ module litos_pass_model(vin, gate, vout);
     parameter real cgd0 = 0.2e-12 from [0:inf);
     parameter real kcgd = 0.0;
     parameter real rz = 50.0e3 from (0:inf);
-    parameter real cc = 76.0e-12 from (0:inf);
+    parameter real cc = 118.0e-12 from (0:inf);
     parameter real xsoft = 0.01 from (0:inf);
 
     real x, share, ratio, id;

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from litos import gmid, size
+from litos import gmid, size, sweep
 from litos.subckt_params import ParamError, format_number, parse_number, read_params, write_params
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -38,7 +38,12 @@ def test_rppd_length():
 
 
 def test_default_compensation_cap():
-    assert size.CC == pytest.approx(75.9375e-12, rel=1e-9)
+    # fourteen 75 um squares at 1.5 fF/um2
+    assert size.CC == pytest.approx(118.125e-12, rel=1e-9)
+
+
+def test_compensation_cap_as_drawn():
+    assert size.CC_SQUARES == sweep.read_bank(ROOT / "spice" / "litos_pass.sp")
 
 
 # pass device

@@ -19,15 +19,16 @@ if os.environ.get("SWEEP_FAKE_EXIT"):
 
 text = Path("spice/litos_pass.sp").read_text()
 rzl = float(re.search(r"\brzl=([\d.]+)u\b", text)[1])
+squares = len(re.findall(r"^xcc\d+ ", text, re.M))
 load = float(args.at.split("=")[1])
 spec = Path("build/signoff/litos.sim.loop/spec")
 spec.mkdir(parents=True, exist_ok=True)
 
-# phase margin rises with rz and with load, crossover falls with rz
+# phase margin rises with rz, cc and load, crossover falls with rz
 rows, lines = [], []
 for esr, extra in ((0.01, 0.0), (0.1, 2.0)):
     where = f"{args.corner} esr={esr} iload={load}"
-    margin = 30 + rzl / 4 + 1000 * load + extra + (1.5 if args.corner == "ss_cold" else 0) + 0.000123
+    margin = 30 + rzl / 4 + 2 * (squares - 3) + 1000 * load + extra + (1.5 if args.corner == "ss_cold" else 0) + 0.000123
     crossover = 8000 / rzl * (1 + 10 * load)
     if Path.cwd().name == os.environ.get("SWEEP_FAKE_FAIL"):
         lines.append(f"{args.bench} {where}: ngspice: Error: no such vector pm; see {spec}/run.log")
