@@ -24,8 +24,10 @@ igate 0 xcore.gate dc 0 ac 0
 * the closed-loop operating point can fail over to a transient one, with the
 * capacitor still charging, unless the output network starts near 1.2 v, the
 * vin-ok line near its settled level and the gate near its vsg for the load
+* the bias diode's hint keeps the comparator-mode runs at ss_cold out of a
+* failed transient operating point on ibias
 .nodeset v(vout)=1.2 v(sense)=1.2 v(pad)=1.2 v(n1)=1.2 v(n2)=1.2 v(n3)=1.2 v(xcore.fb)=0.6 v(vin_ok)={vlogic}
-+ v(xcore.gate)={vdd-0.8-40*iload} v(xcore.out2)={vdd-0.8-40*iload}
++ v(xcore.gate)={vdd-0.8-40*iload} v(xcore.out2)={vdd-0.8-40*iload} v(ibias)=0.6 v(xcore.nbias)=0.6
 
 * a shunt on every node lets the detector's long stacks find their operating point
 .options method=gear rshunt=1e12
@@ -108,6 +110,7 @@ let rz_over_cc = mag((v(xcore.gate)-v(xcore.xpass.comp))/(v(xcore.xpass.comp)-v(
 meas ac zero_hz when rz_over_cc=1 rise=1
 let zero_khz = zero_hz/1000
 echo "zero_khz = $&zero_khz"
+set zero_value = "$&zero_hz"
 
 * curves for the datasheet, in the run folder
 set wr_singlescale
@@ -119,8 +122,9 @@ wrdata loop_ac.txt loop_db loop_deg
 * of gate to load_a takes the second stage's answer out of y, so y is the gate node
 * with the loop open (pass gate, rz and cc to vout, driver and load through the
 * gate switch, hold and pull-up drains, wiring)
-* the pole is read where y turns 45 degrees capacitive, because f*re(y)/im(y) at
-* one frequency reads low while cc still carries reactive current
+* the pole is read where y turns 45 degrees capacitive above the plateau between
+* the two, because f*re(y)/im(y) at one frequency reads low while cc still
+* carries reactive current
 let gate_loop = v(xcore.gate)
 let load_a_loop = v(xcore.load_a)
 set loop_plot = $curplot
@@ -130,7 +134,9 @@ alter @igate[acmag]=1
 ac dec 40 1 100meg
 let admittance = 1/(v(xcore.gate) - {$loop_plot}.gate_loop*v(xcore.load_a)/{$loop_plot}.load_a_loop)
 let admittance_deg = 180/pi*cph(admittance)
-meas ac rz_pole_hz when admittance_deg=45 rise=1 from=$fc_value
+meas ac plateau_hz min_at admittance_deg from=$zero_value to=100meg
+set plateau_value = "$&plateau_hz"
+meas ac rz_pole_hz when admittance_deg=45 rise=1 from=$plateau_value
 let rz_pole_khz = rz_pole_hz/1000
 let rz_pole_ratio = rz_pole_hz/$fc_value
 echo "rz_pole_khz = $&rz_pole_khz"
