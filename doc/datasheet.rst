@@ -7,9 +7,10 @@ sg13_hv drives a 1 uF capacitor off chip through its bondwire. The output
 holds within 1% without fuses, because the error amplifier's offset is
 trimmed at every enable: a successive-approximation search in the
 calibration logic (litos_cal), clocked at 1 MHz, sets a 5-bit current DAC on
-the amplifier's first-stage load. The loop is compensated by a series Rz and
-Cc from the pass gate to the output, whose zero lies below crossover from 1
-to 20 mA.
+the amplifier's first-stage load. The loop is compensated by a series Rz
+(50 kOhm) and Cc (118 pF) from the pass gate to the output, whose zero lies
+below crossover from 1 to 20 mA, and whose pole with the gate capacitance
+lies above it.
 
 .. code-block:: text
 
@@ -30,6 +31,14 @@ come from run W. Its corners are tt (3.3 V, 27 C, VLOGIC 1.2 V), ss_cold
 best-case passives, VLOGIC 1.32 V); the mismatch figures take the nominal
 device and 10 fixed seeds at each corner. Figures of the behavioural model
 are marked as such in the section on the model.
+
+Run W had nine squares of cap_cmim in Cc. Runs C repeat every bench whose
+figures the loop's dynamics move, with the fourteen squares of today and the
+same extraction: `signoff sim signoff/litos.toml BENCH --corner
+tt,ss_cold,ff_hot -j 2 --out build/BENCH` for the benches loop, psrr,
+loadstep, noise, startup and model, on commit 00a4b10. Stability, supply
+rejection, load step, noise, start-up, ground current and inrush are taken
+from runs C.
 
 Pins
 ----
@@ -134,7 +143,8 @@ Electrical characteristics
 
 Min and max are taken over tt, ss_cold and ff_hot and, where a mismatch
 count is given, over 11 devices at each corner. Typ is the nominal device at
-tt. All are extracted, run W.
+tt. All are extracted, from runs C for phase margin through peak supply
+current and from run W otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -184,51 +194,72 @@ tt. All are extracted, run W.
      - mV
    * - Phase margin
      - 1 to 20 mA, ESR 10 and 100 mOhm
-     - 46.5
-     - 59.3
+     - 55.8
+     - 67.7
      -
-     - 45 min
+     - 45 min (50, own row)
      - deg
    * - Loop crossover
      - 1 and 20 mA, tt
-     - 77.6
+     - 73.1
      -
      - 325
      -
      - kHz
+   * - Rz-Cc zero
+     -
+     - 22.5
+     - 26.9
+     - 32.5
+     -
+     - kHz
+   * - Pole of Rz with the gate capacitance
+     - 1 to 20 mA, from the gate's admittance
+     - 2.85
+     - 3.25
+     - 3.51
+     -
+     - MHz
+   * - Same pole over the crossover
+     - 1 to 20 mA, ESR 10 and 100 mOhm
+     - 6.53
+     - 44.5
+     -
+     - 2 min (own row)
+     -
    * - Supply rejection at 1 kHz
      - 20 mA
-     - 64.8
-     - 66.7
+     - 60.9
+     - 62.8
      -
      - 50 min
      - dB
    * - Supply rejection at 100 kHz
      - 20 mA
      - 30.8
-     - 34.4
+     - 34.3
      -
      - 25 min
      - dB
    * - Undershoot
      - 1 to 20 mA in 1 us
      -
-     - 11.7
-     - 25.3
+     - 13.0
+     - 31.5
      - 50
      - mV
    * - Output noise
      - 10 Hz to 100 kHz, 1 and 20 mA, from .noise
      -
-     - 31.2
-     - 35.5
+     - 30.0
+     - 34.2
      - 60 (stretch)
      - uVrms
    * - Enable to output within 1%
      - calibration included, 1 and 20 mA, 0 and 3 Ohm of supply
-     - 32.8
-     - 42.8
-     - 51.4
+     - 37.5
+     - 41.2
+     - 52.4
      - 100
      - us
    * - Enable to READY
@@ -240,16 +271,16 @@ tt. All are extracted, run W.
      - us
    * - Ground current
      - 1 mA, after calibration, CLK stopped
-     - 117.8
+     - 117.7
      - 129.1
-     - 132.9
+     - 135.4
      - 150 at tt
      - uA
    * - Peak supply current at start-up
      - 1 and 20 mA
-     - 53.9
-     - 94.7
-     - 106.2
+     - 56.2
+     - 81.5
+     - 86.9
      -
      - mA
    * - vin_ok hysteresis
@@ -260,10 +291,22 @@ tt. All are extracted, run W.
      - 150 to 200
      - mV
 
+The least phase margin lies at ff_hot and 1 mA, where the crossover
+(48.5 kHz) is nearest the zero. The pole of Rz with the gate capacitance is
+read on the transistors: a second AC run of the loop bench drives the gate,
+and the first run's response removes the second stage's answer, so the
+admittance of the gate node is taken with the loop open, and the pole is
+where it turns 45 degrees capacitive. At tt it lies at 3.25 MHz at 1 mA and
+2.98 MHz at 20 mA, against 4.02 and 3.67 MHz from the kit's Rz (50.0 kOhm)
+and the pass device's own gate capacitance (0.79 and 0.87 pF, `make size`
+tables). The gate node carries about 0.2 pF more: the gate switch, the hold
+and pull-up drains, the driver and its load behind the switch, and the
+wiring.
+
 The first-stage pole lies at least 8 times above the 20 mA crossover on the
-schematic, but at 6.69 to 6.89 times at ss_cold with the core extracted, a
-project row that is still open. The phase margin at those points is 64.9
-and 78.4 degrees.
+schematic, but at 6.68 to 6.88 times at ss_cold with the core extracted, a
+project row that is still open. The phase margin at those points is 66.5
+and 80.0 degrees.
 
 Calibration
 -----------
@@ -309,7 +352,7 @@ READY rises with run and falls with it, asynchronously. CLK must run while
 EN is high and READY is low, and may stop once READY is high; it must start
 again after a brown-out for the search to repeat. At 1 MHz, READY rises
 11.5 us after EN at every corner, and the output is then within 1% after
-33 to 51 us in all (run W). The trim spans codes 00000 to 11111 about
+38 to 53 us in all (runs C). The trim spans codes 00000 to 11111 about
 mid-scale 10000, so about 16 LSB either way, 5 to 13 mV of input offset over
 the corners. An offset beyond either end leaves the search at the end code.
 
@@ -370,16 +413,17 @@ Inrush
 
 There is no soft-start or current limit. When run rises, the amplifier
 drives the gate low and the pass device charges the output capacitor at
-its full current. The peak current from VIN is 54 to 106 mA over the
-corners in run W, and 157 mA at ff, -40 C and 3.6 V (the crossings in the
-crossings record). A supply resistance of 3 Ohm lowers the peak and delays
+its full current. The peak current from VIN is 56 to 87 mA over the
+corners in runs C, and was 157 mA at ff, -40 C and 3.6 V with nine squares
+of Cc (the crossings in the crossings record). A supply resistance of 3 Ohm lowers the peak and delays
 settling by at most 5 us.
 
 Curves
 ------
 
 `make plots` runs the loop, supply-rejection, start-up and load-step benches
-at tt and writes the curves below. The code found against input offset
+at tt and writes the curves below, here on commit 00a4b10 with fourteen
+squares of Cc. The code found against input offset
 comes from the behavioural model (records from the model, above).
 
 .. figure:: plots/loop.png
@@ -393,6 +437,13 @@ comes from the behavioural model (records from the model, above).
 .. figure:: plots/loadstep.png
 
    Output during a 1 to 20 mA load step with a 1 us edge, tt.
+
+.. figure:: plots/cc_sweep.png
+
+   Least phase margin over ESR, and crossover, against Cc in 75 um squares,
+   at 1 and 20 mA, ss_cold and ff_hot, with the zero and the Rz-Cg pole
+   from the kit's sheet values (`python3 -m litos.sweep cc --workers 2`,
+   which `make sweep P=cc` runs with four workers, on commit 00a4b10).
 
 Behavioural model
 -----------------
@@ -416,23 +467,23 @@ the same run.
      - Difference (deg)
      - Crossover, model and transistors (kHz)
    * - tt
-     - 60.33
-     - 59.28
-     - 1.05
-     - 77.5, 77.5
+     - 68.67
+     - 67.67
+     - 1.00
+     - 73.1, 73.0
    * - ss_cold
-     - 68.77
-     - 67.08
-     - 1.70
-     - 104.5, 104.4
+     - 74.93
+     - 73.28
+     - 1.65
+     - 101.9, 101.8
    * - ff_hot
-     - 47.14
-     - 46.49
-     - 0.64
-     - 54.6, 54.6
+     - 56.40
+     - 55.82
+     - 0.57
+     - 48.5, 48.5
 
-These are from the model bench in `.ci/run` on a clean clone of commit
-ab0159e. The limit on the difference is 5 degrees.
+These are from the model bench in runs C. The limit on the difference is
+5 degrees.
 
 Records from the model
 ~~~~~~~~~~~~~~~~~~~~~~

@@ -487,3 +487,87 @@ later transient had made another plot current ("vector upper is not
 available"); it now tests the control variables `$lower` and `$upper`.
 `make plots` expected one start-up run at 1 mA, but the supply-resistance
 rows add a second; it now takes the run with the fewest settings.
+
+Loop margin at light load
+-------------------------
+
+Phase margin near its limit at ff_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the core extracted, the loop bench gave 46.5 degrees at ff_hot, 1 mA
+and 10 mOhm (`signoff sim signoff/litos.toml loop --corner ff_hot -j 2`).
+At 1 mA the crossover there is only 54.7 kHz, and nine squares of Cc put
+the zero near 50 kHz with ff_hot's passives, so the zero gave back less than
+50 degrees of lead. A drawn pass device does not explain it, because its
+parasitics cost under half a degree. Cc is now fourteen squares (118 pF).
+This lowers the zero to 32.5 kHz at ff_hot without moving the mid-band
+crossover, and the least margin over the grid rises to 55.8 degrees
+(`signoff sim signoff/litos.toml loop --corner tt,ss_cold,ff_hot -j 2 --out
+build/loop` on commit 00a4b10). At ff_hot and 1 mA, the point that decides,
+`python3 -m litos.sweep cc --workers 2` on the same commit gives 44.1
+degrees with eight squares, 48.7 with ten, 52.6 with twelve and 63.2 with
+twenty. Twelve would leave too little room for the blocks still to come on
+the gate.
+
+Rz was kept, and `python3 -m litos.sweep rz --workers 2` on commit 00a4b10
+still finds the drawn value the best of its seven. A lower Rz raises the
+first-stage pole ratio, but the ratio
+between crossover and zero falls as the square of Rz, so Cc must then grow
+much more: rzl at 323.2 um with 16 and 18 squares gave 51.8 and 54.3
+degrees and a first-stage pole ratio of 7.9 at ss_cold. These trials reran
+with ngspice the loop decks that `signoff sim signoff/litos.toml loop
+--corner CORNER -j 2` wrote on commit c6ed9a6, with only litos_pass edited
+in their netlist.
+
+The larger Cc slows the loop below the zero. At ff_hot the undershoot on
+the 1 to 20 mA step grows from 25.3 to 31.5 mV and the supply rejection at
+1 kHz falls from 64.8 to 60.9 dB, while the start-up overshoot at 1 mA falls
+from 30.8 to 23.0 mV (`signoff sim signoff/litos.toml loadstep`, `psrr` and
+`startup --at iload=1e-3`, at ff_hot, on commits c6ed9a6 and 00a4b10).
+
+Sizing script behind the drawn Rz
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After the amplifier was resized, the zero-ratio rule of `make size` (zero a
+factor 3 below the 1 mA crossover at tt, in table terms) gave rzl=440.3u
+against the drawn 386.6 um, so the script no longer wrote the drawn Rz. The
+tables put the 1 mA crossover about a third above the loop bench. The
+script now takes Cc from the fourteen squares and a ratio of 3.6, and
+writes 386.8 um, which the benches above use. A test holds its square count
+equal to the netlist.
+
+Sweeps without the drawn core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+`make sweep P=rz` had stopped working once the core was drawn. Its copies
+held spice/, benches/, signoff/ and rtl/ only, so signoff found no
+build/gds/litos_erramp.gds and then no build/model/litos.osdi, and every row
+came out not measured. The copies now take build/gds and build/model, and
+the target builds the GDS first.
+
+Comparator-mode operating point in the Cc sweep
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+`python3 -m litos.sweep cc --workers 2` stopped at sixteen squares, ss_cold,
+1 mA and 100 mOhm. The loop bench's comparator-mode transient at code 0
+failed its operating point ("timestep too small", trouble with node ibias),
+so polarity_ok had no value. The plain operating point fails gmin and source
+stepping at that point with fourteen squares as well, and only the transient
+fallback found it there. Each cap_cmim adds an internal node, which is
+enough to move the fallback. A hint of 0.6 V on ibias and nbias (0.74 V at
+ss_cold) lets the same deck finish with polarity_ok at 1, and the loop
+bench gives the same figures as before at the 18 points of the grid.
+
+Rz-Cg pole not found at large Rz
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first loop bench with the Rz-Cg pole searched the gate admittance for
+its 45 degree point from the crossover upward. In the Rz sweep, three times
+the drawn Rz brought the 20 mA crossover at ss_cold to within a tenth of
+the pole, the admittance had already passed 45 degrees at the crossover,
+the search found nothing, and the run gave no value, so the sweep stopped.
+The search now starts from the least phase of the admittance between the
+zero and 100 MHz, so the pole is found wherever the plateau exists. The
+same point then reads 888 kHz against a crossover of 828 kHz
+(`python3 -m litos.sweep rz --workers 2` on commit 00a4b10), and a pole
+below the crossover would read as a ratio under 1.

@@ -24,7 +24,7 @@ capacitance sits well above it, from 1 to 20 mA.
 
 | Cell | Contents | Ports |
 | --- | --- | --- |
-| litos_pass | pass PMOS (550 um, L 0.4 um), Rz (rppd, about 50 kOhm) and Cc (cap_cmim, 76 pF) from gate to vout | vin gate vout vss |
+| litos_pass | pass PMOS (550 um, L 0.4 um), Rz (rppd, about 50 kOhm) and Cc (fourteen 75 um squares of cap_cmim, 118 pF) from gate to vout | vin gate vout vss |
 | litos_erramp | PMOS pair (80/0.7 um) on an NMOS mirror (16/4 um), 80 uA tail, NMOS driver with PMOS load (2.5 uA), input mux, gate switch, hold PMOS, slew-rate enhancer | vin vss pbias nbias ref fb out2 gate load_a load_b run runb |
 | litos_bias | NMOS diode fed by IBIAS, PMOS bias diode, VIN-ok detector (VIN divider against REF with hysteresis, REF against a VLOGIC divider, filter, VLOGIC reader) | vin vss vlogic ibias ref pbias nbias vin_ok |
 | litos_divider | four 30 kOhm rppd units, 1 um wide, common-centroid with dummies | vout fb vss |
@@ -45,8 +45,10 @@ with only the rows in signoff/pending open). Every figure of run W is from
 the drawn core extracted (litos_erramp, litos_trimdac and litos_upshift from
 Magic, capacitance only) with the other blocks from their netlists; the
 mismatch figures are over the nominal device and 10 fixed seeds at each
-corner. The schematic column repeats the last figures with the whole
-regulator from netlists, from the runs named under the table.
+corner. The rows from phase margin to inrush are from runs C instead, made
+after Cc grew from nine to fourteen squares, with the same extraction. The
+schematic column repeats the last figures with the whole regulator from
+netlists, from the runs named under the table.
 
 | Figure | Limit | Schematic | Extracted, tt | Extracted, ss_cold | Extracted, ff_hot | Model, tt / ss_cold / ff_hot |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -56,14 +58,16 @@ regulator from netlists, from the runs named under the table.
 | Residual offset after trim, 11 devices (mV) | stretch, at most 1 | at most 0.74 (reg A) | at most 0.41 | at most 0.38 | at most 0.73 | |
 | Step at the MSB, 11 devices (mV) | at least 0 | 0.34 to 0.76 (reg A) | 0.40 to 0.71 | 0.32 to 0.64 | 0.51 to 0.84 | |
 | Codes between the one found and the best, 11 devices | at most 1 | at most 1 (reg A) | 0 to 1 | 0 to 1 | 0 to 1 | |
-| Phase margin, 1 to 20 mA, 10 and 100 mOhm (deg) | at least 45 | | 59.3 to 79.7 | 64.9 to 78.4 | 46.5 to 76.3 | 60.3 / 68.8 / 47.1 at 1 mA, 10 mOhm, against 59.3 / 67.1 / 46.5 on the transistors (model M) |
-| First-stage pole over crossover, 20 mA | at least 8 (own row) | | at least 9.95 | 6.69 and 6.89, open | at least 16.0 | |
-| Supply rejection at 1 kHz, 100 kHz (dB) | at least 50, 25 | | 66.7, 34.4 | 67.8, 37.1 | 64.8, 30.8 | |
-| Undershoot, 1 to 20 mA step (mV) | at most 50 | | 11.7 | 9.1 | 25.3 | |
-| Output noise at 1 and 20 mA (uVrms) | stretch, at most 60 | | 30.1 to 31.2 | 26.7 to 27.6 | 34.7 to 35.5 | |
-| Enable to within 1%, 1 and 20 mA, with and without 3 Ohm of supply (us) | at most 100 | | 32.8 to 43.0 | 40.4 to 45.0 | 35.7 to 51.4 | |
-| Ground current at 1 mA (uA) | at most 150 at tt | | 128.2 to 129.1 | 117.8 to 118.8 | 131.1 to 132.9 | |
-| Inrush peak from the supply (mA) | none | | 81 to 98 | 54 to 63 | 87 to 106 | |
+| Phase margin, 1 to 20 mA, 10 and 100 mOhm (deg) | at least 45, and 50 (own row) | | 67.7 to 82.3 | 66.5 to 81.0 | 55.8 to 81.1 | 68.7 / 74.9 / 56.4 at 1 mA, 10 mOhm, against 67.7 / 73.3 / 55.8 on the transistors |
+| Rz-Cc zero (kHz) | none | | 26.9 | 22.5 | 32.5 | |
+| Pole of Rz with the gate capacitance over crossover, 1 to 20 mA | at least 2 (own row) | | 9.18 to 44.5 | 6.53 to 29.6 | 15.6 to 72.3 | |
+| First-stage pole over crossover, 20 mA | at least 8 (own row) | | at least 9.95 | 6.68 and 6.88, open | at least 16.2 | |
+| Supply rejection at 1 kHz, 100 kHz (dB) | at least 50, 25 | | 62.8, 34.3 | 63.9, 36.9 | 60.9, 30.8 | |
+| Undershoot, 1 to 20 mA step (mV) | at most 50 | | 13.0 | 9.9 | 31.5 | |
+| Output noise at 1 and 20 mA (uVrms) | stretch, at most 60 | | 29.8 to 30.0 | 26.5 to 26.8 | 33.7 to 34.2 | |
+| Enable to within 1%, 1 and 20 mA, with and without 3 Ohm of supply (us) | at most 100 | | 37.5 to 43.2 | 41.9 to 50.4 | 42.5 to 52.4 | |
+| Ground current at 1 mA (uA) | at most 150 at tt | | 128.2 to 129.1 | 117.7 to 118.8 | 132.1 to 135.4 | |
+| Inrush peak from the supply (mA) | none | | 82 to 86 | 56 to 59 | 79 to 87 | |
 | VIN-ok hysteresis, 10 seeds (mV) | 150 to 200 | 179 to 182 (bias deck) | 175 to 179 | 178 to 183 | 175 to 178 | |
 | vin_ok low after IBIAS is lost (us) | at most 5 | | 1.02 | 1.79 | 0.83 | |
 | VIN at which ready first rises on a slow ramp (V) | 2.3 to 2.7 | | 2.478 | 2.478 | 2.478 | |
@@ -71,7 +75,7 @@ regulator from netlists, from the runs named under the table.
 - Run W: named above; each figure is the range of the values that its runs printed (build/signoff/litos/spec/).
 - reg A: `signoff sim signoff/litos.toml reg --corner ss_cold,ff_hot --samples 10 --schematic` on commit 6696c88, before the detector took its REF threshold from VLOGIC.
 - bias deck: `python3 tests/blockrun.py tests/cases/bias_tb.sp CORNER` on commit e30ed25.
-- model M: the model bench (`signoff sim signoff/litos.toml model`), which measures the model's parameters on the transistors with the core extracted and runs both loops at 1 mA, in `.ci/run` on a clean clone of commit ab0159e; the model's margin lies within 1.7 degrees of the transistors' at every corner (row model_pm, at most 5).
+- runs C: `signoff sim signoff/litos.toml BENCH --corner tt,ss_cold,ff_hot -j 2 --out build/BENCH` for the benches loop, psrr, loadstep, noise, startup and model on commit 00a4b10, after `make logic model` and `make layout`. The model bench measures the model's parameters on the transistors with the core extracted and runs both loops at 1 mA; the model's margin lies within 1.7 degrees of the transistors' at every corner (row model_pm, at most 5).
 
 The calibration logic has its own rows, with no process corner:
 
@@ -88,7 +92,7 @@ on the tree of commit 1fc81da.
 The first-stage pole ratio at ss_cold is the one row that the drawn core
 misses: three attempts are recorded in doc/attempts/ and in the design
 failures, and the row stays open in signoff/pending with its best figure.
-The phase margin at the same points is 64.9 and 78.4 degrees.
+The phase margin at the same points is 66.5 and 80.0 degrees.
 
 The drawn core passes the kit's DRC with no error, matches in LVS and meets
 the project's own latch-up reach and wide-line spacing check
@@ -114,7 +118,7 @@ each must turn a passing item into a failing one.
 
 | Patch | Slip | Caught by |
 | --- | --- | --- |
-| tests/faults/rz_width.patch | Rz drawn 4 um wide instead of 2 um, half its value | row phase_margin_light (25 to 44 degrees at 1 mA on a copy, `signoff sim signoff/litos.toml loop --corner tt,ss_cold,ff_hot --at iload=1e-3 --at esr=0.01`) |
+| tests/faults/rz_width.patch | Rz drawn 4 um wide instead of 2 um, half its value | row phase_margin_light (31.8 to 52.9 degrees at 1 mA on a copy of commit fee681e, `signoff sim signoff/litos.toml loop --corner tt,ss_cold,ff_hot --at iload=1e-3 --at esr=0.01`) |
 | tests/faults/comparator_node.patch | the comparator's down-shifter reads load_a instead of out2 | row search_code_miss_nominal |
 | tests/faults/divider_unit.patch | the divider unit next to ground 105 um long instead of 116.5 um | row regulates (1.2313 V at tt and 1 mA on a copy, `signoff sim signoff/litos.toml startup --corner tt --at iload=1e-3`); the model follows it, and its phase margin at tt moves from 60.33 to 60.15 degrees (model bench on the same copy), so the model's row still holds |
 | tests/faults/cal_sense.patch | litos_cal reads the comparator with the wrong sense | row logic_bench (902 failures on a copy, `python3 -m litos.logicbench`) |
@@ -136,7 +140,8 @@ to within 1%. Further targets:
 | --- | --- |
 | `make size` | builds sg13_hv gm/ID tables with ngspice in build/, writes the pass device's fingers and Rz into spice/, and prints the DAC unit estimate |
 | `make bench B=loop CORNER=ss_cold` | runs one bench through `signoff sim` |
-| `make sweep P=rz` | maps phase margin and crossover against Rz at 1 and 20 mA, ss_cold and ff_hot, into doc/plots/rz_sweep.png |
+| `make sweep P=rz` | maps phase margin and crossover against Rz at 1 and 20 mA, ss_cold and ff_hot, into doc/plots/rz_sweep.png, each value in a copy of the tree with the drawn core |
+| `make sweep P=cc` | the same against the number of 75 um squares in Cc, into doc/plots/cc_sweep.png |
 | `make logic` | builds the Verilator library of the calibration logic for d_cosim, once |
 | `make gds` | draws litos_erramp, litos_trimdac and litos_upshift into build/gds/ with layout/litos_amp.py |
 | `make layout` | `make gds`, then the latch-up reach and wide-line spacing check (litos/layout_rules.py), then the kit's DRC, Magic's extraction and LVS through `signoff run signoff/litos_amp.toml --only drc,lvs,pex` |
@@ -153,7 +158,12 @@ to within 1%. Further targets:
 DAC unit length are set by hand, because they were fixed on the reg bench over
 the mismatch seeds and are drawn in layout/litos_amp.py; the script reads the
 amplifier's sizes from spice/ (a test holds them equal to the netlist) and its
-DAC unit figure is an estimate from 10 um wide table devices.
+DAC unit figure is an estimate from 10 um wide table devices. Cc is set by
+hand as well, and the script reads its number of squares from its own
+constant, which a test holds equal to the netlist. Rz is set so that the
+zero lies 3.6 times below the 1 mA crossover at tt in table terms. The loop
+bench sees 2.7 there and 1.5 at ff_hot, because the tables put the
+crossover about a third too high.
 
 The project needs `signoff`, the sign-off command installed on the runner,
 with ngspice, Verilator, Icarus Verilog, Yosys, KLayout, Magic and Netgen. Its last line decides:
