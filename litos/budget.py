@@ -36,6 +36,11 @@ BRANCHES = (
     ("litos_downshift", "down-shifter", "*"),
     ("litos_upshift", "up-shifters", "*"),
     ("litos_divider", "divider", "*"),
+    ("litos_ilimit", "limit reference, trip string and sink", "xnr*"),
+    ("litos_ilimit", "limit comparator, sense-side sink", "xns*"),
+    ("litos_ilimit", "soft start, replica and injector", "xmpre xnpre* xppre xmi* xmc"),
+    ("litos_pgood", "power-good string from VOUT", "xru* xrh* xrd*"),
+    ("litos_pgood", "power-good comparator", "xmnd xmnm xmsn"),
     (BENCH, "kit buffers on VLOGIC", "xb*"),
     (BENCH, "output capacitor, still charging", "cload"),
 )
