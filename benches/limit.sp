@@ -55,6 +55,11 @@ echo "limit_gate_v = $&gate_v"
 echo "pullup_vsg_v = $&pullup_vsg_v"
 echo "sense_error_mv = $&sense_error_mv"
 
+* the output against load for the datasheet, in the run folder
+set wr_singlescale
+set wr_vecnames
+wrdata limit_dc.txt load v(vout)
+
 * limit loop in the short: the sense node driven, then the gate driven; with
 * the sense finger the only way from the gate to the sense node and the
 * limiter the only way back, the two transfers multiply to the loop gain
@@ -80,8 +85,6 @@ let limit_pm_deg = 180 + limit_phase
 let limit_fc_khz = limit_fc_hz/1000
 echo "limit_pm_deg = $&limit_pm_deg"
 echo "limit_fc_khz = $&limit_fc_khz"
-set wr_singlescale
-set wr_vecnames
 wrdata limit_loop.txt loop_db loop_deg
 .endc
 .end

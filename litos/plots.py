@@ -23,6 +23,9 @@ RUNS = {
     "startup_1ma": ("startup", ["iload=1e-3"], "startup_tran.txt"),
     "startup_20ma": ("startup", ["iload=20e-3"], "startup_tran.txt"),
     "loadstep": ("loadstep", [], "loadstep_tran.txt"),
+    "startup_sink": ("startup", ["iload=20e-3", "sink=1"], "startup_tran.txt"),
+    "limit": ("limit", [], "limit_dc.txt"),
+    "short": ("short", [], "short_tran.txt"),
 }
 
 
@@ -105,6 +108,40 @@ def plot_loadstep(columns):
     save(fig, "loadstep.png")
 
 
+def plot_inrush(data):
+    fig, axis = figure()
+    for label, columns in data.items():
+        time_us = [t * 1e6 for t in column(columns, "time")]
+        axis.plot(time_us, column(columns, "supply_ma"), linewidth=0.8, label=label)
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("supply current (mA)")
+    axis.legend(fontsize=7)
+    save(fig, "inrush.png")
+
+
+def plot_limit(columns):
+    fig, axis = figure()
+    axis.plot([i * 1e3 for i in column(columns, "load")], column(columns, "v(vout)"))
+    axis.set_xlabel("load current (mA)")
+    axis.set_ylabel("vout (V)")
+    save(fig, "limit.png")
+
+
+def plot_short(columns):
+    fig, (voltage, current) = plt.subplots(2, 1, figsize=(4.2, 4.0), dpi=100, sharex=True)
+    time_us = [t * 1e6 for t in column(columns, "time")]
+    voltage.plot(time_us, column(columns, "v(vout)"), label="vout")
+    voltage.plot(time_us, column(columns, "v(pgood)"), linewidth=0.6, label="pgood")
+    current.plot(time_us, column(columns, "supply_ma"))
+    voltage.set_ylabel("voltage (V)")
+    current.set_ylabel("supply current (mA)")
+    current.set_xlabel("time (us)")
+    for axis in (voltage, current):
+        axis.grid(True, which="both", linewidth=0.3)
+    voltage.legend(fontsize=7)
+    save(fig, "short.png")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
@@ -116,6 +153,10 @@ def main(argv=None):
         plot_psrr(runs["psrr"])
         plot_startup({"1 mA": runs["startup_1ma"], "20 mA": runs["startup_20ma"]})
         plot_loadstep(runs["loadstep"])
+        plot_inrush({"1 mA": runs["startup_1ma"], "20 mA": runs["startup_20ma"],
+                     "20 mA sink": runs["startup_sink"]})
+        plot_limit(runs["limit"])
+        plot_short(runs["short"])
     except (PlotError, WrdataError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
