@@ -14,7 +14,8 @@ ven en 0 pwl(0 0 1u 0 1.01u {vlogic})
 
 xcore vin 0 vlogic ibias ref vout vout t4 t3 t2 t1 t0 run cmp vin_ok pgood litos_core
 
-* 1 ma, and 20 ma from 50 us
+* 1 ma, and 20 ma from 50 us, read 55 us later, because at ss and 125 c the
+* gate's fall after the step takes some 30 us
 rload vout 0 1.2k
 istep vout 0 pwl(0 0 50u 0 51u 19m)
 
@@ -44,17 +45,17 @@ alterparam code=$found
 reset
 option temp=-40
 save vout
-tran 10n 80u 0 200n
+tran 10n 110u 0 200n
 meas tran cold_light avg v(vout) from=45u to=50u
-meas tran cold_heavy avg v(vout) from=75u to=80u
+meas tran cold_heavy avg v(vout) from=105u to=110u
 set cold_light = "$&cold_light"
 set cold_heavy = "$&cold_heavy"
 reset
 option temp=125
 save vout
-tran 10n 80u 0 200n
+tran 10n 110u 0 200n
 meas tran hot_light avg v(vout) from=45u to=50u
-meas tran hot_heavy avg v(vout) from=75u to=80u
+meas tran hot_heavy avg v(vout) from=105u to=110u
 
 let errors = vector(4)
 let errors[0] = abs($cold_light - 1.2)
