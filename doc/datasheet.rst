@@ -22,23 +22,17 @@ lies above it.
                        litos_trimdac ◄─ litos_upshift × 5 ◄─ trim[4:0]
     CLK, EN, cmp, vin_ok ─► litos_cal (VLOGIC) ─► trim[4:0], run, READY
 
-Every figure below names the run that made it. Run W is `signoff run
-signoff/litos.toml` on a clean clone of commit 18d46f1, with litos_erramp,
-litos_trimdac and litos_upshift extracted from their layout (capacitance
-only) and the other blocks from their netlists. Figures marked "extracted"
-come from run W. Its corners are tt (3.3 V, 27 C, VLOGIC 1.2 V), ss_cold
-(2.7 V, -40 C, worst-case passives, VLOGIC 1.08 V) and ff_hot (3.6 V, 125 C,
-best-case passives, VLOGIC 1.32 V); the mismatch figures take the nominal
-device and 10 fixed seeds at each corner. Figures of the behavioural model
+Every figure below names the run that made it. Run P is `.ci/run` on a
+clean clone of commit e499d0b, whose `signoff run signoff/litos.toml` took
+litos_erramp, litos_trimdac and litos_upshift from their layout (capacitance
+only) and the other blocks from their netlists. Its corners are tt (3.3 V,
+27 C, VLOGIC 1.2 V), ss_cold (2.7 V, -40 C, worst-case passives, VLOGIC
+1.08 V) and ff_hot (3.6 V, 125 C, best-case passives, VLOGIC 1.32 V); the
+mismatch figures take the nominal device and 10 fixed seeds at each corner.
+Run P's drift and power-sequence benches read the output before the soft
+start had ended, and those benches were lengthened afterwards; their figures
+come from the commands named beside them. Figures of the behavioural model
 are marked as such in the section on the model.
-
-Run W had nine squares of cap_cmim in Cc. Runs C repeat every bench whose
-figures the loop's dynamics move, with the fourteen squares of today and the
-same extraction: `signoff sim signoff/litos.toml BENCH --corner
-tt,ss_cold,ff_hot -j 2 --out build/BENCH` for the benches loop, psrr,
-loadstep, noise, startup and model, on commit 00a4b10. Stability, supply
-rejection, load step, noise, start-up, ground current and inrush are taken
-from runs C.
 
 Pins
 ----
@@ -147,8 +141,9 @@ Electrical characteristics
 
 Min and max are taken over tt, ss_cold and ff_hot and, where a mismatch
 count is given, over 11 devices at each corner. Typ is the nominal device at
-tt. All are extracted, from runs C for phase margin through peak supply
-current and from run W otherwise.
+tt. All are from run P (`.ci/run` on a clean clone of commit e499d0b), with
+the core extracted, except the output error with the code kept from 27 C,
+which is from the drift bench named under the table.
 
 .. list-table::
    :header-rows: 1
@@ -165,7 +160,7 @@ current and from run W otherwise.
      - line 2.7 to 3.6 V, load 1 to 20 mA, 33 devices
      -
      - 0.02
-     - 0.24
+     - 0.35
      - 1
      - %
    * - Output error, code kept from 27 C
@@ -177,57 +172,57 @@ current and from run W otherwise.
      - %
    * - Input offset before trim
      - 33 devices
-     - -1.87
-     - -0.39
-     - 1.55
+     - -3.27
+     - -0.40
+     - 0.87
      -
      - mV
    * - Input offset after trim
      - 33 devices
      -
-     - 0.10
-     - 0.73
+     - 0.09
+     - 0.66
      - 1 (stretch)
      - mV
    * - Trim step (LSB)
      - 33 devices
-     - 0.32
-     - 0.51
-     - 0.84
+     - 0.27
+     - 0.50
+     - 0.76
      -
      - mV
    * - Phase margin
      - 1 to 20 mA, ESR 10 and 100 mOhm
-     - 55.8
-     - 67.7
+     - 55.5
+     - 67.4
      -
      - 45 min (50, own row)
      - deg
    * - Loop crossover
      - 1 and 20 mA, tt
-     - 73.1
+     - 71.9
      -
-     - 325
+     - 293
      -
      - kHz
    * - Rz-Cc zero
      -
-     - 22.5
+     - 22.4
      - 26.9
      - 32.5
      -
      - kHz
    * - Pole of Rz with the gate capacitance
      - 1 to 20 mA, from the gate's admittance
-     - 2.85
-     - 3.25
-     - 3.51
+     - 2.89
+     - 3.22
+     - 3.47
      -
      - MHz
    * - Same pole over the crossover
      - 1 to 20 mA, ESR 10 and 100 mOhm
-     - 6.53
-     - 44.5
+     - 7.57
+     - 44.8
      -
      - 2 min (own row)
      -
@@ -240,7 +235,7 @@ current and from run W otherwise.
      - dB
    * - Supply rejection at 100 kHz
      - 20 mA
-     - 30.8
+     - 30.9
      - 34.3
      -
      - 25 min
@@ -248,22 +243,22 @@ current and from run W otherwise.
    * - Undershoot
      - 1 to 20 mA in 1 us
      -
-     - 13.0
-     - 31.5
+     - 14.5
+     - 34.3
      - 50
      - mV
    * - Output noise
      - 10 Hz to 100 kHz, 1 and 20 mA, from .noise
      -
-     - 30.0
-     - 34.2
+     - 29.9
+     - 34.3
      - 60 (stretch)
      - uVrms
    * - Enable to output within 1%
      - calibration included, 1 and 20 mA, 0 and 3 Ohm of supply
-     - 37.5
-     - 41.2
-     - 52.4
+     - 78.2
+     - 78.5
+     - 81.3
      - 100
      - us
    * - Enable to READY
@@ -275,17 +270,17 @@ current and from run W otherwise.
      - us
    * - Ground current
      - 1 mA, after calibration, CLK stopped
-     - 117.7
-     - 129.1
-     - 135.4
+     - 121.8
+     - 133.3
+     - 137.5
      - 150 at tt
      - uA
    * - Peak supply current at start-up
-     - 1 and 20 mA
-     - 56.2
-     - 81.5
-     - 86.9
-     -
+     - 1 and 20 mA, resistor or 20 mA sink
+     - 39.6
+     - 44.3
+     - 54.5
+     - 60 (own row)
      - mA
    * - vin_ok hysteresis
      - VIN ramp of 3 mV/us, 30 devices
@@ -296,21 +291,22 @@ current and from run W otherwise.
      - mV
 
 The least phase margin lies at ff_hot and 1 mA, where the crossover
-(48.5 kHz) is nearest the zero. The pole of Rz with the gate capacitance is
+(48.0 kHz) is nearest the zero. The pole of Rz with the gate capacitance is
 read on the transistors: a second AC run of the loop bench drives the gate,
 and the first run's response removes the second stage's answer, so the
 admittance of the gate node is taken with the loop open, and the pole is
-where it turns 45 degrees capacitive. At tt it lies at 3.25 MHz at 1 mA and
-2.98 MHz at 20 mA, against 4.02 and 3.67 MHz from the kit's Rz (50.0 kOhm)
+where it turns 45 degrees capacitive. At tt it lay at 3.25 MHz at 1 mA and
+2.98 MHz at 20 mA on commit 00a4b10 (3.06 to 3.22 MHz in run P), against 4.02 and 3.67 MHz from the kit's Rz (50.0 kOhm)
 and the pass device's own gate capacitance (0.79 and 0.87 pF, `make size`
 tables). The gate node carries about 0.2 pF more: the gate switch, the hold
 and pull-up drains, the driver and its load behind the switch, and the
 wiring.
 
 The first-stage pole lies at least 8 times above the 20 mA crossover on the
-schematic, but at 6.68 to 6.88 times at ss_cold with the core extracted, a
-project row that is still open. The phase margin at those points is 66.5
-and 80.0 degrees.
+schematic, but at 7.36 to 7.54 times at ss_cold with the core extracted
+(run P), a project row that is still open. The pass fingers' source
+resistors lowered the 20 mA crossover there and raised the ratio from 6.69.
+The phase margin at those points is 68.3 and 80.5 degrees.
 
 Calibration
 -----------
@@ -356,7 +352,7 @@ READY rises with run and falls with it, asynchronously. CLK must run while
 EN is high and READY is low, and may stop once READY is high; it must start
 again after a brown-out for the search to repeat. At 1 MHz, READY rises
 11.5 us after EN at every corner, and the output is then within 1% after
-38 to 53 us in all (runs C). The trim spans codes 00000 to 11111 about
+78 to 81 us in all, the soft start's ramp included (run P). The trim spans codes 00000 to 11111 about
 mid-scale 10000, so about 16 LSB either way, 5 to 13 mV of input offset over
 the corners. An offset beyond either end leaves the search at the end code.
 
@@ -384,7 +380,10 @@ and the regulator's supply flag, rises about 4 us after all of these hold:
 VIN above 2.41 V, REF above 3/7 of VLOGIC, VLOGIC above about 0.9 V and
 IBIAS present. It falls once VIN drops below 2.23 V, so about 180 mV of
 hysteresis rides out the regulator's own inrush through a few ohms of
-supply resistance. Each case below is a row of run W at every corner.
+supply resistance. Each case below is a row at every corner, from run P
+or, for the cases that wait for the soft start, from `signoff sim
+signoff/litos.toml sequences_dip sequences_order --corner tt,ss_cold,ff_hot`
+on the lengthened benches (design of commit e499d0b).
 
 .. list-table::
    :header-rows: 1
@@ -531,34 +530,229 @@ In the regulator the block adds 2.2 uA to the ground current at tt and 1 mA.
    * - 118 to 128 us after EN, output in regulation
      - at VLOGIC at tt, ss_cold and ff_hot, 1 and 20 mA (startup)
 
-Inrush
-------
+Protection
+----------
 
-There is no soft-start or current limit. When run rises, the amplifier
-drives the gate low and the pass device charges the output capacitor at
-its full current. The peak current from VIN is 56 to 87 mA over the
-corners in runs C, and was 157 mA at ff, -40 C and 3.6 V with nine squares
-of Cc (the crossings in the crossings record). A supply resistance of 3 Ohm lowers the peak and delays
-settling by at most 5 us.
+Current limit
+~~~~~~~~~~~~~
+
+A sense finger of the same size as the 55 pass fingers sits in the pass
+array with its drain on VOUT. Every pass finger and the sense finger has a
+116 Ohm rppd unit in its source, so the sense finger carries 1/55 of the
+pass current at any gate drive and any output voltage down to a short, and
+its source node (isense) drops 100 mV at about 47 mA of load. litos_ilimit
+compares isense with a trip node, about 1 uA from nbias through four
+25 kOhm rppd units, in a common-gate comparator (20/8 um PMOS, sinks of four
+in series of two 8/1 um NMOS, so they keep the bias diode's length). The
+limit is therefore a resistor ratio times the IBIAS mirror ratio, and does
+not follow the sheet resistance. Below the limit the comparator holds its
+output at isense and the pull-up on the pass gate (10/0.4 um with a 5 kOhm
+source resistor) is off. Above it, the pull-up lifts the gate against the
+amplifier's driver and holds the pass current at the limit. The sense
+current returns into VOUT, so it is part of the load current.
+
+The limit is taken as the load current at which VOUT has fallen 2% from
+its value at 19 mA, from a DC sweep of a current-sink load (limit bench).
+The pass gate at that point shows that the limiter, not the pass device's
+own drive, sets it. The limit loop's margin is taken with the pin shorted
+through 0.1 Ohm, from two AC injections (the sense node, then the gate),
+whose transfers multiply to the loop gain.
+
+Figures are from run P (`.ci/run` on a clean clone of commit e499d0b, core extracted), over tt, ss_cold and ff_hot and, for the limit, 10 seeds at each corner. Typ is the nominal device at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 8 8 8 8 8
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Unit
+   * - Current limit
+     - VOUT 2% low, 33 devices
+     - 42.7
+     - 48.0
+     - 53.4
+     - 40 to 55
+     - mA
+   * - Pass gate at the limit
+     - 33 devices
+     - 0.28
+     - 1.06
+     - 1.43
+     - at least 0.2
+     - V
+   * - Limit loop phase margin
+     - pin shorted through 0.1 Ohm
+     - 57.2
+     - 57.2
+     - 71.7
+     - at least 45
+     - deg
+
+.. figure:: plots/limit.png
+
+   VOUT against load current, tt (`make plots`).
+
+Output short
+~~~~~~~~~~~~
+
+The short bench powers the regulator up with the logic in d_cosim, stops
+the clock at READY, shorts the pin (after the bondwire) to ground through
+0.1 Ohm for 100 us at 1 mA of load, and releases it. READY stays high and
+the trim code is kept, so the output recovers at the limit without a new
+search. PGOOD falls once VOUT passes its threshold and rises again after
+the recovery.
+
+From run P, at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 8 8 8 8 8
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Unit
+   * - Supply current in a short
+     - mean of the last 50 us, 1 mA load
+     - 45.8
+     - 48.3
+     - 50.2
+     - at most 60
+     - mA
+   * - Peak supply current
+     - from the short's onset
+     - 57.0
+     - 74.8
+     - 74.8
+     - at most 100
+     - mA
+   * - Ripple in a short
+     - peak to peak against the mean
+     - 0
+     - 0
+     - 0
+     - at most 10
+     - %
+   * - Recovery
+     - release to VOUT within 1%
+     - 26.3
+     - 27.7
+     - 32.6
+     - at most 50
+     - us
+   * - PGOOD fall
+     - after VOUT passes 93.6%
+     - 0.16
+     - 0.16
+     - 0.17
+     - at most 5
+     - us
+
+.. figure:: plots/short.png
+
+   VOUT, PGOOD and the supply current through a 100 us short at the pin,
+   tt (`make plots`).
+
+Soft start and inrush
+~~~~~~~~~~~~~~~~~~~~~
+
+While run is low, the soft start puts about 24 uA into fb, four times the
+current of a replica branch. When run rises and the loop closes, that
+current holds VOUT near 0 V. A 0.2 uA current from pbias then charges a
+12 pF ramp capacitor, the injector's gate rises with it, and the injected
+current falls linearly to nothing in about 60 us, so the closed loop takes
+VOUT up a ramp of about 20 mV/us and approaches 1.2 V without a step. The
+injector is off (its gate at VIN) once the ramp ends, so fb carries no DC
+current in regulation. The soft start sets the ramp and its end. The
+current limit bounds the current drawn at the start of the ramp, while the
+gate falls from VIN and the loop catches up with the ramp; the peak there can
+pass the limit for a few microseconds while the limit loop settles. On the
+ramp itself, 20 mA of charging current and a 20 mA load stay under the
+limit, so the end of the ramp is the loop's and not the limit's.
+
+From run P, at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 8 8 8 8 8
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Unit
+   * - Peak supply current
+     - from enable, 1 and 20 mA in a resistor
+     - 39.6
+     - 44.3
+     - 49.2
+     - at most 60
+     - mA
+   * - Peak supply current
+     - 20 mA current sink
+     - 49.2
+     - 54.5
+     - 54.5
+     - at most 60
+     - mA
+   * - Overshoot
+     - 1 and 20 mA in a resistor
+     - 1.0
+     - 4.9
+     - 8.4
+     - at most 12
+     - mV
+   * - Overshoot
+     - 20 mA current sink
+     - 1.3
+     - 1.7
+     - 1.7
+     - at most 12
+     - mV
+   * - Enable to VOUT within 1%
+     - 1 and 20 mA, resistor or sink, with and without 3 Ohm of supply
+     - 78.2
+     - 78.5
+     - 81.3
+     - at most 100
+     - us
+
+.. figure:: plots/inrush.png
+
+   Supply current from VIN during start-up at 1 and 20 mA in a resistor and
+   into a 20 mA current sink, tt (`make plots`).
 
 Ground current
 --------------
 
 At tt and 1 mA, once calibration has ended and CLK has stopped, the
-regulator draws 129.1 uA beyond its load. The error amplifier's tail is
-three quarters of it. It runs at 96.8 uA rather than the 80 uA it is sized
-for, because the PMOS bias diode carries 6.1 uA from the 5 uA of IBIAS (see
-the design failures), and the second stage runs at 3.1 uA for the same
-reason.
+regulator draws 133.3 uA beyond its load, against 150 uA. The error
+amplifier's tail is about three quarters of it. It runs at 96.8 uA rather
+than the 80 uA it is sized for, because the PMOS bias diode carries 6.1 uA
+from the 5 uA of IBIAS (see the design failures), and the second stage runs
+at 3.1 uA for the same reason. The current limiter and the power-good block
+add 4.2 uA together, against 10 uA.
 
 Each line below is the current that its devices carry into ground, averaged
-over the window in which the startup bench reads its ground current (128 to
-148 us, with READY high). A branch is therefore counted where it returns to
-ground. The tail appears as the mirror's share and the trim DAC's share, and
-the pass device's current beyond the load as the divider's 10 uA. IBIAS is
-fed from VIN, so the IBIAS diode is part of the ground current. The bench
-lines are outside the regulator: the kit buffers that drive the trim and run
-inputs from VLOGIC, and the output capacitor.
+over the window in which the startup bench reads its ground current (168 to
+188 us, with READY high and the soft start ended). A branch is therefore
+counted where it returns to ground. The tail appears as the mirror's share
+and the trim DAC's share, and the pass device's current beyond the load as
+the divider's 10 uA. The sense finger's current returns into VOUT, so it is
+load current and has no line. IBIAS is fed from VIN, so the IBIAS diode is
+part of the ground current. The bench lines are outside the regulator: the
+kit buffers that drive the trim and run inputs from VLOGIC, and the output
+capacitor.
 
 .. list-table::
    :header-rows: 1
@@ -627,6 +821,26 @@ inputs from VLOGIC, and the output capacitor.
      - divider
      - every device
      - 10.00
+   * - litos_ilimit
+     - limit reference, trip string and sink
+     - ``xnr*``
+     - 0.99
+   * - litos_ilimit
+     - limit comparator, sense-side sink
+     - ``xns*``
+     - 1.03
+   * - litos_ilimit
+     - soft start, replica and injector
+     - ``xmpre xnpre* xppre xmi* xmc``
+     - 0.00
+   * - litos_pgood
+     - power-good string from VOUT
+     - ``xru* xrh* xrd*``
+     - 0.52
+   * - litos_pgood
+     - power-good comparator
+     - ``xmnd xmnm xmsn``
+     - 1.69
    * - bench
      - kit buffers on VLOGIC
      - ``xb*``
@@ -635,8 +849,6 @@ inputs from VLOGIC, and the output capacitor.
      - output capacitor, still charging
      - ``cload``
      - 0.00
-
-By block, with the sum of the lines against the bench's own figure:
 
 .. list-table::
    :header-rows: 1
@@ -655,6 +867,10 @@ By block, with the sum of the lines against the bench's own figure:
      - 0.16
    * - litos_divider
      - 10.00
+   * - litos_ilimit
+     - 2.03
+   * - litos_pgood
+     - 2.21
    * - litos_core
      - 0.00
    * - litos_pass
@@ -662,18 +878,25 @@ By block, with the sum of the lines against the bench's own figure:
    * - bench
      - 0.00
    * - Sum of the lines
-     - 129.05
+     - 133.29
    * - Startup bench, iq_ua
-     - 129.05
+     - 133.29
    * - Difference
      - +0.00
 
-The tables are from `make budget` on commit 033a28f, with every block from
-its netlist. The startup bench with the drawn core extracted gives the same
-129.05 uA (`signoff sim signoff/litos.toml startup --corner tt --at
-iload=1e-3` on commit c6ed9a6). The current limiter and the power-good
-block are not yet in the core. `make budget` places the devices of a new
-block on lines of its own without a change to the script.
+The tables are from `make budget` on commit e499d0b, with every block from
+its netlist. Run P's startup bench, with the drawn core extracted, gives the
+same 133.3 uA.
+
+The branches below could shrink; the costs are hand estimates, not simulated. A cascode on the PMOS bias diode's NMOS, or a drain
+voltage matched to the IBIAS diode's, would bring it to the 80 uA it is
+sized for and save about 17 uA, at the cost of gm1, of the first-stage pole
+(already short of its 8 times the crossover at ss_cold) and of a new trim
+step. A tail of 40 uA would save another 40 uA, but the first-stage pole
+would fall to about half and the margin at 20 mA with it. The divider's
+10 uA could fall to 2.5 uA with 120 kOhm units, at four times the area for
+the same matching and a lower pole at fb. The VIN-ok detector (about 8 uA)
+and the new blocks (4.2 uA) are small against these.
 
 Curves
 ------
@@ -739,7 +962,9 @@ the same run.
      - 0.57
      - 48.5, 48.5
 
-These are from the model bench in runs C. The limit on the difference is
+These are from the model bench on commit 00a4b10, before the source
+resistors and the protection blocks; run P gives 0.99, 1.64 and 0.57 degrees
+of difference at tt, ss_cold and ff_hot. The limit on the difference is
 5 degrees.
 
 Records from the model

@@ -43,43 +43,53 @@ which injects its test signal there.
 
 ## Results
 
-Run W is `signoff run signoff/litos.toml` on a clean clone of commit 18d46f1
-(`make logic`, `make layout`, then the run; 998 s on 8 cores, SIGNOFF OPEN
-with only the rows in signoff/pending open). Every figure of run W is from
-the drawn core extracted (litos_erramp, litos_trimdac and litos_upshift from
-Magic, capacitance only) with the other blocks from their netlists; the
-mismatch figures are over the nominal device and 10 fixed seeds at each
-corner. The rows from phase margin to inrush are from runs C instead, made
-after Cc grew from nine to fourteen squares, with the same extraction. The
-schematic column repeats the last figures with the whole regulator from
-netlists, from the runs named under the table.
+Run P is `.ci/run` on a clean clone of commit e499d0b (39 min 46 s on
+8 cores). Its `signoff run signoff/litos.toml` took litos_erramp,
+litos_trimdac and litos_upshift from their extraction (Magic, capacitance
+only) and every other block from its netlist; the mismatch figures are over
+the nominal device and 10 fixed seeds at each corner. Run P failed two
+groups of rows for a reason in the benches, not the design: the drift bench
+read the output 25 us after its 20 mA step, before it had settled at ss and
+125 C, and four power-sequence rows read the output before the soft start's
+ramp had ended. Those benches now wait longer, and their figures come from
+runs D and S, named under the table, on the same design. The schematic
+column repeats the first figures with the whole regulator from netlists.
 
 | Figure | Limit | Schematic | Extracted, tt | Extracted, ss_cold | Extracted, ff_hot | Model, tt / ss_cold / ff_hot |
 | --- | --- | --- | --- | --- | --- | --- |
-| Output error over line and load, 11 devices (%) | at most 1 | at most 0.19 (reg A) | 0.02 to 0.13 | 0.003 to 0.13 | 0.11 to 0.24 | |
-| Output error at -40 and 125 C with the code found at 27 C, 11 devices (%) | at most 1 | | 0.29 to 0.63 | 0.33 to 0.54 | 0.07 to 0.25 | |
-| Input offset before trim, 11 devices (mV) | stretch, none | -2.95 to 1.96 (reg A) | -1.87 to 1.34 | -1.78 to 1.45 | -1.61 to 1.55 | |
-| Residual offset after trim, 11 devices (mV) | stretch, at most 1 | at most 0.74 (reg A) | at most 0.41 | at most 0.38 | at most 0.73 | |
-| Step at the MSB, 11 devices (mV) | at least 0 | 0.34 to 0.76 (reg A) | 0.40 to 0.71 | 0.32 to 0.64 | 0.51 to 0.84 | |
+| Output error over line and load, 11 devices (%) | at most 1 | at most 0.19 (reg A) | 0.02 to 0.23 | 0.02 to 0.23 | 0.16 to 0.35 | |
+| Output error at -40 and 125 C with the code found at 27 C, 11 devices (%) | at most 1 | | @@DRIFT_TT@@ | @@DRIFT_SS@@ | @@DRIFT_FF@@ | |
+| Input offset before trim, 11 devices (mV) | stretch, none | -2.95 to 1.96 (reg A) | -3.26 to 0.76 | -3.07 to 0.73 | -3.26 to 0.87 | |
+| Residual offset after trim, 11 devices (mV) | stretch, at most 1 | at most 0.74 (reg A) | at most 0.27 | at most 0.41 | at most 0.66 | |
+| Step at the MSB, 11 devices (mV) | at least 0 | 0.34 to 0.76 (reg A) | 0.34 to 0.65 | 0.27 to 0.57 | 0.45 to 0.76 | |
 | Codes between the one found and the best, 11 devices | at most 1 | at most 1 (reg A) | 0 to 1 | 0 to 1 | 0 to 1 | |
-| Phase margin, 1 to 20 mA, 10 and 100 mOhm (deg) | at least 45, and 50 (own row) | | 67.7 to 82.3 | 66.5 to 81.0 | 55.8 to 81.1 | 68.7 / 74.9 / 56.4 at 1 mA, 10 mOhm, against 67.7 / 73.3 / 55.8 on the transistors |
-| Rz-Cc zero (kHz) | none | | 26.9 | 22.5 | 32.5 | |
-| Pole of Rz with the gate capacitance over crossover, 1 to 20 mA | at least 2 (own row) | | 9.18 to 44.5 | 6.53 to 29.6 | 15.6 to 72.3 | |
-| First-stage pole over crossover, 20 mA | at least 8 (own row) | | at least 9.95 | 6.68 and 6.88, open | at least 16.2 | |
-| Supply rejection at 1 kHz, 100 kHz (dB) | at least 50, 25 | | 62.8, 34.3 | 63.9, 36.9 | 60.9, 30.8 | |
-| Undershoot, 1 to 20 mA step (mV) | at most 50 | | 13.0 | 9.9 | 31.5 | |
-| Output noise at 1 and 20 mA (uVrms) | stretch, at most 60 | | 29.8 to 30.0 | 26.5 to 26.8 | 33.7 to 34.2 | |
-| Enable to within 1%, 1 and 20 mA, with and without 3 Ohm of supply (us) | at most 100 | | 37.5 to 43.2 | 41.9 to 50.4 | 42.5 to 52.4 | |
-| Ground current at 1 mA (uA) | at most 150 at tt | | 128.2 to 129.1 | 117.7 to 118.8 | 132.1 to 135.4 | |
-| Inrush peak from the supply (mA) | none | | 82 to 86 | 56 to 59 | 79 to 87 | |
+| Phase margin, 1 to 20 mA, 10 and 100 mOhm (deg) | at least 45, and 50 (own row) | | 67.4 to 82.3 | 68.3 to 80.8 | 55.5 to 80.5 | 1.0 / 1.6 / 0.6 degrees from the transistors at 1 mA, 10 mOhm (row model_pm) |
+| Pole of Rz with the gate capacitance over crossover, 1 to 20 mA | at least 2 (own row) | | 10.5 to 44.8 | 7.57 to 30.0 | 17.4 to 72.2 | |
+| First-stage pole over crossover, 20 mA | at least 8 (own row) | | 10.8 to 11.0 | 7.36 and 7.54, open | 17.3 to 17.4 | |
+| Supply rejection at 1 kHz, 100 kHz (dB) | at least 50, 25 | | 62.8, 34.2 | 63.8, 36.8 | 60.9, 30.9 | |
+| Undershoot, 1 to 20 mA step (mV) | at most 50 | | 14.5 | 11.5 | 34.3 | |
+| Output noise at 1 and 20 mA (uVrms) | stretch, at most 60 | | 29.9 to 30.0 | 26.5 to 26.8 | 33.7 to 34.3 | |
+| Enable to within 1%, 1 and 20 mA, resistor or sink, with and without 3 Ohm of supply (us) | at most 100 | | 78.5 to 79.4 | 80.3 to 81.3 | 78.2 to 79.2 | |
+| Ground current at 1 mA (uA) | at most 150 at tt | | 133.3 | 122.8 | 137.5 | |
+| Peak supply current at start-up, resistor / 20 mA sink (mA) | at most 60 (own row) | | 41.3 to 44.3 / 54.5 | 39.5 to 42.1 / 49.2 | 45.0 to 49.2 / 52.6 | |
+| Overshoot at start-up, resistor / 20 mA sink (mV) | at most 12 (own row) | | 4.9 / 1.7 | 3.5 / 1.6 | 8.4 / 1.3 | |
+| Current limit, 2% drop, 11 devices (mA) | 40 to 55 (own row) | | 45.4 to 52.0 | 42.7 to 49.6 | 47.4 to 53.4 | |
+| Pass gate at the limit, 11 devices (V) | at least 0.2 (own row) | | 0.97 to 1.12 | 0.28 to 0.45 | 1.31 to 1.43 | |
+| Limit loop phase margin, pin shorted (deg) | at least 45 (own row) | | 57.2 | 71.7 | 61.6 | |
+| Short at the pin through 0.1 Ohm: mean, peak (mA) | at most 60, 100 (own rows) | | 48.3, 74.8 | 45.8, 57.0 | 50.2, 59.5 | |
+| Recovery after the short to within 1% (us) | at most 50 (own row) | | 27.7 | 26.3 | 32.6 | |
+| PGOOD falling threshold, 11 devices (% of 1.2 V) | 92 to 95 (own row) | | 93.35 to 93.95 | 93.36 to 93.94 | 93.33 to 93.94 | |
+| PGOOD hysteresis, 11 devices (%) | 1 to 3 (own row) | | 2.21 to 2.25 | 2.22 to 2.26 | 2.21 to 2.24 | |
+| PGOOD fall after VOUT drops, block bench / in the short (us) | at most 5 (own rows) | | 0.33 to 0.34 / 0.16 | 0.35 to 0.36 / 0.17 | 0.32 to 0.33 / 0.16 | |
 | VIN-ok hysteresis, 10 seeds (mV) | 150 to 200 | 179 to 182 (bias deck) | 175 to 179 | 178 to 183 | 175 to 178 | |
-| vin_ok low after IBIAS is lost (us) | at most 5 | | 1.02 | 1.79 | 0.83 | |
+| vin_ok low after IBIAS is lost (us) | at most 5 | | 1.03 | 1.81 | 0.85 | |
 | VIN at which ready first rises on a slow ramp (V) | 2.3 to 2.7 | | 2.478 | 2.478 | 2.478 | |
 
-- Run W: named above; each figure is the range of the values that its runs printed (build/signoff/litos/spec/).
+- Run P: named above; each figure is the range of the values that its runs printed (build/signoff/litos/spec/values.csv).
+- Run D: `signoff sim signoff/litos.toml drift --corner ss_cold,tt,ff_hot -j 3` with the lengthened drift bench on the design of commit e499d0b.
+- Run S: `signoff sim signoff/litos.toml sequences_dip sequences_order --corner tt,ss_cold,ff_hot -j 5` with the lengthened benches on the same design: every power-sequence row met at every corner (outputs 1.1987 to 1.2057 V).
 - reg A: `signoff sim signoff/litos.toml reg --corner ss_cold,ff_hot --samples 10 --schematic` on commit 6696c88, before the detector took its REF threshold from VLOGIC.
 - bias deck: `python3 tests/blockrun.py tests/cases/bias_tb.sp CORNER` on commit e30ed25.
-- runs C: `signoff sim signoff/litos.toml BENCH --corner tt,ss_cold,ff_hot -j 2 --out build/BENCH` for the benches loop, psrr, loadstep, noise, startup and model on commit 00a4b10, after `make logic model` and `make layout`. The model bench measures the model's parameters on the transistors with the core extracted and runs both loops at 1 mA; the model's margin lies within 1.7 degrees of the transistors' at every corner (row model_pm, at most 5).
 
 The calibration logic has its own rows, with no process corner:
 
@@ -95,8 +105,11 @@ on the tree of commit 1fc81da.
 
 The first-stage pole ratio at ss_cold is the one row that the drawn core
 misses: three attempts are recorded in doc/attempts/ and in the design
-failures, and the row stays open in signoff/pending with its best figure.
-The phase margin at the same points is 66.5 and 80.0 degrees.
+failures, and the row stays open in signoff/pending with its best figure,
+7.36 (run P). The phase margin at the same points is 68.3 and 80.5 degrees.
+The 1 to 20 mA step at ss, 125 C and 2.7 V, a crossing of the ranges that
+no locked corner covers, undershoots by 95 mV, and stands open in
+signoff/pending.
 
 The drawn core passes the kit's DRC with no error, matches in LVS and meets
 the project's own latch-up reach and wide-line spacing check
