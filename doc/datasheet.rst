@@ -143,7 +143,8 @@ Min and max are taken over tt, ss_cold and ff_hot and, where a mismatch
 count is given, over 11 devices at each corner. Typ is the nominal device at
 tt. All are from run P (`.ci/run` on a clean clone of commit e499d0b), with
 the core extracted, except the output error with the code kept from 27 C,
-which is from the drift bench named under the table.
+which is from the lengthened drift bench (`signoff sim signoff/litos.toml
+drift --corner ss_cold,tt,ff_hot -j 3` on the design of commit e499d0b).
 
 .. list-table::
    :header-rows: 1
@@ -166,8 +167,8 @@ which is from the drift bench named under the table.
    * - Output error, code kept from 27 C
      - -40 and 125 C, 1 and 20 mA, 33 devices
      -
-     - 0.41
-     - 0.63
+     - 0.27
+     - 0.44
      - 1
      - %
    * - Input offset before trim

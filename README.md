@@ -58,7 +58,7 @@ column repeats the first figures with the whole regulator from netlists.
 | Figure | Limit | Schematic | Extracted, tt | Extracted, ss_cold | Extracted, ff_hot | Model, tt / ss_cold / ff_hot |
 | --- | --- | --- | --- | --- | --- | --- |
 | Output error over line and load, 11 devices (%) | at most 1 | at most 0.19 (reg A) | 0.02 to 0.23 | 0.02 to 0.23 | 0.16 to 0.35 | |
-| Output error at -40 and 125 C with the code found at 27 C, 11 devices (%) | at most 1 | | @@DRIFT_TT@@ | @@DRIFT_SS@@ | @@DRIFT_FF@@ | |
+| Output error at -40 and 125 C with the code found at 27 C, 11 devices (%) | at most 1 | | 0.19 to 0.44 (run D) | 0.06 to 0.29 (run D) | 0.16 to 0.38 (run D) | |
 | Input offset before trim, 11 devices (mV) | stretch, none | -2.95 to 1.96 (reg A) | -3.26 to 0.76 | -3.07 to 0.73 | -3.26 to 0.87 | |
 | Residual offset after trim, 11 devices (mV) | stretch, at most 1 | at most 0.74 (reg A) | at most 0.27 | at most 0.41 | at most 0.66 | |
 | Step at the MSB, 11 devices (mV) | at least 0 | 0.34 to 0.76 (reg A) | 0.34 to 0.65 | 0.27 to 0.57 | 0.45 to 0.76 | |
