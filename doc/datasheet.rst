@@ -902,9 +902,9 @@ and the new blocks (4.2 uA) are small against these.
 Curves
 ------
 
-`make plots` runs the loop, supply-rejection, start-up and load-step benches
-at tt and writes the curves below, here on commit 00a4b10 with fourteen
-squares of Cc. The code found against input offset
+`make plots` runs the loop, supply-rejection, start-up, load-step,
+current-limit and short benches at tt and writes the curves below and those
+of the protection section, here on the design of commit e499d0b. The code found against input offset
 comes from the behavioural model (records from the model, above).
 
 .. figure:: plots/loop.png
