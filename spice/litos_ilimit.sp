@@ -1,9 +1,9 @@
 * litos current limit on the pass gate, and the soft start on fb
 .subckt litos_ilimit vin vss pbias nbias isense gate fb runh runhb
 
-* trip drop, the reference sink through three 25 kohm units, so the limit is
-* a resistor ratio against the sense unit and does not move with the sheet
-* resistance; the sink runs near 1.3 ua, above the mirror ratio, from its drain voltage
+* trip drop, about 1 ua from the reference sink through four 24 kohm units, so
+* the limit is a resistor ratio against the sense unit and does not move with
+* the sheet resistance
 xrr1 vin trip1 vss rppd w=0.5u l=49.3u
 xrr2 trip1 trip2 vss rppd w=0.5u l=49.3u
 xrr3 trip2 trip3 vss rppd w=0.5u l=49.3u

@@ -9,7 +9,7 @@ xmp vout gate source vin sg13_hv_pmos w={ng*10u} l=0.4u ng={ng}
 xms vout gate isense vin sg13_hv_pmos w=10u l=0.4u ng=1
 
 * source resistors, one unit a finger, so the sense finger sees the pass's own
-* source drop and the ratio holds at any gate drive; 115 ohm a unit puts the
+* source drop and the ratio holds at any gate drive; 116 ohm a unit puts the
 * sense node 100 mv down at 47 ma of pass current
 xrs vin isense vss rppd w=10u l=4.2u
 xrp1 vin source vss rppd w=10u l=4.2u
