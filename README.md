@@ -86,6 +86,7 @@ column repeats the first figures with the whole regulator from netlists.
 | VIN at which ready first rises on a slow ramp (V) | 2.3 to 2.7 | | 2.478 | 2.478 | 2.478 | |
 
 - Run P: named above; each figure is the range of the values that its runs printed (build/signoff/litos/spec/values.csv).
+- Run Q: `.ci/run` with an empty HOME on a clean clone of commit 168dbe9, whose design is run P's (40 min 19 s; litos SIGNOFF OPEN with only first_stage_pole_ratio open, litos_amp SIGNOFF PASS, the three undrawn blocks OPEN on their pending rows, faults 6 of 6 caught). It printed every figure of the table again, the drift and power-sequence rows equal to runs D and S.
 - Run D: `signoff sim signoff/litos.toml drift --corner ss_cold,tt,ff_hot -j 3` with the lengthened drift bench on the design of commit e499d0b.
 - Run S: `signoff sim signoff/litos.toml sequences_dip sequences_order --corner tt,ss_cold,ff_hot -j 5` with the lengthened benches on the same design: every power-sequence row met at every corner (outputs 1.1987 to 1.2057 V).
 - reg A: `signoff sim signoff/litos.toml reg --corner ss_cold,ff_hot --samples 10 --schematic` on commit 6696c88, before the detector took its REF threshold from VLOGIC.
