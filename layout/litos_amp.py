@@ -51,8 +51,45 @@ PULLUP = (10.0, 0.4)
 ERRAMP_ORDER = ['load_a', '', 'vss', '', 'load_b', '', 'ref', 'fbin', 'fb', 'tail', 'vin', 'pbias', 'nbias',
                 'run', 'runb', 'sense', 'senseb', 'starve', 'out2', 'gate']
 
+DIVIDER_UNIT = (1.0, 116.5)
+
+BIAS_MIRROR = (20.0, 1.0)
+BIAS_MIRROR_FINGERS = 2
+BIAS_CHARGE_SINK = (2.0, 1.0)
+BIAS_FILTER_SINK = (0.5, 1.0)
+BIAS_DIODE_P = (4.0, 2.0)
+BIAS_TAIL = (0.4, 2.0)
+BIAS_PAIR_A = (4.0, 4.0)
+BIAS_LOAD_A = (2.0, 4.0)
+BIAS_PAIR_B = (2.0, 2.0)
+BIAS_LOAD_B = (1.0, 2.0)
+BIAS_SELECT = (1.0, 0.45)
+BIAS_CHARGE = (1.0, 1.0)
+BIAS_CHARGE_VLOGIC = (2.0, 1.0)
+BIAS_CHARGE_MIRROR = (1.0, 2.0)
+BIAS_SWITCH = (0.5, 0.45)
+BIAS_DISCHARGE = (1.0, 1.0)
+BIAS_LONG = (0.3, 10.0)
+BIAS_DROP = (0.3, 2.0)
+BIAS_HOLD = (0.5, 1.0)
+BIAS_FIRST_INVERTER = (0.5, 2.0)
+BIAS_SECOND_INVERTER = (0.5, 1.0)
+BIAS_OUTPUT_P = (1.0, 0.4)
+BIAS_OUTPUT_N = (0.5, 0.45)
+BIAS_STRING_UNIT = (0.5, 100.0)
+BIAS_STRING_UNITS = 56
+BIAS_THRESHOLD_UNITS = 14
+BIAS_FILTER_R = (0.5, 25.0)
+BIAS_FILTER_C = (30.0, 30.0)
+BIAS_REF_C = (26.0, 26.0)
+BIAS_GOOD_C = (26.0, 26.0)
+BIAS_READER_C = (7.0, 7.0)
+
 # drawing rules (um)
 GAP = 0.8
+RES_GAP = 0.6
+CAP_GAP = 2.0
+CAP_TAB = 2.0
 TURNED_GAP = 1.1
 TAP_PITCH = 15.0
 TRACK = 0.3
@@ -74,7 +111,8 @@ LAYERS = {
     'activ': (1, 0), 'poly': (5, 0), 'cont': (6, 0), 'metal1': (8, 0), 'psd': (14, 0),
     'nwell': (31, 0), 'tgo': (44, 0), 'via1': (19, 0), 'metal2': (10, 0),
     'via2': (29, 0), 'metal3': (30, 0), 'via3': (49, 0), 'metal4': (50, 0),
-    'metal4_pin': (50, 2), 'metal4_text': (50, 25),
+    'metal4_pin': (50, 2), 'metal4_text': (50, 25), 'via4': (66, 0), 'metal5': (67, 0),
+    'topvia1': (125, 0), 'topmetal1': (126, 0),
 }
 
 
@@ -87,6 +125,50 @@ def mos(kind, drain, gate, source, bulk, size, fingers=1, shared=1):
 
 def dummy(kind, rail, size):
     return mos(kind, rail, rail, rail, rail, size)
+
+
+def resistor(bottom, top, size):
+    width, length = size
+    return [dict(kind='r', bottom=bottom, top=top, w=width, l=length)]
+
+
+def capacitor(top, bottom, size):
+    width, length = size
+    return [dict(kind='c', top=top, bottom=bottom, w=width, l=length)]
+
+
+def string(nodes, size):
+    # a serpentine: each unit is turned against the last, so neighbours meet at one end
+    units = []
+    for index, (first, second) in enumerate(zip(nodes, nodes[1:])):
+        units += resistor(first, second, size) if index % 2 == 0 else resistor(second, first, size)
+    return units
+
+
+TERMINAL_KEYS = ('s', 'd', 'g', 'b', 'top', 'bottom')
+
+
+def item_nets(item):
+    return [item[key] for key in TERMINAL_KEYS if key in item]
+
+
+def local_nets(rows, ports):
+    # a node between two neighbouring units alone is joined in metal1 at their ends
+    count = {}
+    for row in rows:
+        for item in row['items']:
+            for net in item_nets(item):
+                count[net] = count.get(net, 0) + 1
+    local = set()
+    for row in rows:
+        for first, second in zip(row['items'], row['items'][1:]):
+            if first['kind'] != 'r' or second['kind'] != 'r':
+                continue
+            for side in ('top', 'bottom'):
+                net = first[side]
+                if net == second[side] and count[net] == 2 and net not in ports:
+                    local.add(net)
+    return local
 
 
 class Drawing:
@@ -135,6 +217,11 @@ def place_row(drawing, row, y):
     if row.get('taps', True):
         items = [dict(kind='tap', net=row['tap_net'])] + items + [dict(kind='tap', net=row['tap_net'])]
     for index, item in enumerate(items):
+        if item['kind'] in ('r', 'c'):
+            bbox = place_passive(drawing, item, x, y, terminals)
+            extent += bbox
+            x = bbox.right + (RES_GAP if item['kind'] == 'r' else CAP_GAP)
+            continue
         if item['kind'] == 'tap':
             params = {'w': '1u', 'l': '1u'} if row['type'] == 'p' else {}
             cell, activ, metal, _ = drawing.pcell('ntap1' if row['type'] == 'p' else 'ptap1', params)
@@ -181,12 +268,57 @@ def place_row(drawing, row, y):
                 items.insert(index + 1, dict(kind='tap', net=row['tap_net']))
 
     # wells and thick oxide over the whole row
+    if row['type'] not in ('n', 'p'):
+        return terminals, extent
     oxide = extent.enlarged(0.3, 0.3)
     drawing.box('tgo', oxide.left, oxide.bottom, oxide.right, oxide.top)
     if row['type'] == 'p':
         well = extent.enlarged(0.62, 0.62)
         drawing.box('nwell', well.left, well.bottom, well.right, well.top)
     return terminals, extent
+
+
+def place_passive(drawing, item, x, y, terminals):
+    # rppd upright with its contact heads below and above; cmim with a bottom-plate tab
+    # below and a top-plate tab above, each stepped down to metal2 for its stub
+    if item['kind'] == 'r':
+        cell = drawing.layout.create_cell('rppd', 'SG13_dev', {'w': um(item['w']), 'l': um(item['l'])})
+    else:
+        cell = drawing.layout.create_cell('cmim', 'SG13_dev', {'w': um(item['w']), 'l': um(item['l'])})
+    box = cell.dbbox()
+    ax, ay = x - box.left, y - box.bottom
+    if item['kind'] == 'r':
+        drawing.place(cell, ax, ay)
+        centre = ax + item['w'] / 2
+        terminals.append(('g', item['bottom'], centre, ay - 0.28))
+        terminals.append(('sd', item['top'], centre, ay + item['l'] + 0.28))
+        return box.moved(db.DVector(ax, ay))
+
+    # the bottom plate's tab leaves the body below its lower edge
+    ay += CAP_TAB
+    drawing.place(cell, ax, ay)
+    centre = ax + item['w'] / 2
+    low = ay + box.bottom - CAP_TAB / 2
+    drawing.box('metal5', centre - 0.5, ay + box.bottom, centre + 0.5, low - 0.5)
+    drawing.box('metal4', centre - 0.3, low - 0.3, centre + 0.3, low + 0.3)
+    step_down(drawing, centre, low)
+    terminals.append(('g', item['bottom'], centre, low))
+    high = ay + box.top + 1.2
+    drawing.box('topmetal1', centre - 0.82, ay + item['l'] - 1.5, centre + 0.82, high + 0.82)
+    drawing.square('topvia1', centre, high, 0.42)
+    drawing.box('metal5', centre - 0.5, high - 0.5, centre + 0.5, high + 0.5)
+    step_down(drawing, centre, high)
+    terminals.append(('sd', item['top'], centre, high))
+    return db.DBox(ax + box.left, y, ax + box.right, high + 0.82)
+
+
+def step_down(drawing, x, y):
+    drawing.square('via4', x, y, VIA)
+    drawing.square('metal4', x, y, 0.6)
+    drawing.square('via3', x, y, VIA)
+    drawing.square('metal3', x, y, 0.6)
+    drawing.square('via2', x, y, VIA)
+    drawing.square('metal2', x, y, 0.6)
 
 
 def place_turned(drawing, cell, activ, metal, poly, item, x, y, terminals):
@@ -213,13 +345,14 @@ def place_turned(drawing, cell, activ, metal, poly, item, x, y, terminals):
 
 def draw(name, rows, ports, rings=(), order=()):
     drawing = Drawing(name)
+    local = local_nets(rows, ports)
     nets = []
     for row in rows:
         for item in row['items']:
-            for key in ('s', 'd', 'g', 'b'):
-                if item['kind'] != 'tap' and item[key] not in nets:
-                    nets.append(item[key])
-        if row['tap_net'] not in nets:
+            for net in item_nets(item):
+                if net not in nets and net not in local:
+                    nets.append(net)
+        if row.get('tap_net') and row['tap_net'] not in nets:
             nets.append(row['tap_net'])
     # spines follow order, then the ports, then the inner nets, and an empty name leaves a slot free
     rank = list(order) + [net for net in ports if net not in order]
@@ -246,14 +379,26 @@ def draw(name, rows, ports, rings=(), order=()):
         for item in row['items']:
             if item['kind'] == 'tap':
                 continue
-            for net in (item['g'], item['s']) if row.get('turned') else (item['g'],):
-                if net not in gate_nets:
+            if item['kind'] in ('r', 'c'):
+                below = (item['bottom'],)
+            else:
+                below = (item['g'], item['s']) if row.get('turned') else (item['g'],)
+            for net in below:
+                if net not in gate_nets and net not in local:
                     gate_nets.append(net)
         gate_nets.sort(key=nets.index)
         gate_tracks = {net: y + TRACK_PITCH * (position + 0.5) for position, net in enumerate(gate_nets)}
         y += TRACK_PITCH * len(gate_nets) + ROW_CLEAR
         terminals, extent = place_row(drawing, row, y)
         row['extent'] = extent
+        joined = {}
+        for kind, net, x, ty in terminals:
+            if net in local:
+                joined.setdefault((kind, net), []).append((x, ty))
+        for ends in joined.values():
+            (x1, y1), (x2, _) = ends
+            drawing.box('metal1', x1 - 0.2, y1 - 0.15, x2 + 0.2, y1 + 0.15)
+        terminals = [terminal for terminal in terminals if terminal[1] not in local]
         y = extent.top + 0.9
         sd_nets = []
         for kind, net, x, _ in terminals:
@@ -459,7 +604,102 @@ def erramp():
     return draw('litos_erramp', rows, ports, [ring], ERRAMP_ORDER)
 
 
-CELLS = {'litos_upshift': upshift, 'litos_trimdac': trimdac, 'litos_erramp': erramp}
+def divider_units():
+    # a b b a between dummies, all upright, so both halves share one centroid
+    unit = DIVIDER_UNIT
+    return (resistor('vss', 'vss', unit) + resistor('vout', 'upper', unit) + resistor('fb', 'lower', unit)
+            + resistor('vss', 'lower', unit) + resistor('fb', 'upper', unit) + resistor('vss', 'vss', unit))
+
+
+def divider():
+    rows = [dict(type='r', taps=False, items=divider_units())]
+    ring = dict(type='p', net='vss', rows=[0])
+    return draw('litos_divider', rows, ['vout', 'fb', 'vss'], [ring])
+
+
+def bias():
+    # vin divider and the ref threshold, one array of equal units between dummies
+    unit = BIAS_STRING_UNIT
+    taps = {41: 'tf', 42: 'tr'}
+    nodes = ['vin'] + [taps.get(index, 'd%d' % index) for index in range(1, BIAS_STRING_UNITS)] + ['vss']
+    threshold = (['vlogic'] + ['t%d' % index for index in range(1, 8)] + ['tb']
+                 + ['t%d' % index for index in range(9, BIAS_THRESHOLD_UNITS)] + ['vss'])
+    edge = resistor('vss', 'vss', unit)
+    strings = edge + string(nodes, unit) + string(threshold, unit) + edge
+
+    passives = (capacitor('nbias', 'vss', BIAS_FILTER_C) + resistor('ibias', 'nbias', BIAS_FILTER_R)
+                + resistor('refd', 'ref', BIAS_FILTER_R) + capacitor('refd', 'vss', BIAS_REF_C)
+                + capacitor('good', 'vss', BIAS_GOOD_C) + capacitor('rd', 'vlogic', BIAS_READER_C))
+
+    # diode, pbias branch and nobias sink interleaved a b c c b a, with the small sinks outside
+    diode = mos('n', 'ibias', 'ibias', 'vss', 'vss', BIAS_MIRROR, BIAS_MIRROR_FINGERS)
+    branch = mos('n', 'pbias', 'nbias', 'vss', 'vss', BIAS_MIRROR, BIAS_MIRROR_FINGERS)
+    nobias = mos('n', 'nobias', 'nbias', 'vss', 'vss', BIAS_MIRROR, BIAS_MIRROR_FINGERS)
+    mirror_dummy = dummy('n', 'vss', (BIAS_MIRROR[0] / BIAS_MIRROR_FINGERS, BIAS_MIRROR[1]))
+    mirror = (mirror_dummy + mos('n', 'cs', 'nbias', 'vss', 'vss', BIAS_CHARGE_SINK)
+              + diode[:1] + branch[:1] + nobias[:1] + [dict(kind='tap', net='vss')]
+              + nobias[1:] + branch[1:] + diode[1:]
+              + mos('n', 'good', 'nbias', 'vss', 'vss', BIAS_FILTER_SINK) + mirror_dummy)
+
+    loads = (dummy('n', 'vss', BIAS_LOAD_A) + mos('n', 'loada', 'loada', 'vss', 'vss', BIAS_LOAD_A)
+             + mos('n', 'da', 'loada', 'vss', 'vss', BIAS_LOAD_A) + dummy('n', 'vss', BIAS_LOAD_A)
+             + mos('n', 'loadb', 'loadb', 'vss', 'vss', BIAS_LOAD_B)
+             + mos('n', 'db', 'loadb', 'vss', 'vss', BIAS_LOAD_B) + dummy('n', 'vss', BIAS_LOAD_B))
+    logic_n = (mos('n', 'tr', 'goodb', 'sense', 'vss', BIAS_SELECT)
+               + mos('n', 'tf', 'okv', 'sense', 'vss', BIAS_SELECT)
+               + mos('n', 'pc', 'da', 'cb', 'vss', BIAS_CHARGE)
+               + mos('n', 'cb', 'db', 'cv', 'vss', BIAS_CHARGE)
+               + mos('n', 'cv', 'vlogic', 'cs', 'vss', BIAS_CHARGE_VLOGIC)
+               + mos('n', 'na', 'da', 'vss', 'vss', BIAS_DISCHARGE)
+               + mos('n', 'good', 'na', 'vss', 'vss', BIAS_SWITCH)
+               + mos('n', 'good', 'lost_logic', 'vss', 'vss', BIAS_SWITCH)
+               + mos('n', 'lost_logic', 'vlogic', 'vss', 'vss', BIAS_HOLD)
+               + mos('n', 'good', 'nobias', 'vss', 'vss', BIAS_SWITCH)
+               + mos('n', 'goodb', 'good', 'vss', 'vss', BIAS_FIRST_INVERTER)
+               + mos('n', 'okv', 'goodb', 'vss', 'vss', BIAS_SECOND_INVERTER)
+               + mos('n', 'vin_ok', 'rd', 'vss', 'vss', BIAS_OUTPUT_N))
+    long_n = (mos('n', 'good', 'tr', 'gl', 'vss', BIAS_LONG) + mos('n', 'gl', 'tr', 'vss', 'vss', BIAS_LONG)
+              + mos('n', 'rd', 'okv', 'rn', 'vss', BIAS_LONG) + mos('n', 'rn', 'okv', 'vss', 'vss', BIAS_LONG))
+
+    # pbias diode beside the tails it feeds, then each pair between dummies
+    tails = (dummy('p', 'vin', BIAS_DIODE_P) + mos('p', 'pbias', 'pbias', 'vin', 'vin', BIAS_DIODE_P)
+             + mos('p', 'taila', 'pbias', 'vin', 'vin', BIAS_TAIL) + mos('p', 'tailb', 'pbias', 'vin', 'vin', BIAS_TAIL)
+             + mos('p', 'na', 'pbias', 'vin', 'vin', BIAS_TAIL) + dummy('p', 'vin', BIAS_DIODE_P))
+    pairs = (dummy('p', 'vin', BIAS_PAIR_A) + mos('p', 'loada', 'sense', 'taila', 'vin', BIAS_PAIR_A)
+             + mos('p', 'da', 'refd', 'taila', 'vin', BIAS_PAIR_A) + dummy('p', 'vin', BIAS_PAIR_A)
+             + mos('p', 'loadb', 'refd', 'tailb', 'vin', BIAS_PAIR_B)
+             + mos('p', 'db', 'tb', 'tailb', 'vin', BIAS_PAIR_B) + dummy('p', 'vin', BIAS_PAIR_B))
+    logic_p = (mos('p', 'pc', 'pc', 'vin', 'vin', BIAS_CHARGE_MIRROR)
+               + mos('p', 'good', 'pc', 'vin', 'vin', BIAS_CHARGE_MIRROR)
+               + mos('p', 'goodb', 'good', 'vin', 'vin', BIAS_FIRST_INVERTER)
+               + mos('p', 'okv', 'goodb', 'vin', 'vin', BIAS_SECOND_INVERTER))
+    long_p = (mos('p', 'ldrop', 'ldrop', 'vin', 'vin', BIAS_DROP)
+              + mos('p', 'lv1', 'vlogic', 'ldrop', 'vin', BIAS_LONG)
+              + mos('p', 'lv2', 'vlogic', 'lv1', 'vin', BIAS_LONG)
+              + mos('p', 'lv3', 'vlogic', 'lv2', 'vin', BIAS_LONG)
+              + mos('p', 'lost_logic', 'vlogic', 'lv3', 'vin', BIAS_LONG)
+              + mos('p', 'bu', 'nbias', 'vin', 'vin', BIAS_LONG)
+              + mos('p', 'nobias', 'nbias', 'bu', 'vin', BIAS_LONG))
+    reader = (mos('p', 'rd', 'vss', 'vlogic', 'vlogic', BIAS_LONG)
+              + mos('p', 'vin_ok', 'rd', 'vlogic', 'vlogic', BIAS_OUTPUT_P))
+
+    rows = [
+        dict(type='r', taps=False, items=strings),
+        dict(type='c', taps=False, items=passives),
+        dict(type='n', tap_net='vss', spread_taps=False, items=mirror),
+        dict(type='n', tap_net='vss', items=loads + logic_n),
+        dict(type='n', tap_net='vss', items=long_n),
+        dict(type='p', tap_net='vin', items=tails + pairs + logic_p),
+        dict(type='p', tap_net='vin', items=long_p),
+        dict(type='p', tap_net='vlogic', items=reader),
+    ]
+    ring = dict(type='p', net='vss', rows=[0])
+    ports = ['vin', 'vss', 'vlogic', 'ibias', 'ref', 'pbias', 'nbias', 'vin_ok']
+    return draw('litos_bias', rows, ports, [ring])
+
+
+CELLS = {'litos_upshift': upshift, 'litos_trimdac': trimdac, 'litos_erramp': erramp, 'litos_divider': divider,
+         'litos_bias': bias}
 
 
 def main(folder):

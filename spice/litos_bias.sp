@@ -73,13 +73,21 @@ xrd56 d55 vss vss rppd w=0.5u l=100u
 
 * ref threshold, 3/7 of vlogic (0.46 to 0.57 v), because a fraction of vin
 * lets a ref that ramps with vin pass at any level
-xrt1 vlogic t1 vss rppd w=0.5u l=200u
-xrt2 t1 t2 vss rppd w=0.5u l=200u
-xrt3 t2 t3 vss rppd w=0.5u l=200u
-xrt4 t3 tb vss rppd w=0.5u l=200u
-xrt5 tb t5 vss rppd w=0.5u l=200u
-xrt6 t5 t6 vss rppd w=0.5u l=200u
-xrt7 t6 vss vss rppd w=0.5u l=200u
+* 14 units of the vin divider's size, so both strings are one array
+xrt1 vlogic t1 vss rppd w=0.5u l=100u
+xrt2 t1 t2 vss rppd w=0.5u l=100u
+xrt3 t2 t3 vss rppd w=0.5u l=100u
+xrt4 t3 t4 vss rppd w=0.5u l=100u
+xrt5 t4 t5 vss rppd w=0.5u l=100u
+xrt6 t5 t6 vss rppd w=0.5u l=100u
+xrt7 t6 t7 vss rppd w=0.5u l=100u
+xrt8 t7 tb vss rppd w=0.5u l=100u
+xrt9 tb t9 vss rppd w=0.5u l=100u
+xrt10 t9 t10 vss rppd w=0.5u l=100u
+xrt11 t10 t11 vss rppd w=0.5u l=100u
+xrt12 t11 t12 vss rppd w=0.5u l=100u
+xrt13 t12 t13 vss rppd w=0.5u l=100u
+xrt14 t13 vss vss rppd w=0.5u l=100u
 
 * ref for both comparators through 13 kohm and 1 pf, so the amplifier's
 * reference stays clear of their gates

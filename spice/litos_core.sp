@@ -28,16 +28,18 @@ xdncmp vin vss vlogic nbias out2 runhb cmp litos_downshift
 * estimated wire loads, about 0.1 ff/um of routed length
 cwgate gate vss 40f
 cwout2 out2 vss 10f
-cwfb fb vss 20f
-cwref ref vss 20f
+* fb, sense, ref, nbias and pbias less their runs inside the drawn divider
+* and bias block, which come from their extraction
+cwfb fb vss 10f
+cwsense sense vss 10f
+cwref ref vss 15f
 * load_a and load_b only between the drawn amplifier and dac, which sit side by
 * side, so about 100 um; the wiring inside both cells comes from their extraction
 cwloada load_a vss 10f
 cwloadb load_b vss 10f
-cwnbias nbias vss 30f
-cwpbias pbias vss 30f
+cwnbias nbias vss 20f
+cwpbias pbias vss 20f
 cwvout vout vss 50f
-cwsense sense vss 20f
 cwrunh runh vss 30f
 cwrunhb runhb vss 30f
 

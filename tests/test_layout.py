@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 from litos import layout_rules  # noqa: E402
 
 SCRIPT = ROOT / "layout" / "litos_amp.py"
-CELLS = ["litos_erramp", "litos_trimdac", "litos_upshift"]
+CELLS = ["litos_erramp", "litos_trimdac", "litos_upshift", "litos_divider", "litos_bias"]
 METAL_LABELS = {(8, 25), (10, 25), (30, 25), (50, 25), (67, 25)}
 
 
@@ -60,11 +60,12 @@ def drawn(tmp_path_factory):
 @pytest.mark.parametrize("cell", CELLS)
 def test_cell_has_every_port_label(drawn, cell):
     ports = subckt_ports(cell)
-    assert len(ports) >= 6
+    assert len(ports) >= 3
     assert labels(drawn / (cell + ".gds"), cell) == set(ports)
 
 
 def test_subckt_ports_known_answer():
+    assert subckt_ports("litos_divider") == ["vout", "fb", "vss"]
     assert subckt_ports("litos_upshift") == ["vin", "vss", "vlogic", "in", "out", "outb"]
     assert len(subckt_ports("litos_trimdac")) == 14
 
@@ -113,3 +114,36 @@ def test_free_slot_spaces_tracks():
     result = subprocess.run([sys.executable, "-c", program], cwd=ROOT, capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stderr
     assert result.stdout.strip() == "({'vss': 0, 'd4': 2, 'd3': 4}, 5)"
+
+
+def run_program(program):
+    result = subprocess.run([sys.executable, "-c", "import sys; sys.path.insert(0, 'layout'); import litos_amp as drawing\n"
+                             + program], cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stderr
+    return result.stdout.strip()
+
+
+def test_string_turns_every_other_unit():
+    output = run_program("print([(unit['bottom'], unit['top']) for unit in drawing.string(['a', 'b', 'c', 'd'], (0.5, 10.0))])")
+    assert output == "[('a', 'b'), ('c', 'b'), ('c', 'd')]"
+
+
+def test_local_nets_only_between_neighbours():
+    program = (
+        "units = drawing.string(['a', 'b', 'c', 'd', 'e'], (0.5, 10.0))\n"
+        "rows = [dict(type='r', items=units), dict(type='n', tap_net='vss', items=drawing.mos('n', 'vss', 'd', 'vss', 'vss', (1.0, 1.0)))]\n"
+        "print(sorted(drawing.local_nets(rows, ['a', 'e'])))\n"
+        "print(sorted(drawing.local_nets(rows, ['a', 'b', 'e'])))\n"
+        "apart = drawing.resistor('a', 'b', (0.5, 10.0)) + drawing.resistor('c', 'd', (0.5, 10.0)) + drawing.resistor('e', 'b', (0.5, 10.0))\n"
+        "print(sorted(drawing.local_nets([dict(type='r', items=apart)], [])))\n")
+    assert run_program(program).splitlines() == ["['b', 'c']", "['c']", "[]"]
+
+
+def test_divider_halves_share_centroid():
+    program = (
+        "units = drawing.divider_units()\n"
+        "print(len(units), len({(unit['w'], unit['l']) for unit in units}))\n"
+        "for net in ('upper', 'lower'):\n"
+        "    places = [index for index, unit in enumerate(units) if net in (unit['top'], unit['bottom'])]\n"
+        "    print(net, len(places), sum(places) / len(places))\n")
+    assert run_program(program).splitlines() == ["6 1", "upper 2 2.5", "lower 2 2.5"]
