@@ -52,8 +52,10 @@ gds:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/litos_amp.py build/gds
 
 layout: gds
-	$(PYTHON) -m litos.layout_rules build/gds/litos_erramp.gds build/gds/litos_trimdac.gds build/gds/litos_upshift.gds
+	$(PYTHON) -m litos.layout_rules build/gds/litos_erramp.gds build/gds/litos_trimdac.gds build/gds/litos_upshift.gds \
+		build/gds/litos_downshift.gds
 	signoff run signoff/litos_amp.toml --only drc,lvs,pex
+	signoff run signoff/litos_downshift.toml --only drc,lvs,pex
 
 # the datasheet's curves at tt from the loop, psrr, startup and loadstep benches
 plots: logic model

@@ -20,6 +20,20 @@ UP_DETECTOR_SEGMENTS = 2
 UP_HOLD = (0.5, 1.0)
 UP_RESET = (1.0, 0.45)
 
+DOWN_REPLICA = (0.3, 0.4)
+DOWN_HOLD = (0.3, 0.4)
+DOWN_ENABLE = (1.0, 0.45)
+DOWN_TAIL = (15.0, 1.0)
+DOWN_TAIL_FINGERS = 2
+DOWN_PULLUP = (1.0, 1.0)
+DOWN_LONG = (0.3, 10.0)
+DOWN_STACK_SEGMENTS = 8
+DOWN_ABSENT_SEGMENTS = 4
+DOWN_OUTPUT_P = (1.0, 0.4)
+DOWN_OUTPUT_N = (0.5, 0.45)
+DOWN_DETECTOR = (1.0, 0.45)
+DOWN_CLEAR = (1.0, 0.45)
+
 DAC_UNIT = (1.5, 5.5)
 DAC_SWITCH = (0.5, 0.45)
 DAC_MAP = ['4342434104342434',
@@ -459,7 +473,42 @@ def erramp():
     return draw('litos_erramp', rows, ports, [ring], ERRAMP_ORDER)
 
 
-CELLS = {'litos_upshift': upshift, 'litos_trimdac': trimdac, 'litos_erramp': erramp}
+def downshift():
+    def series(kind, top, gate, bottom, bulk, nodes):
+        # segments from top to bottom, each drain on the node above
+        chain = [top] + nodes + [bottom]
+        devices = []
+        for drain, source in zip(chain, chain[1:]):
+            devices += mos(kind, drain, gate, source, bulk, DOWN_LONG)
+        return devices
+
+    stack = ['stack%d' % index for index in range(1, DOWN_STACK_SEGMENTS)]
+    absent = ['absent%d' % index for index in range(1, DOWN_ABSENT_SEGMENTS)]
+    rows = [
+        dict(type='n', tap_net='vss', items=(
+            mos('n', 'tail', 'nbias', 'vss', 'vss', DOWN_TAIL, DOWN_TAIL_FINGERS, DOWN_TAIL_FINGERS)
+            + mos('n', 'stage', 'en', 'tail', 'vss', DOWN_ENABLE)
+            + mos('n', 'out', 'buffered', 'vss', 'vss', DOWN_OUTPUT_N)
+            + mos('n', 'out', 'absent', 'vss', 'vss', DOWN_CLEAR)
+            + mos('n', 'absent', 'vin', 'vss', 'vss', DOWN_DETECTOR))),
+
+        # the 0.3/10 um segments stand upright, side by side
+        dict(type='n', tap_net='vss', turned=True, items=(
+            series('n', 'inverted', 'stage', 'vss', 'vss', stack)
+            + series('n', 'buffered', 'inverted', 'vss', 'vss', ['bufn']))),
+        dict(type='p', tap_net='vin', turned=True, items=(
+            mos('p', 'stage', 'in', 'vin', 'vin', DOWN_REPLICA)
+            + mos('p', 'stage', 'en', 'vin', 'vin', DOWN_HOLD)
+            + mos('p', 'inverted', 'stage', 'vin', 'vin', DOWN_PULLUP)
+            + series('p', 'buffered', 'inverted', 'vin', 'vin', ['bufp']))),
+        dict(type='p', tap_net='vlogic', turned=True, items=(
+            mos('p', 'out', 'buffered', 'vlogic', 'vlogic', DOWN_OUTPUT_P)
+            + series('p', 'absent', 'vss', 'vlogic', 'vlogic', absent))),
+    ]
+    return draw('litos_downshift', rows, ['vin', 'vss', 'vlogic', 'nbias', 'in', 'en', 'out'])
+
+
+CELLS = {'litos_upshift': upshift, 'litos_trimdac': trimdac, 'litos_erramp': erramp, 'litos_downshift': downshift}
 
 
 def main(folder):

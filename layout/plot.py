@@ -4,7 +4,7 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-CELLS = ['litos_erramp', 'litos_trimdac', 'litos_upshift']
+CELLS = ['litos_erramp', 'litos_trimdac', 'litos_upshift', 'litos_downshift']
 SPACE = 10.0
 
 

@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 from litos import layout_rules  # noqa: E402
 
 SCRIPT = ROOT / "layout" / "litos_amp.py"
-CELLS = ["litos_erramp", "litos_trimdac", "litos_upshift"]
+CELLS = ["litos_erramp", "litos_trimdac", "litos_upshift", "litos_downshift"]
 METAL_LABELS = {(8, 25), (10, 25), (30, 25), (50, 25), (67, 25)}
 
 
