@@ -53,8 +53,9 @@ gds:
 
 layout: gds
 	$(PYTHON) -m litos.layout_rules build/gds/litos_erramp.gds build/gds/litos_trimdac.gds build/gds/litos_upshift.gds \
-		build/gds/litos_divider.gds build/gds/litos_bias.gds
+		build/gds/litos_downshift.gds build/gds/litos_divider.gds build/gds/litos_bias.gds
 	signoff run signoff/litos_amp.toml --only drc,lvs,pex
+	signoff run signoff/litos_downshift.toml --only drc,lvs,pex
 	signoff run signoff/litos_divider.toml --only drc,lvs,pex
 	signoff run signoff/litos_bias.toml --only drc,lvs,pex
 
