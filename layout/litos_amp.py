@@ -99,6 +99,13 @@ BIAS_REF_C = (26.0, 26.0)
 BIAS_GOOD_C = (26.0, 26.0)
 BIAS_READER_C = (7.0, 7.0)
 
+# the comparator outputs carry a quarter of a microamp, so their wiring sets
+# the detector's delay: their spines sit last, next to the rows, and the taps
+# are kept a rail's width from the switching nodes
+BIAS_ORDER = ['tf', 'tr', 'sense', 'tb', 'refd', 'ref', '', 'vss', 'ibias', 'nbias', 'pbias', 'vin', 'vlogic', '',
+              'ldrop', 'lv1', 'lv2', 'lv3', 'lost_logic', 'bu', 'nobias', 'gl', 'rn', 'rd', 'vin_ok', 'okv', 'goodb',
+              'good', 'cs', 'cv', 'cb', 'pc', 'na', '', 'tailb', 'loadb', 'db', '', 'taila', '', 'loada', '', 'da']
+
 # drawing rules (um)
 GAP = 0.8
 RES_GAP = 0.6
@@ -694,12 +701,12 @@ def bias():
              + mos('n', 'da', 'loada', 'vss', 'vss', BIAS_LOAD_A) + dummy('n', 'vss', BIAS_LOAD_A)
              + mos('n', 'loadb', 'loadb', 'vss', 'vss', BIAS_LOAD_B)
              + mos('n', 'db', 'loadb', 'vss', 'vss', BIAS_LOAD_B) + dummy('n', 'vss', BIAS_LOAD_B))
-    logic_n = (mos('n', 'tr', 'goodb', 'sense', 'vss', BIAS_SELECT)
-               + mos('n', 'tf', 'okv', 'sense', 'vss', BIAS_SELECT)
-               + mos('n', 'pc', 'da', 'cb', 'vss', BIAS_CHARGE)
+    logic_n = (mos('n', 'pc', 'da', 'cb', 'vss', BIAS_CHARGE)
+               + mos('n', 'na', 'da', 'vss', 'vss', BIAS_DISCHARGE)
                + mos('n', 'cb', 'db', 'cv', 'vss', BIAS_CHARGE)
                + mos('n', 'cv', 'vlogic', 'cs', 'vss', BIAS_CHARGE_VLOGIC)
-               + mos('n', 'na', 'da', 'vss', 'vss', BIAS_DISCHARGE)
+               + mos('n', 'tr', 'goodb', 'sense', 'vss', BIAS_SELECT)
+               + mos('n', 'tf', 'okv', 'sense', 'vss', BIAS_SELECT)
                + mos('n', 'good', 'na', 'vss', 'vss', BIAS_SWITCH)
                + mos('n', 'good', 'lost_logic', 'vss', 'vss', BIAS_SWITCH)
                + mos('n', 'lost_logic', 'vlogic', 'vss', 'vss', BIAS_HOLD)
@@ -732,19 +739,20 @@ def bias():
     reader = (mos('p', 'rd', 'vss', 'vlogic', 'vlogic', BIAS_LONG)
               + mos('p', 'vin_ok', 'rd', 'vlogic', 'vlogic', BIAS_OUTPUT_P))
 
+    # the comparators' nmos and pmos halves in neighbouring rows, at the spine end
     rows = [
         dict(type='r', taps=False, items=strings),
         dict(type='c', taps=False, items=passives),
         dict(type='n', tap_net='vss', spread_taps=False, items=mirror),
-        dict(type='n', tap_net='vss', items=loads + logic_n),
         dict(type='n', tap_net='vss', items=long_n),
-        dict(type='p', tap_net='vin', items=tails + pairs + logic_p),
+        dict(type='n', tap_net='vss', items=loads + logic_n),
+        dict(type='p', tap_net='vin', items=pairs + tails + logic_p),
         dict(type='p', tap_net='vin', items=long_p),
         dict(type='p', tap_net='vlogic', items=reader),
     ]
     ring = dict(type='p', net='vss', rows=[0])
     ports = ['vin', 'vss', 'vlogic', 'ibias', 'ref', 'pbias', 'nbias', 'vin_ok']
-    return draw('litos_bias', rows, ports, [ring])
+    return draw('litos_bias', rows, ports, [ring], BIAS_ORDER)
 
 
 CELLS = {'litos_upshift': upshift, 'litos_trimdac': trimdac, 'litos_erramp': erramp, 'litos_downshift': downshift,
