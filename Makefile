@@ -64,7 +64,7 @@ plots: logic model
 	$(PYTHON) -m litos.plots --corner $(CORNER)
 
 layout-plot: gds
-	$(PYTHON_EXE) layout/plot.py build/gds doc/plots/litos_amp_layout.png
+	$(PYTHON_EXE) layout/plot.py build/gds doc/plots/litos_layout.png
 
 # the model alone at tt: search over input offset in d_cosim, loop and supply rejection over load
 # from the tt model bench's parameter file (RECORDS="other/model_params.sp --set itrim=..." to change)

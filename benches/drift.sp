@@ -21,8 +21,10 @@ istep vout 0 pwl(0 0 50u 0 51u 19m)
 
 * every run powers up from vin at 0 v, because a lone operating point with the
 * supplies up can fail over to a transient one and stop; the shunt lets the
-* first time point start with vin at 0 v
-.options method=gear rshunt=1e12
+* first time point start with vin at 0 v. with the bias block extracted, one
+* seed stopped on a too-small step at 125 c after the load step until the
+* shunt was lowered and each node given 1 ff
+.options method=gear rshunt=1e10 cshunt=1e-15
 .control
 set num_threads=1
 

@@ -36,7 +36,7 @@ let op_ok = abs(vout_light - 1.2) lt 50m
 echo "op_ok = $&op_ok"
 
 * up from 1 ma, each point starting from the last; the 2% is taken from 20 ma
-dc vset 0 90m 0.1m
+dc vset 0 90m 0.25m
 meas dc vout_rated find v(vout) at=19m
 set rated = "$&vout_rated"
 let fallen = v(vout) - 0.98*$rated

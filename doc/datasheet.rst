@@ -1018,14 +1018,27 @@ settled within 200 us.
 
    Loop gain and phase of the model at 1, 4.5 and 20 mA, 10 mOhm, tt.
 
-Drawn core
-----------
+Layout
+------
 
-litos_erramp, litos_trimdac and litos_upshift are drawn by layout/litos_amp.py
-and pass the kit's DRC, LVS and extraction (`make layout`). The input pair is
-a common-centroid quad with dummies, the mirror interdigitated, and the DAC
-units one array with each binary group spread about its centre and a dummy
-ring, inside a substrate-tie ring.
+Six cells are drawn by one script, layout/litos_amp.py, and each passes the
+kit's DRC, matches its netlist in LVS, meets the project's latch-up reach
+and wide-line spacing check, and is extracted for capacitance (`make
+layout`). The pass device with Rz and Cc, litos_ilimit and litos_pgood are
+simulated from their netlists.
+
+In litos_erramp the input pair is a common-centroid quad with dummies and
+the mirror is interdigitated. The DAC units form one array with each binary
+group spread about its centre, a dummy ring and a substrate-tie ring.
+litos_divider places its four units a b b a between two dummies, all of one
+size and upright, inside a substrate-tie ring. Power good takes its
+threshold from its own string in litos_pgood, so the divider has no tap.
+litos_bias interleaves the IBIAS diode, the pbias branch and the nobias sink
+finger by finger between dummies, and places each comparator's pair and
+load between dummies. Its VIN divider (56 units) and VLOGIC divider (14
+units) form one array of equal 0.5/100 um rppd units between dummies inside
+a substrate-tie ring. In litos_downshift the long stacks are series devices
+of 10 um each, upright side by side.
 
 .. list-table::
    :header-rows: 1
@@ -1033,16 +1046,35 @@ ring, inside a substrate-tie ring.
    * - Cell
      - Size (um)
      - Area (um2)
+     - Wiring (fF)
    * - litos_erramp
      - 73.67 x 76.21
      - 5614.4
+     - 319.1
    * - litos_trimdac
      - 73.84 x 90.98
      - 6718.3
+     - 197.2
    * - litos_upshift (six are used)
      - 69.26 x 28.34
      - 1963.2
+     - 80.7
+   * - litos_downshift
+     - 37.37 x 86.36
+     - 3227.3
+     - 264.1
+   * - litos_divider
+     - 17.78 x 125.92
+     - 2238.9
+     - 124.5
+   * - litos_bias
+     - 137.96 x 256.06
+     - 35326.7
+     - 1893
 
-.. figure:: plots/litos_amp_layout.png
+The wiring column is the sum of the extracted capacitors of each cell,
+including those of the rppd bodies to the substrate.
 
-   The drawn core.
+.. figure:: plots/litos_layout.png
+
+   The drawn cells (`make layout-plot`).

@@ -764,3 +764,23 @@ at a few microamps there, so the gate needs some 25 us to fall from its
 1 mA to its 20 mA level. The slew-rate enhancer only lifts the gate. Not
 mended: a pull-down for the gate's fall belongs in the drawn amplifier, and
 the case stands open in signoff/pending.
+
+VIN-ok hysteresis grown by the comparator's output wiring
+----------------------------------------------------------
+
+The first drawing of litos_bias (commit d3bc8a6) raised the VIN-ok
+hysteresis on the 3 mV/us ramp from 175 to 183 mV with the block from its
+netlist (run Q in the README) to 198.2 to 207.7 mV, over the 200 mV limit at
+every corner (`signoff sim signoff/litos.toml vinok --corner
+tt,ss_cold,ff_hot`). Comparator A's output da and its mirror node loada
+carry a quarter of a microamp each, and the drawing gave them 54.4 and 50.2
+fF of wiring against a few fF of gates, so the comparator's output lagged
+its input by some microseconds at each trip. A second drawing that only
+reordered the rows left 198.6 mV on the nominal tt device, with 45.0 and
+38.5 fF on the two nodes. On that deck, deleting the extracted capacitors of
+da alone brought the figure to 180.1 mV and those of loada alone to 189.4
+mV, while no other single net moved it by more than 2.5 mV. The comparator's
+NMOS and PMOS halves now sit at the spine end of two neighbouring rows, and
+its spines come last with free slots between them. da carries 18.5 fF and
+loada 20.5 fF, and the same command gives 185.8 to 195.6 mV over the ten
+seeds and the nominal device.

@@ -417,8 +417,11 @@ def draw(name, rows, ports, rings=(), order=()):
             if net in local:
                 joined.setdefault((kind, net), []).append((x, ty))
         for ends in joined.values():
-            (x1, y1), (x2, _) = ends
-            drawing.box('metal1', x1 - 0.2, y1 - 0.15, x2 + 0.2, y1 + 0.15)
+            # a step down the shorter unit's side where the two ends differ in height
+            (x1, y1), (x2, y2) = sorted(ends, key=lambda end: -end[1])
+            drawing.box('metal1', min(x1, x2) - 0.2, y1 - 0.15, max(x1, x2) + 0.2, y1 + 0.15)
+            if y2 != y1:
+                drawing.box('metal1', x2 - 0.15, y2, x2 + 0.15, y1)
         terminals = [terminal for terminal in terminals if terminal[1] not in local]
         y = extent.top + 0.9
         sd_nets = []

@@ -49,7 +49,8 @@ def main(folder, image):
     view.max_hier()
     view.add_missing_layers()
     view.zoom_fit()
-    view.save_image(image, 1400, 1200)
+    box = top.dbbox()
+    view.save_image(image, 1400, round(1400 * box.height() / box.width()) + 40)
     return index
 
 

@@ -1,40 +1,34 @@
 * litos current limit on the pass gate, and the soft start on fb
 .subckt litos_ilimit vin vss pbias nbias isense gate fb runh runhb
 
-* trip drop, about 1 ua from the reference sink through four 24 kohm units, so
-* the limit is a resistor ratio against the sense unit and does not move with
-* the sheet resistance
+* trip drop, about 4 ua from the reference sink through four 24 kohm units,
+* two in series of two in parallel, so the limit is a resistor ratio against
+* the sense unit and does not move with the sheet resistance
 xrr1 vin trip1 vss rppd w=0.5u l=49.3u
-xrr2 trip1 trip2 vss rppd w=0.5u l=49.3u
-xrr3 trip2 trip3 vss rppd w=0.5u l=49.3u
-xrr4 trip3 trip vss rppd w=0.5u l=49.3u
+xrr2 vin trip1 vss rppd w=0.5u l=49.3u
+xrr3 trip1 trip vss rppd w=0.5u l=49.3u
+xrr4 trip1 trip vss rppd w=0.5u l=49.3u
 
 * common-gate comparator, sense node against the trip node
-* 160 um2 a pmos and 64 um2 a sink, because the comparator's offset sets the
-* limit's spread: 1 mv moves the limit by about 1.2 ma
-* each sink is four in series of two 8 um devices, so the devices keep the
+* 160 um2 a pmos and 256 um2 a sink, because the comparator's offset sets the
+* limit's spread: 1 mv moves the limit by about 1.2 ma, and the sinks' mismatch
+* in weak inversion dominated it at 64 um2
+* each sink is four in series of eight 8 um fingers, so the devices keep the
 * bias diode's 1 um length and the reference tracks it over corners
 xmr bias bias trip vin sg13_hv_pmos w=20u l=8u ng=2
 xms detect bias isense vin sg13_hv_pmos w=20u l=8u ng=2
-xnr00 bias nbias nr1 vss sg13_hv_nmos w=8u l=1u ng=1
-xnr01 bias nbias nr1 vss sg13_hv_nmos w=8u l=1u ng=1
-xnr10 nr1 nbias nr2 vss sg13_hv_nmos w=8u l=1u ng=1
-xnr11 nr1 nbias nr2 vss sg13_hv_nmos w=8u l=1u ng=1
-xnr20 nr2 nbias nr3 vss sg13_hv_nmos w=8u l=1u ng=1
-xnr21 nr2 nbias nr3 vss sg13_hv_nmos w=8u l=1u ng=1
-xnr30 nr3 nbias vss vss sg13_hv_nmos w=8u l=1u ng=1
-xnr31 nr3 nbias vss vss sg13_hv_nmos w=8u l=1u ng=1
-xns00 detect nbias ns1 vss sg13_hv_nmos w=8u l=1u ng=1
-xns01 detect nbias ns1 vss sg13_hv_nmos w=8u l=1u ng=1
-xns10 ns1 nbias ns2 vss sg13_hv_nmos w=8u l=1u ng=1
-xns11 ns1 nbias ns2 vss sg13_hv_nmos w=8u l=1u ng=1
-xns20 ns2 nbias ns3 vss sg13_hv_nmos w=8u l=1u ng=1
-xns21 ns2 nbias ns3 vss sg13_hv_nmos w=8u l=1u ng=1
-xns30 ns3 nbias vss vss sg13_hv_nmos w=8u l=1u ng=1
-xns31 ns3 nbias vss vss sg13_hv_nmos w=8u l=1u ng=1
+xnr0 bias nbias nr1 vss sg13_hv_nmos w=64u l=1u ng=8
+xnr1 nr1 nbias nr2 vss sg13_hv_nmos w=64u l=1u ng=8
+xnr2 nr2 nbias nr3 vss sg13_hv_nmos w=64u l=1u ng=8
+xnr3 nr3 nbias vss vss sg13_hv_nmos w=64u l=1u ng=8
+xns0 detect nbias ns1 vss sg13_hv_nmos w=64u l=1u ng=8
+xns1 ns1 nbias ns2 vss sg13_hv_nmos w=64u l=1u ng=8
+xns2 ns2 nbias ns3 vss sg13_hv_nmos w=64u l=1u ng=8
+xns3 ns3 nbias vss vss sg13_hv_nmos w=64u l=1u ng=8
 
-* the comparator's pole, well below the gate's pole with rz
-xcd detect vin cap_cmim w=20u l=20u
+* the comparator's pole, well below the gate's pole with rz, scaled with the
+* sinks' current so the limit loop keeps its crossover
+xcd detect vin cap_cmim w=40u l=40u
 
 * gate pull-up, off while detect sits at the sense node
 * its 5 kohm source resistor sets the limit loop's gain, so the loop crosses

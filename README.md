@@ -29,13 +29,13 @@ capacitance sits well above it, from 1 to 20 mA.
 | litos_pass | pass PMOS (55 fingers of 10/0.4 um), one sense finger of the same size, a 116 Ohm rppd unit in the source of each finger, Rz (rppd, about 50 kOhm) and Cc (fourteen 75 um squares of cap_cmim, 118 pF) from gate to vout | vin gate vout vss isense |
 | litos_ilimit | current limit: the sense node against a trip drop made from nbias in a common-gate comparator, a pull-up on the pass gate; soft start: a falling current into fb after run rises | vin vss pbias nbias isense gate fb runh runhb |
 | litos_erramp | PMOS pair (80/0.7 um) on an NMOS mirror (16/4 um), 80 uA tail, NMOS driver with PMOS load (2.5 uA), input mux, gate switch, hold PMOS, slew-rate enhancer | vin vss pbias nbias ref fb out2 gate load_a load_b run runb |
-| litos_bias | NMOS diode fed by IBIAS, PMOS bias diode, VIN-ok detector (VIN divider against REF with hysteresis, REF against a VLOGIC divider, filter, VLOGIC reader) | vin vss vlogic ibias ref pbias nbias vin_ok |
-| litos_divider | four 30 kOhm rppd units, 1 um wide, common-centroid with dummies | vout fb vss |
+| litos_bias | NMOS diode fed by IBIAS, PMOS bias diode, VIN-ok detector (VIN divider of 56 rppd units against REF with hysteresis, REF against a VLOGIC divider of 14 units of the same size, filter, VLOGIC reader) | vin vss vlogic ibias ref pbias nbias vin_ok |
+| litos_divider | four 30 kOhm rppd units, 1 um wide, a b b a between two dummies | vout fb vss |
 | litos_trimdac | 31 NMOS unit sinks (1.5/5.5 um) steered between load_a and load_b | vss nbias load_a load_b b4 b4b b3 b3b b2 b2b b1 b1b b0 b0b |
 | litos_upshift | VLOGIC to VIN shifter whose output is low without VLOGIC | vin vss vlogic in out outb |
 | litos_downshift | replica-of-pass input stage on VIN, VLOGIC output, low without VIN | vin vss vlogic nbias in en out |
 | litos_pgood | VOUT string (45 rppd units) against REF with switched taps for hysteresis, rise-delay filter, VLOGIC output gated by run | vin vss vlogic pbias ref vout run runb pgood |
-| litos_core | instances of the above with estimated wire loads between blocks | vin vss vlogic ibias ref vout sense trim4 to trim0 run cmp vin_ok pgood |
+| litos_core | instances of the above with estimated wire loads for the runs between blocks | vin vss vlogic ibias ref vout sense trim4 to trim0 run cmp vin_ok pgood |
 | litos_cal (rtl/) | synchroniser for en and vin_ok, 5-bit search, sequencer | clk en vin_ok cmp trim[4:0] run ready |
 
 sense is the divider top. Every bench ties it to vout except the loop bench,
@@ -138,7 +138,8 @@ each must turn a passing item into a failing one.
 | --- | --- | --- |
 | tests/faults/rz_width.patch | Rz drawn 4 um wide instead of 2 um, half its value | row phase_margin_light (31.8 to 52.9 degrees at 1 mA on a copy of commit fee681e, `signoff sim signoff/litos.toml loop --corner tt,ss_cold,ff_hot --at iload=1e-3 --at esr=0.01`) |
 | tests/faults/comparator_node.patch | the comparator's down-shifter reads load_a instead of out2 | row search_code_miss_nominal |
-| tests/faults/divider_unit.patch | the divider unit next to ground 105 um long instead of 116.5 um | row regulates (1.2313 V at tt and 1 mA on a copy, `signoff sim signoff/litos.toml startup --corner tt --at iload=1e-3`); the model follows it, and its phase margin at tt moves from 60.33 to 60.15 degrees (model bench on the same copy), so the model's row still holds |
+| tests/faults/divider_unit.patch | the divider unit next to ground drawn 105 um long instead of 116.5 um | row regulates, rebuilt with `make gds` (the output never settles within its band on the copy: `signoff run signoff/litos.toml --only faults` on commit d3bc8a6) |
+| tests/faults/divider_dummy.patch | a dummy drawn where the divider's first lower unit belongs | LVS of litos_divider (signoff/litos_divider.toml) |
 | tests/faults/cal_sense.patch | litos_cal reads the comparator with the wrong sense | row logic_bench (902 failures on a copy, `python3 -m litos.logicbench`) |
 | tests/faults/dac_lsb_dummy.patch | the DAC map puts a dummy where the bit-0 unit belongs | LVS of litos_trimdac (signoff/litos_amp.toml) |
 | tests/faults/sense_width.patch | the sense finger drawn 7 um wide instead of 10 um | row short_current (64.8, 61.1 and 67.6 mA at tt, ss_cold and ff_hot on a copy of commit 83a393a, `signoff sim signoff/litos.toml short --corner tt,ss_cold,ff_hot --schematic`) |
@@ -162,9 +163,9 @@ to within 1%. Further targets:
 | `make sweep P=rz` | maps phase margin and crossover against Rz at 1 and 20 mA, ss_cold and ff_hot, into doc/plots/rz_sweep.png, each value in a copy of the tree with the drawn core |
 | `make sweep P=cc` | the same against the number of 75 um squares in Cc, into doc/plots/cc_sweep.png |
 | `make logic` | builds the Verilator library of the calibration logic for d_cosim, once |
-| `make gds` | draws litos_erramp, litos_trimdac and litos_upshift into build/gds/ with layout/litos_amp.py |
-| `make layout` | `make gds`, then the latch-up reach and wide-line spacing check (litos/layout_rules.py), then the kit's DRC, Magic's extraction and LVS through `signoff run signoff/litos_amp.toml --only drc,lvs,pex` |
-| `make layout-plot` | writes doc/plots/litos_amp_layout.png from the GDS |
+| `make gds` | draws litos_erramp, litos_trimdac, litos_upshift, litos_downshift, litos_divider and litos_bias into build/gds/ with layout/litos_amp.py |
+| `make layout` | `make gds`, then the latch-up reach and wide-line spacing check (litos/layout_rules.py) on every cell, then the kit's DRC, Magic's extraction and LVS through `signoff run ... --only drc,lvs,pex` on litos_amp.toml, litos_downshift.toml, litos_divider.toml and litos_bias.toml |
+| `make layout-plot` | writes doc/plots/litos_layout.png, every drawn cell, from the GDS |
 | `make plots` | runs the loop, supply-rejection, start-up, load-step, current-limit and short benches at tt (CORNER= for another) and writes the datasheet's curves into doc/plots/ with litos/plots.py |
 | `make range-case` | plants an input offset beyond the trim range in a copy (tests/faults/pair_halved.patch), runs reg at tt and fails unless code_miss counts at least 2 |
 | `make model` | compiles the behavioural model (model/litos.va) with OpenVAF into build/model/litos.osdi, which every signoff run loads |
@@ -200,8 +201,8 @@ failed stands in signoff/pending. Python packages are in requirements.txt.
 | benches/ | ngspice decks, one for each figure group of the specification, and their shared parts; benches/logic/ holds the SystemVerilog testbenches of litos_cal |
 | litos/ | sizing, sweep, crossing, layout-rule, model-bench, model-record, logic-bench, ground-current budget and plot scripts, and the reader of ngspice data files |
 | model/ | the behavioural model in Verilog-A and its cores |
-| layout/ | the klayout.db script that draws the core, and its plot |
-| signoff/ | the configurations (litos.toml for the regulator, litos_amp.toml for the drawn core), the locked limits and the pending list |
+| layout/ | the klayout.db script that draws every drawn cell, and its plot |
+| signoff/ | the configurations (litos.toml for the regulator, litos_amp.toml for the amplifier core, litos_divider.toml, litos_bias.toml and litos_downshift.toml for the other drawn blocks), the locked limits and the pending list |
 | tests/ | unit and block tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | the datasheet, the design review table, the record of design failures, the crossings, and in doc/attempts/ the three attempts at the first-stage pole ratio |
 
