@@ -69,12 +69,12 @@ op
 let short_op_ma = -i(vvin)*1000
 echo "short_op_ma = $&short_op_ma"
 alter @iinjsense[acmag]=1
-ac dec 40 100 1g
+ac dec 20 100 100meg
 let forward = v(xcore.gate)/v(xcore.isense)
 set forward_plot = $curplot
 alter @iinjsense[acmag]=0
 alter @iinjgate[acmag]=1
-ac dec 40 100 1g
+ac dec 20 100 100meg
 let loop = -{$forward_plot}.forward*v(xcore.isense)/v(xcore.gate)
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)

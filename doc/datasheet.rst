@@ -22,16 +22,15 @@ lies above it.
                        litos_trimdac ◄─ litos_upshift × 5 ◄─ trim[4:0]
     CLK, EN, cmp, vin_ok ─► litos_cal (VLOGIC) ─► trim[4:0], run, READY
 
-Every figure below names the run that made it. Run P is `.ci/run` on a
-clean clone of commit e499d0b, whose `signoff run signoff/litos.toml` took
-litos_erramp, litos_trimdac and litos_upshift from their layout (capacitance
-only) and the other blocks from their netlists. Its corners are tt (3.3 V,
+Every figure below names the run that made it. Run T is `.ci/run` on a
+clean clone of commit 0f23c8e, whose `signoff run signoff/litos.toml` took
+litos_erramp, litos_trimdac, litos_upshift, litos_downshift, litos_divider
+and litos_bias from their layout (capacitance only) and the pass device,
+litos_ilimit and litos_pgood from their netlists. Its corners are tt (3.3 V,
 27 C, VLOGIC 1.2 V), ss_cold (2.7 V, -40 C, worst-case passives, VLOGIC
 1.08 V) and ff_hot (3.6 V, 125 C, best-case passives, VLOGIC 1.32 V); the
 mismatch figures take the nominal device and 10 fixed seeds at each corner.
-Run P's drift and power-sequence benches read the output before the soft
-start had ended, and those benches were lengthened afterwards; their figures
-come from the commands named beside them. Figures of the behavioural model
+Run P is the same on commit e499d0b, with only the amplifier core drawn. Figures of the behavioural model
 are marked as such in the section on the model.
 
 Pins
@@ -141,10 +140,8 @@ Electrical characteristics
 
 Min and max are taken over tt, ss_cold and ff_hot and, where a mismatch
 count is given, over 11 devices at each corner. Typ is the nominal device at
-tt. All are from run P (`.ci/run` on a clean clone of commit e499d0b), with
-the core extracted, except the output error with the code kept from 27 C,
-which is from the lengthened drift bench (`signoff sim signoff/litos.toml
-drift --corner ss_cold,tt,ff_hot -j 3` on the design of commit e499d0b).
+tt. All are from run T (`.ci/run` on a clean clone of commit 0f23c8e), with
+six blocks extracted.
 
 .. list-table::
    :header-rows: 1
@@ -161,35 +158,35 @@ drift --corner ss_cold,tt,ff_hot -j 3` on the design of commit e499d0b).
      - line 2.7 to 3.6 V, load 1 to 20 mA, 33 devices
      -
      - 0.02
-     - 0.35
+     - 0.37
      - 1
      - %
    * - Output error, code kept from 27 C
      - -40 and 125 C, 1 and 20 mA, 33 devices
      -
-     - 0.27
+     - 0.24
      - 0.44
      - 1
      - %
    * - Input offset before trim
      - 33 devices
-     - -3.27
+     - -3.32
      - -0.40
-     - 0.87
+     - 1.76
      -
      - mV
    * - Input offset after trim
      - 33 devices
      -
-     - 0.09
-     - 0.66
+     - 0.08
+     - 0.55
      - 1 (stretch)
      - mV
    * - Trim step (LSB)
      - 33 devices
      - 0.27
      - 0.50
-     - 0.76
+     - 0.79
      -
      - mV
    * - Phase margin
@@ -215,21 +212,21 @@ drift --corner ss_cold,tt,ff_hot -j 3` on the design of commit e499d0b).
      - kHz
    * - Pole of Rz with the gate capacitance
      - 1 to 20 mA, from the gate's admittance
-     - 2.89
-     - 3.22
-     - 3.47
+     - 2.87
+     - 3.20
+     - 3.45
      -
      - MHz
    * - Same pole over the crossover
      - 1 to 20 mA, ESR 10 and 100 mOhm
-     - 7.57
-     - 44.8
+     - 7.52
+     - 44.5
      -
      - 2 min (own row)
      -
    * - Supply rejection at 1 kHz
      - 20 mA
-     - 60.9
+     - 61.0
      - 62.8
      -
      - 50 min
@@ -237,7 +234,7 @@ drift --corner ss_cold,tt,ff_hot -j 3` on the design of commit e499d0b).
    * - Supply rejection at 100 kHz
      - 20 mA
      - 30.9
-     - 34.3
+     - 34.2
      -
      - 25 min
      - dB
@@ -245,7 +242,7 @@ drift --corner ss_cold,tt,ff_hot -j 3` on the design of commit e499d0b).
      - 1 to 20 mA in 1 us
      -
      - 14.5
-     - 34.3
+     - 34.5
      - 50
      - mV
    * - Output noise
@@ -271,23 +268,23 @@ drift --corner ss_cold,tt,ff_hot -j 3` on the design of commit e499d0b).
      - us
    * - Ground current
      - 1 mA, after calibration, CLK stopped
-     - 121.8
-     - 133.3
-     - 137.5
+     - 128.5
+     - 139.3
+     - 143.8
      - 150 at tt
      - uA
    * - Peak supply current at start-up
      - 1 and 20 mA, resistor or 20 mA sink
      - 39.6
      - 44.3
-     - 54.5
+     - 53.5
      - 60 (own row)
      - mA
    * - vin_ok hysteresis
      - VIN ramp of 3 mV/us, 30 devices
-     - 175
+     - 186
      -
-     - 183
+     - 196
      - 150 to 200
      - mV
 
@@ -297,15 +294,15 @@ read on the transistors: a second AC run of the loop bench drives the gate,
 and the first run's response removes the second stage's answer, so the
 admittance of the gate node is taken with the loop open, and the pole is
 where it turns 45 degrees capacitive. At tt it lay at 3.25 MHz at 1 mA and
-2.98 MHz at 20 mA on commit 00a4b10 (3.06 to 3.22 MHz in run P), against 4.02 and 3.67 MHz from the kit's Rz (50.0 kOhm)
+2.98 MHz at 20 mA on commit 00a4b10 (3.05 to 3.20 MHz in run T), against 4.02 and 3.67 MHz from the kit's Rz (50.0 kOhm)
 and the pass device's own gate capacitance (0.79 and 0.87 pF, `make size`
 tables). The gate node carries about 0.2 pF more: the gate switch, the hold
 and pull-up drains, the driver and its load behind the switch, and the
 wiring.
 
 The first-stage pole lies at least 8 times above the 20 mA crossover on the
-schematic, but at 7.36 to 7.54 times at ss_cold with the core extracted
-(run P), a project row that is still open. The pass fingers' source
+schematic, but at 7.34 to 7.52 times at ss_cold with the core extracted
+(run T), a project row that is still open. The pass fingers' source
 resistors lowered the 20 mA crossover there and raised the ratio from 6.69.
 The phase margin at those points is 68.3 and 80.5 degrees.
 
@@ -353,7 +350,7 @@ READY rises with run and falls with it, asynchronously. CLK must run while
 EN is high and READY is low, and may stop once READY is high; it must start
 again after a brown-out for the search to repeat. At 1 MHz, READY rises
 11.5 us after EN at every corner, and the output is then within 1% after
-78 to 81 us in all, the soft start's ramp included (run P). The trim spans codes 00000 to 11111 about
+78 to 81 us in all, the soft start's ramp included (run T). The trim spans codes 00000 to 11111 about
 mid-scale 10000, so about 16 LSB either way, 5 to 13 mV of input offset over
 the corners. An offset beyond either end leaves the search at the end code.
 
@@ -379,12 +376,9 @@ Power sequencing
 VIN, VLOGIC, EN and REF may come up in any order. vin_ok, the logic's reset
 and the regulator's supply flag, rises about 4 us after all of these hold:
 VIN above 2.41 V, REF above 3/7 of VLOGIC, VLOGIC above about 0.9 V and
-IBIAS present. It falls once VIN drops below 2.23 V, so about 180 mV of
+IBIAS present. It falls once VIN drops below 2.23 V, so about 190 mV of
 hysteresis rides out the regulator's own inrush through a few ohms of
-supply resistance. Each case below is a row at every corner, from run P
-or, for the cases that wait for the soft start, from `signoff sim
-signoff/litos.toml sequences_dip sequences_order --corner tt,ss_cold,ff_hot`
-on the lengthened benches (design of commit e499d0b).
+supply resistance. Each case below is a row at every corner, from run T.
 
 .. list-table::
    :header-rows: 1
@@ -393,23 +387,23 @@ on the lengthened benches (design of commit e499d0b).
    * - Case
      - Behaviour
    * - EN tied high, VIN ramped slowly
-     - READY rises once, at VIN 2.48 V, and the output regulates at 2.7 and
+     - READY rises once, at VIN 2.48 to 2.49 V, and the output regulates at 2.7 and
        3.6 V with the same code
    * - VIN first, VLOGIC later, EN high
-     - the logic starts from off; vin_ok rises 4.1 to 5.5 us after VLOGIC
+     - the logic starts from off; vin_ok rises 5.7 to 6.4 us after VLOGIC
        passes half its value, then the search runs
    * - VLOGIC absent
      - the up-shifters hold run low and the output stays below 0.5 mV
    * - REF late
      - vin_ok waits for REF, then the search runs and the output
-       regulates (1.197 to 1.206 V)
+       regulates (1.199 to 1.200 V)
    * - VIN dip with CLK stopped (brown-out)
      - READY falls and the pass gate is held off; the search repeats once
        VIN and CLK return, and the output regulates again
    * - EN low, then high again
      - the search repeats and the output regulates
    * - IBIAS lost while regulating
-     - vin_ok falls 0.8 to 1.8 us later, the output stays below 1.212 V and
+     - vin_ok falls 1.4 to 3.4 us later, the output stays below 1.212 V and
        READY stays low
 
 Power good
@@ -438,8 +432,8 @@ The figures below come from the block bench, which drives VOUT through
 1 kOhm with litos_bias for the bias (`signoff sim signoff/litos.toml pgood
 --corner tt,ss_cold,ff_hot --samples 10 -j 2`). Min and max are over the
 nominal device and 10 seeds at each corner, 33 devices in all, and Typ is
-the nominal device at tt. The bench holds no drawn cell, so these figures
-are the same with and without extraction. The thresholds are read on a
+the nominal device at tt, from run T (`.ci/run` on a clean clone of commit
+0f23c8e), whose litos_bias is extracted. The thresholds are read on a
 1 mV/us ramp, the falling one at PGOOD and the rising one at the comparator,
 since PGOOD itself waits for the rise delay. The delays run from the
 crossing of each threshold to PGOOD at half of VLOGIC.
@@ -457,16 +451,16 @@ crossing of each threshold to PGOOD at half of VLOGIC.
      - Unit
    * - Falling threshold
      - VOUT falling at 1 mV/us, in percent of 1.2 V
-     - 93.33
+     - 93.22
      - 93.60
-     - 93.95
+     - 93.76
      - 92 to 95
      - %
    * - Rising threshold
      - VOUT rising at 1 mV/us
-     - 95.56
+     - 95.43
      - 95.84
-     - 96.19
+     - 95.99
      -
      - %
    * - Hysteresis
@@ -485,20 +479,21 @@ crossing of each threshold to PGOOD at half of VLOGIC.
      - us
    * - Rise delay
      - VOUT from 1.0 to 1.2 V in 1 us
-     - 8.55
+     - 8.95
      - 10.26
-     - 11.47
+     - 11.31
      - 5 to 20
      - us
    * - Supply current
      - from VIN, VOUT and VLOGIC, VOUT at 1.2 V, PGOOD high
-     - 1.94
+     - 1.92
      - 2.21
-     - 2.41
+     - 2.32
      -
      - uA
 
-The falling threshold spreads by 0.20% rms over 30 seeds at tt (`signoff sim
+With the bias block from its netlist the falling threshold spread by 0.20%
+rms over 30 seeds at tt (`signoff sim
 signoff/litos.toml pgood --corner tt --samples 30 -j 2`), that is 1.3 mV rms
 at the compared node, string mismatch included, or 3.9 mV at three sigma. On
 a ramp ten times slower the nominal device at tt reads 93.71% and 95.74%
@@ -542,9 +537,10 @@ array with its drain on VOUT. Every pass finger and the sense finger has a
 116 Ohm rppd unit in its source, so the sense finger carries 1/55 of the
 pass current at any gate drive and any output voltage down to a short, and
 its source node (isense) drops 100 mV at about 47 mA of load. litos_ilimit
-compares isense with a trip node, about 1 uA from nbias through four
-25 kOhm rppd units, in a common-gate comparator (20/8 um PMOS, sinks of four
-in series of two 8/1 um NMOS, so they keep the bias diode's length). The
+compares isense with a trip node, about 4 uA from nbias through four
+25 kOhm rppd units (two in series of two in parallel), in a common-gate
+comparator (20/8 um PMOS, sinks of four in series of eight 8/1 um NMOS
+fingers, so they keep the bias diode's length). The
 limit is therefore a resistor ratio times the IBIAS mirror ratio, and does
 not follow the sheet resistance. Below the limit the comparator holds its
 output at isense and the pull-up on the pass gate (10/0.4 um with a 5 kOhm
@@ -559,7 +555,9 @@ own drive, sets it. The limit loop's margin is taken with the pin shorted
 through 0.1 Ohm, from two AC injections (the sense node, then the gate),
 whose transfers multiply to the loop gain.
 
-Figures are from run P (`.ci/run` on a clean clone of commit e499d0b, core extracted), over tt, ss_cold and ff_hot and, for the limit, 10 seeds at each corner. Typ is the nominal device at tt.
+Figures are from run T (`.ci/run` on a clean clone of commit 0f23c8e, six
+blocks extracted), over tt, ss_cold and ff_hot and, for the limit, 10 seeds
+at each corner. Typ is the nominal device at tt.
 
 .. list-table::
    :header-rows: 1
@@ -574,23 +572,23 @@ Figures are from run P (`.ci/run` on a clean clone of commit e499d0b, core extra
      - Unit
    * - Current limit
      - VOUT 2% low, 33 devices
-     - 42.7
-     - 48.0
-     - 53.4
+     - 42.0
+     - 47.0
+     - 50.0
      - 40 to 55
      - mA
    * - Pass gate at the limit
      - 33 devices
-     - 0.28
-     - 1.06
-     - 1.43
+     - 0.37
+     - 1.08
+     - 1.46
      - at least 0.2
      - V
    * - Limit loop phase margin
      - pin shorted through 0.1 Ohm
-     - 57.2
-     - 57.2
-     - 71.7
+     - 70.0
+     - 70.0
+     - 81.7
      - at least 45
      - deg
 
@@ -608,7 +606,7 @@ the trim code is kept, so the output recovers at the limit without a new
 search. PGOOD falls once VOUT passes its threshold and rises again after
 the recovery.
 
-From run P, at every corner.
+From run T, at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -623,16 +621,16 @@ From run P, at every corner.
      - Unit
    * - Supply current in a short
      - mean of the last 50 us, 1 mA load
-     - 45.8
-     - 48.3
-     - 50.2
+     - 45.0
+     - 47.5
+     - 48.9
      - at most 60
      - mA
    * - Peak supply current
      - from the short's onset
-     - 57.0
-     - 74.8
-     - 74.8
+     - 57.1
+     - 74.6
+     - 74.6
      - at most 100
      - mA
    * - Ripple in a short
@@ -644,9 +642,9 @@ From run P, at every corner.
      - %
    * - Recovery
      - release to VOUT within 1%
-     - 26.3
+     - 26.9
      - 27.7
-     - 32.6
+     - 32.8
      - at most 50
      - us
    * - PGOOD fall
@@ -679,7 +677,7 @@ pass the limit for a few microseconds while the limit loop settles. On the
 ramp itself, 20 mA of charging current and a 20 mA load stay under the
 limit, so the end of the ramp is the loop's and not the limit's.
 
-From run P, at every corner.
+From run T, at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -696,14 +694,14 @@ From run P, at every corner.
      - from enable, 1 and 20 mA in a resistor
      - 39.6
      - 44.3
-     - 49.2
+     - 47.2
      - at most 60
      - mA
    * - Peak supply current
      - 20 mA current sink
-     - 49.2
-     - 54.5
-     - 54.5
+     - 48.9
+     - 53.5
+     - 53.5
      - at most 60
      - mA
    * - Overshoot
@@ -737,12 +735,14 @@ Ground current
 --------------
 
 At tt and 1 mA, once calibration has ended and CLK has stopped, the
-regulator draws 133.3 uA beyond its load, against 150 uA. The error
-amplifier's tail is about three quarters of it. It runs at 96.8 uA rather
+regulator draws 139.3 uA beyond its load, against 150 uA. The error
+amplifier's tail is about two thirds of it. It runs at 96.8 uA rather
 than the 80 uA it is sized for, because the PMOS bias diode carries 6.1 uA
 from the 5 uA of IBIAS (see the design failures), and the second stage runs
 at 3.1 uA for the same reason. The current limiter and the power-good block
-add 4.2 uA together, against 10 uA.
+add 10.3 uA together, 0.3 uA over the 10 uA planned for them, since the
+limiter's comparator sinks were widened to four times their first current
+to narrow the limit's spread (see the design failures).
 
 Each line below is the current that its devices carry into ground, averaged
 over the window in which the startup bench reads its ground current (168 to
@@ -777,7 +777,7 @@ capacitor.
    * - litos_bias
      - VIN-ok detector, REF threshold divider on VLOGIC
      - ``xrt*``
-     - 1.69
+     - 1.68
    * - litos_bias
      - VIN-ok detector, comparators
      - ``xmla xmma xmlb xmmb``
@@ -825,11 +825,11 @@ capacitor.
    * - litos_ilimit
      - limit reference, trip string and sink
      - ``xnr*``
-     - 0.99
+     - 3.95
    * - litos_ilimit
      - limit comparator, sense-side sink
      - ``xns*``
-     - 1.03
+     - 4.12
    * - litos_ilimit
      - soft start, replica and injector
      - ``xmpre xnpre* xppre xmi* xmc``
@@ -857,7 +857,7 @@ capacitor.
    * - Block
      - Current (uA)
    * - litos_bias
-     - 18.17
+     - 18.16
    * - litos_erramp
      - 96.83
    * - litos_trimdac
@@ -869,7 +869,7 @@ capacitor.
    * - litos_divider
      - 10.00
    * - litos_ilimit
-     - 2.03
+     - 8.07
    * - litos_pgood
      - 2.21
    * - litos_core
@@ -879,15 +879,15 @@ capacitor.
    * - bench
      - 0.00
    * - Sum of the lines
-     - 133.29
+     - 139.33
    * - Startup bench, iq_ua
-     - 133.29
+     - 139.34
    * - Difference
      - +0.00
 
-The tables are from `make budget` on commit e499d0b, with every block from
-its netlist. Run P's startup bench, with the drawn core extracted, gives the
-same 133.3 uA.
+The tables are from `make budget` on commit 0f23c8e, with every block from
+its netlist. Run T's startup bench, with six blocks extracted, gives the
+same 139.3 uA.
 
 The branches below could shrink; the costs are hand estimates, not simulated. A cascode on the PMOS bias diode's NMOS, or a drain
 voltage matched to the IBIAS diode's, would bring it to the 80 uA it is
@@ -897,14 +897,15 @@ step. A tail of 40 uA would save another 40 uA, but the first-stage pole
 would fall to about half and the margin at 20 mA with it. The divider's
 10 uA could fall to 2.5 uA with 120 kOhm units, at four times the area for
 the same matching and a lower pole at fb. The VIN-ok detector (about 8 uA)
-and the new blocks (4.2 uA) are small against these.
+and the protection blocks (10.3 uA) are small against these.
 
 Curves
 ------
 
 `make plots` runs the loop, supply-rejection, start-up, load-step,
 current-limit and short benches at tt and writes the curves below and those
-of the protection section, here on the design of commit e499d0b. The code found against input offset
+of the protection section, here on the design of commit 0f23c8e, with six
+blocks extracted. The code found against input offset
 comes from the behavioural model (records from the model, above).
 
 .. figure:: plots/loop.png
@@ -964,7 +965,7 @@ the same run.
      - 48.5, 48.5
 
 These are from the model bench on commit 00a4b10, before the source
-resistors and the protection blocks; run P gives 0.99, 1.64 and 0.57 degrees
+resistors and the protection blocks; run T gives 0.99, 1.63 and 0.57 degrees
 of difference at tt, ss_cold and ff_hot. The limit on the difference is
 5 degrees.
 

@@ -309,10 +309,10 @@ Findings on the drawn amplifier and the protection plan
 
 A review of the landed regulator with its drawn core found R30 to R35, and a
 reading of the protection plan against the as-built netlists found R36 to
-R40 (hand estimates, nothing simulated). Run P is `.ci/run` on a clean clone
-of commit e499d0b (every block from its netlist except the extracted
-litos_erramp, litos_trimdac and litos_upshift); figures name it or another
-command.
+R40 (hand estimates, nothing simulated). Run T is `.ci/run` on a clean clone
+of commit 0f23c8e (litos_erramp, litos_trimdac, litos_upshift,
+litos_downshift, litos_divider and litos_bias extracted, the other blocks
+from their netlists); figures name it or another command.
 
 .. list-table::
    :header-rows: 1
@@ -332,7 +332,7 @@ command.
        pass gate
      - short bench, rows short_current (at most 60 mA), short_peak (at most
        100 mA), short_ringing, short_recovery, short_ready_held and
-       short_code_kept at every corner: 45.8 to 50.2 mA mean, 57.0 to 74.8 mA peak, no ripple, back within 1% 26.3 to 32.6 us after the release, READY held and the code kept (run P); planted
+       short_code_kept at every corner: 45.0 to 48.9 mA mean, 57.1 to 74.6 mA peak, no ripple, back within 1% 26.9 to 32.8 us after the release, READY held and the code kept (run T); planted
        tests/faults/sense_width.patch fails short_current
    * - R31
      - start-up drew 54 to 106 mA and overshot by 19 to 26 mV
@@ -342,7 +342,7 @@ command.
        the ramp's start draws
      - rows startup_inrush, startup_overshoot, startup_inrush_sink,
        startup_overshoot_sink and startup_time_sink at every corner:
-       peak 39.6 to 49.2 mA and overshoot at most 8.4 mV in a resistor, 49.2 to 54.5 mA and at most 1.7 mV into a 20 mA current sink, enable to 1% in 78.2 to 81.3 us (run P)
+       peak 39.6 to 47.2 mA and overshoot at most 8.4 mV in a resistor, 48.9 to 53.5 mA and at most 1.7 mV into a 20 mA current sink, enable to 1% in 78.2 to 81.3 us (run T)
    * - R32
      - 46.5 degrees of phase margin at ff_hot, 1 mA, 10 mOhm, with the Rz-Cc
        zero near the light-load crossover
@@ -351,26 +351,31 @@ command.
        33 kHz; the source resistors of the pass fingers take a few percent
        off the pass device's gm
      - row phase_margin_aim (at least 50 degrees over the grid at every
-       corner): 55.5 to 82.3 degrees, least at ff_hot, 1 mA, 10 mOhm (run P)
+       corner): 55.5 to 82.3 degrees, least at ff_hot, 1 mA, 10 mOhm (run T)
    * - R33
      - the pole of Rz with the gate capacitance had only a hand estimate
      - medium
      - the loop bench takes the gate's admittance with the loop open and
        finds where it turns 45 degrees capacitive
-     - row rz_pole_ratio (at least 2): 7.57 to 72.2 times the crossover (run P)
+     - row rz_pole_ratio (at least 2): 7.52 to 71.8 times the crossover (run T)
    * - R34
      - ground current near its limit with no budget
      - medium
      - `make budget` tabulates the current of every device into ground from
        the startup bench's own transient window, by block and branch
-     - datasheet, section Ground current: 133.3 uA at tt and 1 mA, the lines within 0.01 uA of the bench's figure (`make budget` on commit e499d0b)
+     - datasheet, section Ground current: 139.3 uA at tt and 1 mA, the lines within 0.01 uA of the bench's figure (`make budget` on commit 0f23c8e)
    * - R35
      - every regulator row is met on the schematic, the amplifier core aside
      - information
-     - the divider, the bias block and the down-shifter each have a
-       configuration with their locked row, pending until drawn
+     - the divider, the bias block and the down-shifter are drawn by the
+       layout script with their matching, and each has a configuration with
+       its locked row on its extraction; the pass device and the protection
+       blocks are still simulated from their netlists
      - signoff/litos_divider.toml, litos_bias.toml and litos_downshift.toml
-       in run P: SIGNOFF OPEN with only their not-drawn rows pending
+       in run T: SIGNOFF PASS each (DRC, LVS, extraction, row regulates,
+       and the divider's ratio error -0.11 to 0.13% over 10 seeds);
+       tests/faults/divider_dummy.patch fails LVS of litos_divider and
+       tests/faults/divider_unit.patch the ratio row
    * - R36
      - a sense drain held at a mirror's input voltage reads about 10% low
        in a short
@@ -379,9 +384,9 @@ command.
        unit, the same unit that sits in the source of every pass finger, so
        it sees the pass finger's drain, gate and source voltages at every
        output voltage
-     - limit bench: the limit at the 2% point, 42.7 to 53.4 mA over 33 devices
+     - limit bench: the limit at the 2% point, 42.0 to 50.0 mA over 33 devices
        (row current_limit), and the mean current in the short
-       45.8 to 50.2 mA (run P)
+       45.0 to 48.9 mA (run T)
    * - R37
      - a limiter idling at microamps answers too late for the gate's fall at
        enable and at a short's onset
@@ -390,8 +395,8 @@ command.
        enable; the comparator's node swings only 0.8 V to turn the pull-up
        on, and its capacitor (0.6 pF) and the pull-up's 5 kOhm source
        resistor set the limit loop's margin
-     - short_peak 57.0 to 74.8 mA; row limit_loop_margin (at least 45 degrees with
-       the pin shorted, two-injection loop gain): 57.2 to 71.7 degrees (run P)
+     - short_peak 57.1 to 74.6 mA; row limit_loop_margin (at least 45 degrees with
+       the pin shorted, two-injection loop gain): 70.0 to 81.7 degrees (run T)
    * - R38
      - a limit under 40 mA cannot start 1 uF into a 20 mA current sink in
        time, and one above the pass device's own current never acts at
@@ -400,15 +405,16 @@ command.
      - limit window 40 to 55 mA; the soft start, not the limit, sets the end
        of the ramp
      - rows current_limit and current_limit_by_limiter (pass gate at least
-       0.2 V at the limit, 0.28 V at least), startup_time_sink and
-       startup_overshoot_sink (run P)
+       0.2 V at the limit, 0.37 V at least), startup_time_sink and
+       startup_overshoot_sink (run T)
    * - R39
      - a sense branch returned to ground costs 9 to 18 uA
      - medium
      - the sense current returns into vout; the limiter's standing branches
-       are its 1 uA reference and 1 uA comparator sinks
-     - datasheet, section Ground current: litos_ilimit 2.03 uA,
-       litos_pgood 2.21 uA at tt and 1 mA (`make budget`)
+       are its reference and comparator sinks, 4 uA each since they were
+       widened for the limit's spread
+     - datasheet, section Ground current: litos_ilimit 8.07 uA,
+       litos_pgood 2.21 uA at tt and 1 mA (`make budget` on commit 0f23c8e)
    * - R40
      - a power-good threshold from a comparator offset drifts out of its
        window with temperature, and fb must carry no DC load
@@ -416,8 +422,8 @@ command.
      - litos_pgood compares a tap of its own VOUT string with REF through a
        13 kOhm filter (gates only), with switched taps for the hysteresis
      - pgood bench over 33 devices: rows pgood_fall_threshold
-       (93.33 to 93.95% of 1.2 V), pgood_hysteresis (2.21 to 2.26%), pgood_fall_delay (0.32 to 0.36 us);
-       short bench: pgood_short_response 0.16 to 0.17 us after VOUT passes 93.6% (run P)
+       (93.22 to 93.76% of 1.2 V), pgood_hysteresis (2.21 to 2.26%), pgood_fall_delay (0.32 to 0.36 us);
+       short bench: pgood_short_response 0.16 to 0.17 us after VOUT passes 93.6% (run T)
 
 Changes to the plan
 -------------------

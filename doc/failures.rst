@@ -748,7 +748,9 @@ vlogic_late, 0.92 to 1.17 V) and the drift rows (1.28% at ss_cold, 2.04% on
 a seed). The sequence benches read the output a fixed time after each
 event, set for the old start-up of about 40 us, and the soft start's ramp
 now takes about 60 us more. Their events and windows were moved later, and
-every sequence row is met at every corner (run S in the README). The drift
+every sequence row is met at every corner (`signoff sim signoff/litos.toml
+sequences_dip sequences_order --corner tt,ss_cold,ff_hot -j 5` on the design
+of commit e499d0b). The drift
 bench read the 20 mA output 25 us after the load step. At ss, 125 C and
 2.7 V the gate falls slowly after the step (next note), and the output was
 still 15 mV low there. The bench now reads it 55 us after the step.
@@ -784,3 +786,32 @@ NMOS and PMOS halves now sit at the spine end of two neighbouring rows, and
 its spines come last with free slots between them. da carries 18.5 fF and
 loada 20.5 fF, and the same command gives 185.8 to 195.6 mV over the ten
 seeds and the nominal device.
+
+Current limit spread on new mismatch draws
+------------------------------------------
+
+Run R (`.ci/run` on a clean clone of commit e7e1a21, the first whole run
+with six blocks extracted) failed current_limit: 55.1 mA at tt and 56.7 mA
+at ff_hot on seed 10, against at most 55 mA. The nominal devices gave the
+same limits as before (48.12 and 50.00 mA), but the extracted blocks carry
+other device instances, so every seed drew new mismatch, and over the 33
+devices the limit had a sigma of 2.8 mA, so the window of 40 to 55 mA held
+only about 2.5 sigma. The comparator's input-referred error at the limit
+had a sigma of 2.0 mV, and 1 mV moves the limit by about 1.2 mA. Its sinks,
+64 um2 a side at 1 uA in weak inversion, were the largest part of it. They
+are now four in series of eight 8/1 um fingers at about 4 uA, the trip
+string is two in series of two 24 kOhm units for the same drop, and the
+comparator's capacitor is four times larger so the limit loop keeps its
+crossover. `signoff sim signoff/litos.toml limit --corner tt,ss_cold,ff_hot`
+then gave 42.0 to 50.0 mA with a sigma of 1.1 mA, the comparator's error a
+sigma of 0.9 mV, and a limit loop margin of 70.0 to 81.7 degrees. The
+ground current rises by about 6 uA.
+
+Drift bench stopped on one seed
+-------------------------------
+
+In run R the drift bench at ss_cold, seed 3, stopped with a too-small time
+step at 56 us, 5 us after the 20 mA step at 125 C, so
+accuracy_drift_mismatch had no value there. With the shunt of the loop
+benches (10 GOhm and 1 fF on every node) the same deck ran through and gave
+0.145%. The drift bench now uses it.

@@ -43,54 +43,67 @@ which injects its test signal there.
 
 ## Results
 
-Run P is `.ci/run` on a clean clone of commit e499d0b (39 min 46 s on
-8 cores). Its `signoff run signoff/litos.toml` took litos_erramp,
-litos_trimdac and litos_upshift from their extraction (Magic, capacitance
-only) and every other block from its netlist; the mismatch figures are over
-the nominal device and 10 fixed seeds at each corner. Run P failed two
-groups of rows for a reason in the benches, not the design: the drift bench
-read the output 25 us after its 20 mA step, before it had settled at ss and
-125 C, and four power-sequence rows read the output before the soft start's
-ramp had ended. Those benches now wait longer, and their figures come from
-runs D and S, named under the table, on the same design. The schematic
-column repeats the first figures with the whole regulator from netlists.
+Run T is `.ci/run` on a clean clone of commit 0f23c8e. Its `signoff run
+signoff/litos.toml` took litos_erramp, litos_trimdac, litos_upshift,
+litos_downshift, litos_divider and litos_bias from their extraction (Magic,
+capacitance only) and the pass device, litos_ilimit and litos_pgood from
+their netlists. The mismatch figures are over the nominal device and 10
+fixed seeds at each corner. Every configuration ended as it must: litos
+SIGNOFF OPEN with only first_stage_pole_ratio open, and litos_amp,
+litos_downshift, litos_divider and litos_bias SIGNOFF PASS, with the 7
+planted faults caught. The make plots and make budget runs shared its cores,
+so its 50 min 37 s is no measure of the CI's time (run U below). The
+schematic column repeats the first figures with the whole regulator from
+netlists.
 
 | Figure | Limit | Schematic | Extracted, tt | Extracted, ss_cold | Extracted, ff_hot | Model, tt / ss_cold / ff_hot |
 | --- | --- | --- | --- | --- | --- | --- |
-| Output error over line and load, 11 devices (%) | at most 1 | at most 0.19 (reg A) | 0.02 to 0.23 | 0.02 to 0.23 | 0.16 to 0.35 | |
-| Output error at -40 and 125 C with the code found at 27 C, 11 devices (%) | at most 1 | | 0.19 to 0.44 (run D) | 0.06 to 0.29 (run D) | 0.16 to 0.38 (run D) | |
-| Input offset before trim, 11 devices (mV) | stretch, none | -2.95 to 1.96 (reg A) | -3.26 to 0.76 | -3.07 to 0.73 | -3.26 to 0.87 | |
-| Residual offset after trim, 11 devices (mV) | stretch, at most 1 | at most 0.74 (reg A) | at most 0.27 | at most 0.41 | at most 0.66 | |
-| Step at the MSB, 11 devices (mV) | at least 0 | 0.34 to 0.76 (reg A) | 0.34 to 0.65 | 0.27 to 0.57 | 0.45 to 0.76 | |
+| Output error over line and load, 11 devices (%) | at most 1 | at most 0.19 (reg A) | 0.02 to 0.17 | 0.02 to 0.20 | 0.19 to 0.37 | |
+| Output error at -40 and 125 C with the code found at 27 C, 11 devices (%) | at most 1 | | 0.17 to 0.44 | 0.07 to 0.26 | 0.13 to 0.36 | |
+| Input offset before trim, 11 devices (mV) | stretch, none | -2.95 to 1.96 (reg A) | -3.32 to 1.66 | -3.32 to 1.62 | -3.23 to 1.76 | |
+| Residual offset after trim, 11 devices (mV) | stretch, at most 1 | at most 0.74 (reg A) | at most 0.42 | at most 0.36 | at most 0.55 | |
+| Step at the MSB, 11 devices (mV) | at least 0 | 0.34 to 0.76 (reg A) | 0.34 to 0.67 | 0.27 to 0.59 | 0.45 to 0.79 | |
 | Codes between the one found and the best, 11 devices | at most 1 | at most 1 (reg A) | 0 to 1 | 0 to 1 | 0 to 1 | |
-| Phase margin, 1 to 20 mA, 10 and 100 mOhm (deg) | at least 45, and 50 (own row) | | 67.4 to 82.3 | 68.3 to 80.8 | 55.5 to 80.5 | 1.0 / 1.6 / 0.6 degrees from the transistors at 1 mA, 10 mOhm (row model_pm) |
-| Pole of Rz with the gate capacitance over crossover, 1 to 20 mA | at least 2 (own row) | | 10.5 to 44.8 | 7.57 to 30.0 | 17.4 to 72.2 | |
-| First-stage pole over crossover, 20 mA | at least 8 (own row) | | 10.8 to 11.0 | 7.36 and 7.54, open | 17.3 to 17.4 | |
-| Supply rejection at 1 kHz, 100 kHz (dB) | at least 50, 25 | | 62.8, 34.2 | 63.8, 36.8 | 60.9, 30.9 | |
-| Undershoot, 1 to 20 mA step (mV) | at most 50 | | 14.5 | 11.5 | 34.3 | |
+| Divider ratio error, 10 seeds, litos_divider.toml (%) | -0.25 to 0.25 (own row) | | -0.11 to 0.13 | -0.11 to 0.13 | -0.11 to 0.13 | |
+| Phase margin, 1 to 20 mA, 10 and 100 mOhm (deg) | at least 45, and 50 (own row) | | 67.4 to 82.3 | 68.3 to 80.8 | 55.5 to 80.6 | 1.0 / 1.6 / 0.6 degrees from the transistors at 1 mA, 10 mOhm (row model_pm) |
+| Pole of Rz with the gate capacitance over crossover, 1 to 20 mA | at least 2 (own row) | | 10.4 to 44.5 | 7.52 to 29.8 | 17.3 to 71.8 | |
+| First-stage pole over crossover, 20 mA | at least 8 (own row) | | 10.8 to 10.9 | 7.34 and 7.52, open | 17.2 | |
+| Supply rejection at 1 kHz, 100 kHz (dB) | at least 50, 25 | | 62.8, 34.2 | 63.8, 36.8 | 61.0, 30.9 | |
+| Undershoot, 1 to 20 mA step (mV) | at most 50 | | 14.5 | 11.5 | 34.5 | |
 | Output noise at 1 and 20 mA (uVrms) | stretch, at most 60 | | 29.9 to 30.0 | 26.5 to 26.8 | 33.7 to 34.3 | |
-| Enable to within 1%, 1 and 20 mA, resistor or sink, with and without 3 Ohm of supply (us) | at most 100 | | 78.5 to 79.4 | 80.3 to 81.3 | 78.2 to 79.2 | |
-| Ground current at 1 mA (uA) | at most 150 at tt | | 133.3 | 122.8 | 137.5 | |
-| Peak supply current at start-up, resistor / 20 mA sink (mA) | at most 60 (own row) | | 41.3 to 44.3 / 54.5 | 39.5 to 42.1 / 49.2 | 45.0 to 49.2 / 52.6 | |
+| Enable to within 1%, 1 and 20 mA, resistor or sink, with and without 3 Ohm of supply (us) | at most 100 | | 78.5 to 79.4 | 80.3 to 81.3 | 78.2 to 79.3 | |
+| Ground current at 1 mA (uA) | at most 150 at tt | | 139.3 | 128.5 | 143.8 | |
+| Peak supply current at start-up, resistor / 20 mA sink (mA) | at most 60 (own row) | | 41.3 to 44.3 / 53.5 | 39.6 to 42.2 / 48.9 | 44.0 to 47.2 / 49.8 | |
 | Overshoot at start-up, resistor / 20 mA sink (mV) | at most 12 (own row) | | 4.9 / 1.7 | 3.5 / 1.6 | 8.4 / 1.3 | |
-| Current limit, 2% drop, 11 devices (mA) | 40 to 55 (own row) | | 45.4 to 52.0 | 42.7 to 49.6 | 47.4 to 53.4 | |
-| Pass gate at the limit, 11 devices (V) | at least 0.2 (own row) | | 0.97 to 1.12 | 0.28 to 0.45 | 1.31 to 1.43 | |
-| Limit loop phase margin, pin shorted (deg) | at least 45 (own row) | | 57.2 | 71.7 | 61.6 | |
-| Short at the pin through 0.1 Ohm: mean, peak (mA) | at most 60, 100 (own rows) | | 48.3, 74.8 | 45.8, 57.0 | 50.2, 59.5 | |
-| Recovery after the short to within 1% (us) | at most 50 (own row) | | 27.7 | 26.3 | 32.6 | |
-| PGOOD falling threshold, 11 devices (% of 1.2 V) | 92 to 95 (own row) | | 93.35 to 93.95 | 93.36 to 93.94 | 93.33 to 93.94 | |
-| PGOOD hysteresis, 11 devices (%) | 1 to 3 (own row) | | 2.21 to 2.25 | 2.22 to 2.26 | 2.21 to 2.24 | |
+| Current limit, 2% drop, 11 devices (mA) | 40 to 55 (own row) | | 44.8 to 48.8 | 42.0 to 46.3 | 46.7 to 50.0 | |
+| Pass gate at the limit, 11 devices (V) | at least 0.2 (own row) | | 1.05 to 1.13 | 0.37 to 0.47 | 1.39 to 1.46 | |
+| Limit loop phase margin, pin shorted (deg) | at least 45 (own row) | | 70.0 | 81.7 | 73.3 | |
+| Short at the pin through 0.1 Ohm: mean, peak (mA) | at most 60, 100 (own rows) | | 47.5, 74.6 | 45.0, 57.1 | 48.9, 57.2 | |
+| Recovery after the short to within 1% (us) | at most 50 (own row) | | 27.7 | 26.9 | 32.8 | |
+| PGOOD falling threshold, 11 devices (% of 1.2 V) | 92 to 95 (own row) | | 93.24 to 93.76 | 93.26 to 93.75 | 93.22 to 93.76 | |
+| PGOOD hysteresis, 11 devices (%) | 1 to 3 (own row) | | 2.22 to 2.25 | 2.23 to 2.26 | 2.21 to 2.24 | |
 | PGOOD fall after VOUT drops, block bench / in the short (us) | at most 5 (own rows) | | 0.33 to 0.34 / 0.16 | 0.35 to 0.36 / 0.17 | 0.32 to 0.33 / 0.16 | |
-| VIN-ok hysteresis, 10 seeds (mV) | 150 to 200 | 179 to 182 (bias deck) | 175 to 179 | 178 to 183 | 175 to 178 | |
-| vin_ok low after IBIAS is lost (us) | at most 5 | | 1.03 | 1.81 | 0.85 | |
-| VIN at which ready first rises on a slow ramp (V) | 2.3 to 2.7 | | 2.478 | 2.478 | 2.478 | |
+| VIN-ok hysteresis, 10 seeds (mV) | 150 to 200 | 179 to 182 (bias deck) | 186 to 191 | 189 to 196 | 187 to 191 | |
+| vin_ok low after IBIAS is lost (us) | at most 5 | | 1.81 | 3.39 | 1.42 | |
+| VIN at which ready first rises on a slow ramp (V) | 2.3 to 2.7 | | 2.483 | 2.488 | 2.488 | |
 
-- Run P: named above; each figure is the range of the values that its runs printed (build/signoff/litos/spec/values.csv).
-- Run Q: `.ci/run` with an empty HOME on a clean clone of commit 168dbe9, whose design is run P's (40 min 19 s; litos SIGNOFF OPEN with only first_stage_pole_ratio open, litos_amp SIGNOFF PASS, the three undrawn blocks OPEN on their pending rows, faults 6 of 6 caught). It printed every figure of the table again, the drift and power-sequence rows equal to runs D and S.
-- Run D: `signoff sim signoff/litos.toml drift --corner ss_cold,tt,ff_hot -j 3` with the lengthened drift bench on the design of commit e499d0b.
-- Run S: `signoff sim signoff/litos.toml sequences_dip sequences_order --corner tt,ss_cold,ff_hot -j 5` with the lengthened benches on the same design: every power-sequence row met at every corner (outputs 1.1987 to 1.2057 V).
+- Run T: named above; each figure is the range of the values that its runs printed (build/signoff/litos/spec/values.csv, and build/signoff/litos_divider/spec/values.csv for the divider).
+- Run R: `.ci/run` on a clean clone of commit e7e1a21, the first whole run with the six blocks extracted (45 min 7 s). It missed current_limit on one seed (55.1 mA at tt, 56.7 mA at ff_hot) and lost a drift seed to a too-small time step. The limiter's sinks and the drift bench's shunt were changed for them (design failures), and the limit sweep and the limit loop's AC runs were made coarser for time.
 - reg A: `signoff sim signoff/litos.toml reg --corner ss_cold,ff_hot --samples 10 --schematic` on commit 6696c88, before the detector took its REF threshold from VLOGIC.
 - bias deck: `python3 tests/blockrun.py tests/cases/bias_tb.sp CORNER` on commit e30ed25.
+
+Against run Q (commit 168dbe9, only the amplifier core extracted), these
+rows moved by more than the few hundredths that separate two runs of one
+tree. The mismatch rows (output error with seeds, offsets, MSB step) moved
+because the extracted blocks bring other device instances, so every seed
+draws anew. The current-limit rows, the ground current (133.3 to 139.3 uA at
+tt) and the start-up and short currents moved with the limiter's wider
+sinks. The VIN-ok hysteresis (175 to 183 mV before) and its headroom, the
+time vin_ok stays low after VLOGIC returns late (4.1 to 5.5 us before, 5.7 to
+6.4 us now) and the time vin_ok takes to fall when IBIAS is lost (0.85 to
+1.81 us before) moved with the wiring of the drawn bias block, whose slow
+nodes carry microamps or less. The first-stage pole ratio at ss_cold fell
+from 7.36 to 7.34.
 
 The calibration logic has its own rows, with no process corner:
 
@@ -107,22 +120,33 @@ on the tree of commit 1fc81da.
 The first-stage pole ratio at ss_cold is the one row that the drawn core
 misses: three attempts are recorded in doc/attempts/ and in the design
 failures, and the row stays open in signoff/pending with its best figure,
-7.36 (run P). The phase margin at the same points is 68.3 and 80.5 degrees.
+7.36 (run P), now 7.34 (run T). The phase margin at the same points is 68.3
+and 80.5 degrees.
 The 1 to 20 mA step at ss, 125 C and 2.7 V, a crossing of the ranges that
 no locked corner covers, undershoots by 95 mV, and stands open in
 signoff/pending.
 
-The drawn core passes the kit's DRC with no error, matches in LVS and meets
-the project's own latch-up reach and wide-line spacing check
-(`make layout` on a clean clone of commit 18d46f1). Its cells measure:
+Six cells are drawn by layout/litos_amp.py. Each passes the kit's DRC with
+no error, matches in LVS and meets the project's own latch-up reach and
+wide-line spacing check (`make layout`, and every configuration of run T).
+The pass device, litos_ilimit and litos_pgood are still simulated from their
+netlists.
 
-| Cell | Area (um2) | Wiring (fF) |
-| --- | --- | --- |
-| litos_erramp | 5614.4 | 319.1 |
-| litos_trimdac | 6718.3 | 197.2 |
-| litos_upshift | 1963.2 | 80.7 |
+| Cell | Size (um) | Area (um2) | Wiring (fF) | Matching |
+| --- | --- | --- | --- | --- |
+| litos_erramp | 73.67 x 76.21 | 5614.4 | 319.1 | pair a common-centroid quad with dummies, mirror interdigitated |
+| litos_trimdac | 73.84 x 90.98 | 6718.3 | 197.2 | one array, each binary group about the centre, dummy ring |
+| litos_upshift | 69.26 x 28.34 | 1963.2 | 80.7 | |
+| litos_downshift | 37.37 x 86.36 | 3227.3 | 264.1 | long stacks as upright 10 um segments |
+| litos_divider | 17.78 x 125.92 | 2238.9 | 124.5 | a b b a between dummies, one size, upright, in a substrate-tie ring |
+| litos_bias | 137.96 x 256.06 | 35326.7 | 1893 | IBIAS diode, pbias branch and nobias sink interleaved between dummies; pairs and loads between dummies; both dividers one array of equal units in a substrate-tie ring |
 
-![drawn core](doc/plots/litos_amp_layout.png)
+The wiring column is the sum of each cell's extracted capacitors, those of
+the rppd bodies to the substrate included. litos_bias is mostly its two
+dividers (70 units of 0.5/100 um) and its four capacitors. Power good has its
+own string in litos_pgood, so the divider carries no tap.
+
+![drawn cells](doc/plots/litos_layout.png)
 
 The first regulator's whole run (commit 90c1e1d) met every row then locked
 at tt, ss_cold and ff_hot; its table is kept in the history of this file.
@@ -138,11 +162,11 @@ each must turn a passing item into a failing one.
 | --- | --- | --- |
 | tests/faults/rz_width.patch | Rz drawn 4 um wide instead of 2 um, half its value | row phase_margin_light (31.8 to 52.9 degrees at 1 mA on a copy of commit fee681e, `signoff sim signoff/litos.toml loop --corner tt,ss_cold,ff_hot --at iload=1e-3 --at esr=0.01`) |
 | tests/faults/comparator_node.patch | the comparator's down-shifter reads load_a instead of out2 | row search_code_miss_nominal |
-| tests/faults/divider_unit.patch | the divider unit next to ground drawn 105 um long instead of 116.5 um | row regulates, rebuilt with `make gds` (the output never settles within its band on the copy: `signoff run signoff/litos.toml --only faults` on commit d3bc8a6) |
+| tests/faults/divider_unit.patch | the divider unit next to ground drawn 105 um long instead of 116.5 um | row divider_ratio_error of litos_divider.toml, rebuilt with `make gds` (-2.64 to -2.39% on the copy, run T) |
 | tests/faults/divider_dummy.patch | a dummy drawn where the divider's first lower unit belongs | LVS of litos_divider (signoff/litos_divider.toml) |
 | tests/faults/cal_sense.patch | litos_cal reads the comparator with the wrong sense | row logic_bench (902 failures on a copy, `python3 -m litos.logicbench`) |
 | tests/faults/dac_lsb_dummy.patch | the DAC map puts a dummy where the bit-0 unit belongs | LVS of litos_trimdac (signoff/litos_amp.toml) |
-| tests/faults/sense_width.patch | the sense finger drawn 7 um wide instead of 10 um | row short_current (64.8, 61.1 and 67.6 mA at tt, ss_cold and ff_hot on a copy of commit 83a393a, `signoff sim signoff/litos.toml short --corner tt,ss_cold,ff_hot --schematic`) |
+| tests/faults/sense_width.patch | the sense finger drawn 7 um wide instead of 10 um | row short_current (59.9 to 65.9 mA over the corners on the copy, run T) |
 
 ## Use
 
@@ -225,7 +249,7 @@ vin_ok is the logic's reset as well as its supply flag. It rises about 4 us
 after all of these hold: VIN above 2.41 V (a quarter of VIN against REF, so
 the trip follows REF and not the process), REF above 3/7 of VLOGIC (0.46 to
 0.57 V over the VLOGIC range), VLOGIC above about 0.9 V and IBIAS present. It
-falls once VIN drops under 2.23 V, which leaves about 180 mV of hysteresis
+falls once VIN drops under 2.23 V, which leaves about 190 mV of hysteresis
 against the regulator's own inrush through the supply's resistance. A VLOGIC
 dropout empties the filter, so vin_ok stays low for at least 3 us after
 VLOGIC returns and litos_cal starts again from off. With VLOGIC at 0 V the
