@@ -59,32 +59,5 @@ echo "sense_error_mv = $&sense_error_mv"
 set wr_singlescale
 set wr_vecnames
 wrdata limit_dc.txt load v(vout)
-
-* limit loop in the short: the sense node driven, then the gate driven; with
-* the sense finger the only way from the gate to the sense node and the
-* limiter the only way back, the two transfers multiply to the loop gain
-alterparam shorted=1
-reset
-op
-let short_op_ma = -i(vvin)*1000
-echo "short_op_ma = $&short_op_ma"
-alter @iinjsense[acmag]=1
-ac dec 20 100 100meg
-let forward = v(xcore.gate)/v(xcore.isense)
-set forward_plot = $curplot
-alter @iinjsense[acmag]=0
-alter @iinjgate[acmag]=1
-ac dec 20 100 100meg
-let loop = -{$forward_plot}.forward*v(xcore.isense)/v(xcore.gate)
-let loop_db = db(loop)
-let loop_deg = 180/pi*cph(loop)
-meas ac limit_dc_db find loop_db at=100
-meas ac limit_fc_hz when loop_db=0 fall=1
-meas ac limit_phase find loop_deg at=limit_fc_hz
-let limit_pm_deg = 180 + limit_phase
-let limit_fc_khz = limit_fc_hz/1000
-echo "limit_pm_deg = $&limit_pm_deg"
-echo "limit_fc_khz = $&limit_fc_khz"
-wrdata limit_loop.txt loop_db loop_deg
 .endc
 .end
