@@ -374,7 +374,7 @@ Power sequencing
 ----------------
 
 VIN, VLOGIC, EN and REF may come up in any order. vin_ok, the logic's reset
-and the regulator's supply flag, rises about 4 us after all of these hold:
+and the regulator's supply flag, rises about 4 to 6 us after all of these hold:
 VIN above 2.41 V, REF above 3/7 of VLOGIC, VLOGIC above about 0.9 V and
 IBIAS present. It falls once VIN drops below 2.23 V, so about 190 mV of
 hysteresis rides out the regulator's own inrush through a few ohms of
@@ -553,7 +553,8 @@ its value at 19 mA, from a DC sweep of a current-sink load (limit bench).
 The pass gate at that point shows that the limiter, not the pass device's
 own drive, sets it. The limit loop's margin is taken with the pin shorted
 through 0.1 Ohm, from two AC injections (the sense node, then the gate),
-whose transfers multiply to the loop gain.
+whose transfers multiply to the loop gain (limit_loop bench, nominal
+device at each corner).
 
 Figures are from run T (`.ci/run` on a clean clone of commit 0f23c8e, six
 blocks extracted), over tt, ss_cold and ff_hot and, for the limit, 10 seeds

@@ -52,7 +52,7 @@ fixed seeds at each corner. Every configuration ended as it must: litos
 SIGNOFF OPEN with only first_stage_pole_ratio open, and litos_amp,
 litos_downshift, litos_divider and litos_bias SIGNOFF PASS, with the 7
 planted faults caught. The make plots and make budget runs shared its cores,
-so its 50 min 37 s is no measure of the CI's time (run U below). The
+so its 50 min 37 s is no measure of the CI's time (run V below). The
 schematic column repeats the first figures with the whole regulator from
 netlists.
 
@@ -89,6 +89,8 @@ netlists.
 
 - Run T: named above; each figure is the range of the values that its runs printed (build/signoff/litos/spec/values.csv, and build/signoff/litos_divider/spec/values.csv for the divider).
 - Run R: `.ci/run` on a clean clone of commit e7e1a21, the first whole run with the six blocks extracted (45 min 7 s). It missed current_limit on one seed (55.1 mA at tt, 56.7 mA at ff_hot) and lost a drift seed to a too-small time step. The limiter's sinks and the drift bench's shunt were changed for them (design failures), and the limit sweep and the limit loop's AC runs were made coarser for time.
+- Run U: `.ci/run` on a clean clone of commit de38433, 48 min 15 s. It ran the four drawn-block configurations side by side, two of them built IHP's PCells at once, and the divider fault's `make gds` failed on a missing PCell source, so litos_divider ended SIGNOFF FAIL. Every row held as in run T.
+- Run V: `HOME= bash .ci/run` on a clean clone of commit a257d10, 40 min 21 s on 8 cores, exit 0. The unit tests (262 passed) and then the drawn blocks' configurations, one at a time, run beside the regulator's, and the limit loop has a bench of its own that runs on the nominal devices only. litos: 235 bench runs, SIGNOFF OPEN with only first_stage_pole_ratio open; litos_amp, litos_bias, litos_divider and litos_downshift: SIGNOFF PASS; faults 7 of 7 caught. Every figure of the table is the same as in run T.
 - reg A: `signoff sim signoff/litos.toml reg --corner ss_cold,ff_hot --samples 10 --schematic` on commit 6696c88, before the detector took its REF threshold from VLOGIC.
 - bias deck: `python3 tests/blockrun.py tests/cases/bias_tb.sp CORNER` on commit e30ed25.
 
@@ -245,7 +247,7 @@ once ready is high. A brown-out that takes vin_ok low therefore drops ready,
 and the search runs again as soon as the clock does. The benches gate the
 clock with ready in this way.
 
-vin_ok is the logic's reset as well as its supply flag. It rises about 4 us
+vin_ok is the logic's reset as well as its supply flag. It rises about 4 to 6 us
 after all of these hold: VIN above 2.41 V (a quarter of VIN against REF, so
 the trip follows REF and not the process), REF above 3/7 of VLOGIC (0.46 to
 0.57 V over the VLOGIC range), VLOGIC above about 0.9 V and IBIAS present. It
