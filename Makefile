@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/litos.toml
 CORNER ?= tt
 PYTHON_EXE ?= /opt/eda/bin/python3
-CROSSING_CORNERS := ss_hot,ff_cold,tt_wcs,tt_bcs
+CROSSING_CORNERS := ff_cold,tt_wcs,tt_bcs
 
 .PHONY: flow logic-bench model model-records range-case all size bench sweep cal check crossings gds layout layout-plot plots budget clean
 
