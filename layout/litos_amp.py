@@ -44,7 +44,7 @@ TAIL_FINGERS = 8
 PAIR = (80.0, 0.7)
 PAIR_FINGERS = 8
 PAIR_SHARED = 2
-MIRROR = (16.0, 4.0)
+MIRROR = (12.0, 3.0)
 MIRROR_FINGERS = 4
 DRIVER = (1.0, 4.0)
 LOAD = (2.0, 2.0)
@@ -69,6 +69,8 @@ DIVIDER_UNIT = (1.0, 116.5)
 
 BIAS_MIRROR = (20.0, 1.0)
 BIAS_MIRROR_FINGERS = 2
+BIAS_CASCODE = (20.0, 1.0)
+BIAS_CASCODE_FINGERS = 2
 BIAS_CHARGE_SINK = (2.0, 1.0)
 BIAS_FILTER_SINK = (0.5, 1.0)
 BIAS_DIODE_P = (4.0, 2.0)
@@ -102,7 +104,7 @@ BIAS_READER_C = (7.0, 7.0)
 # the comparator outputs carry a quarter of a microamp, so their wiring sets
 # the detector's delay: their spines sit last, next to the rows, and the taps
 # are kept a rail's width from the switching nodes
-BIAS_ORDER = ['tf', 'tr', 'sense', 'tb', 'refd', 'ref', '', 'vss', 'ibias', 'nbias', 'pbias', 'vin', 'vlogic', '',
+BIAS_ORDER = ['tf', 'tr', 'sense', 'tb', 'refd', 'ref', '', 'vss', 'ibias', 'nd', 'nbias', 'pk', 'pbias', 'vin', 'vlogic', '',
               'ldrop', 'lv1', 'lv2', 'lv3', 'lost_logic', 'bu', 'nobias', 'gl', 'rn', 'rd', 'vin_ok', 'okv', 'goodb',
               'good', 'cs', 'cv', 'cb', 'pc', 'na', '', 'tailb', 'loadb', 'db', '', 'taila', '', 'loada', '', 'da']
 
@@ -686,18 +688,21 @@ def bias():
     edge = resistor('vss', 'vss', unit)
     strings = edge + string(nodes, unit) + string(threshold, unit) + edge
 
-    passives = (capacitor('nbias', 'vss', BIAS_FILTER_C) + resistor('ibias', 'nbias', BIAS_FILTER_R)
+    passives = (capacitor('nbias', 'vss', BIAS_FILTER_C) + resistor('nd', 'nbias', BIAS_FILTER_R)
                 + resistor('refd', 'ref', BIAS_FILTER_R) + capacitor('refd', 'vss', BIAS_REF_C)
                 + capacitor('good', 'vss', BIAS_GOOD_C) + capacitor('rd', 'vlogic', BIAS_READER_C))
 
-    # diode, pbias branch and nobias sink interleaved a b c c b a, with the small sinks outside
-    diode = mos('n', 'ibias', 'ibias', 'vss', 'vss', BIAS_MIRROR, BIAS_MIRROR_FINGERS)
-    branch = mos('n', 'pbias', 'nbias', 'vss', 'vss', BIAS_MIRROR, BIAS_MIRROR_FINGERS)
+    # diode, pbias branch and nobias sink interleaved a b c c b a, the two cascodes
+    # outside them the same way, and the small sinks at the ends
+    diode = mos('n', 'nd', 'nd', 'vss', 'vss', BIAS_MIRROR, BIAS_MIRROR_FINGERS)
+    branch = mos('n', 'pk', 'nbias', 'vss', 'vss', BIAS_MIRROR, BIAS_MIRROR_FINGERS)
     nobias = mos('n', 'nobias', 'nbias', 'vss', 'vss', BIAS_MIRROR, BIAS_MIRROR_FINGERS)
+    stacked = mos('n', 'ibias', 'ibias', 'nd', 'vss', BIAS_CASCODE, BIAS_CASCODE_FINGERS)
+    cascode = mos('n', 'pbias', 'ibias', 'pk', 'vss', BIAS_CASCODE, BIAS_CASCODE_FINGERS)
     mirror_dummy = dummy('n', 'vss', (BIAS_MIRROR[0] / BIAS_MIRROR_FINGERS, BIAS_MIRROR[1]))
     mirror = (mirror_dummy + mos('n', 'cs', 'nbias', 'vss', 'vss', BIAS_CHARGE_SINK)
-              + diode[:1] + branch[:1] + nobias[:1] + [dict(kind='tap', net='vss')]
-              + nobias[1:] + branch[1:] + diode[1:]
+              + stacked[:1] + cascode[:1] + diode[:1] + branch[:1] + nobias[:1] + [dict(kind='tap', net='vss')]
+              + nobias[1:] + branch[1:] + diode[1:] + cascode[1:] + stacked[1:]
               + mos('n', 'good', 'nbias', 'vss', 'vss', BIAS_FILTER_SINK) + mirror_dummy)
 
     loads = (dummy('n', 'vss', BIAS_LOAD_A) + mos('n', 'loada', 'loada', 'vss', 'vss', BIAS_LOAD_A)

@@ -1,15 +1,19 @@
 * litos bias mirror and vin-ok detector
 .subckt litos_bias vin vss vlogic ibias ref pbias nbias vin_ok
 
-* input diode, 20 squares so nbias sits near 0.8 v at 5 ua
-xmnd ibias ibias vss vss sg13_hv_nmos w=20u l=1u ng=2
+* input diode, 20 squares so nbias sits near 0.7 v at 5 ua
+xmnd nd nd vss vss sg13_hv_nmos w=20u l=1u ng=2
+xmnk ibias ibias nd vss sg13_hv_nmos w=20u l=1u ng=2
 
 * nbias filter, 13 kohm and 1.4 pf keep the pass-gate kick off the dac
-xrf ibias nbias vss rppd w=0.5u l=25u
+xrf nd nbias vss rppd w=0.5u l=25u
 xcf nbias vss cap_cmim w=30u l=30u
 
 * pmos bias diode, same current as ibias
-xmnp pbias nbias vss vss sg13_hv_nmos w=20u l=1u ng=2
+* the cascode holds xmnp's drain at the input diode's, because at the pbias
+* diode's 1.5 to 2.5 v its channel-length modulation ran every pmos mirror 22% high
+xmnp pk nbias vss vss sg13_hv_nmos w=20u l=1u ng=2
+xmnc pbias ibias pk vss sg13_hv_nmos w=20u l=1u ng=2
 xmpd pbias pbias vin vin sg13_hv_pmos w=4u l=2u
 
 * vin divider, 56 equal units of about 52 kohm

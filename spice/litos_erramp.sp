@@ -12,8 +12,8 @@ xmpr load_b ref tail vin sg13_hv_pmos w=80u l=0.7u ng=8
 xmpf load_a fbin tail vin sg13_hv_pmos w=80u l=0.7u ng=8
 
 * mirror load in strong inversion, so its gm and its share of the offset stay low
-xmnb load_b load_b vss vss sg13_hv_nmos w=16u l=4u ng=2
-xmna load_a load_b vss vss sg13_hv_nmos w=16u l=4u ng=2
+xmnb load_b load_b vss vss sg13_hv_nmos w=12u l=3u ng=2
+xmna load_a load_b vss vss sg13_hv_nmos w=12u l=3u ng=2
 
 * second stage at 2.5 ua keeps gm2 low for the crossover and the gate load small
 * driver at the mirror's current density, so out2 balances without offset
