@@ -54,7 +54,9 @@ Pins
      - 1.2 V logic supply of litos_cal and the level shifters
    * - IBIAS
      - VIN
-     - 5 uA bias current into the regulator
+     - 5 uA bias current into the regulator; the pin sits two NMOS diodes
+       above ground, 1.17 to 1.67 V, so the source feeding it keeps at
+       least 1.0 V at VIN 2.7 V
    * - REF
      - VIN
      - 0.6 V reference, taken through 10 kOhm
@@ -667,7 +669,7 @@ Soft start and inrush
 While run is low, the soft start puts about 24 uA into fb, four times the
 current of a replica branch. When run rises and the loop closes, that
 current holds VOUT near 0 V. A 0.2 uA current from pbias then charges a
-12 pF ramp capacitor, the injector's gate rises with it, and the injected
+10.5 pF ramp capacitor, the injector's gate rises with it, and the injected
 current falls linearly to nothing in about 60 us, so the closed loop takes
 VOUT up a ramp of about 20 mV/us and approaches 1.2 V without a step. The
 injector is off (its gate at VIN) once the ramp ends, so fb carries no DC
@@ -1036,7 +1038,8 @@ litos_divider places its four units a b b a between two dummies, all of one
 size and upright, inside a substrate-tie ring. Power good takes its
 threshold from its own string in litos_pgood, so the divider has no tap.
 litos_bias interleaves the IBIAS diode, the pbias branch and the nobias sink
-finger by finger between dummies, and places each comparator's pair and
+finger by finger, with the two cascodes on either side of them in the same
+order, between dummies, and places each comparator's pair and
 load between dummies. Its VIN divider (56 units) and VLOGIC divider (14
 units) form one array of equal 0.5/100 um rppd units between dummies inside
 a substrate-tie ring. In litos_downshift the long stacks are series devices

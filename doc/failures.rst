@@ -815,3 +815,25 @@ step at 56 us, 5 us after the 20 mA step at 125 C, so
 accuracy_drift_mismatch had no value there. With the shunt of the loop
 benches (10 GOhm and 1 fF on every node) the same deck ran through and gave
 0.145%. The drift bench now uses it.
+
+Bias cascode lowered the first-stage pole
+-----------------------------------------
+
+A cascode on the pbias branch (xmnc, with its gate on IBIAS and a matched
+diode, xmnk, stacked on the IBIAS diode) holds xmnp's drain at xmnd's, so
+the PMOS bias diode carries 5.00 uA for the 5 uA of IBIAS from 2.7 to
+3.6 V at every corner, against 5.55 to 6.68 uA before (DC operating points
+of litos_bias with a 4/2 um mirror device, tt, ss_cold, ss_hot and ff_hot at
+2.7 and 3.6 V, ff also at -40 C). With the tail at its sized 80 uA, the
+first-stage pole at ss_cold and 20 mA fell from 2.87 to 2.60 MHz while the
+crossover fell only from 382 to 363 kHz, and the pole ratio fell from 7.52
+and 7.34 to 7.18 and 7.03 (`signoff sim signoff/litos.toml loop --corner
+ss_cold,ss_hot --at iload=20e-3`, blocks extracted), below its best recorded
+figure. At ss_hot it fell from 16.0 to 14.3. The amplifier's NMOS mirror is
+now 12/3 um in place of 16/4 um, at the same W/L and so the same gm. Its
+shorter length raises the conductance at load_a, which lifts the pole and
+lowers the first stage's gain, so the crossover falls as well. The same run
+then gives a pole of 2.89 MHz, a crossover of 337 and 344 kHz and a ratio of
+8.57 and 8.41, with 70.6 and 81.5 degrees of phase margin. The mirror's
+area falls from 64 to 36 um2, so its share of the offset before trim rises
+by a third.
