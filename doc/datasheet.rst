@@ -143,7 +143,8 @@ Electrical characteristics
 Min and max are taken over tt, ss_cold and ff_hot and, where a mismatch
 count is given, over 11 devices at each corner. Typ is the nominal device at
 tt. All are from run T (`.ci/run` on a clean clone of commit 0f23c8e), with
-six blocks extracted.
+six blocks extracted, except the ground current, which is from the runs
+named in the section Ground current, after the bias cascode.
 
 .. list-table::
    :header-rows: 1
@@ -270,9 +271,9 @@ six blocks extracted.
      - us
    * - Ground current
      - 1 mA, after calibration, CLK stopped
-     - 128.5
-     - 139.3
-     - 143.8
+     - 116.3
+     - 119.3
+     - 124.0
      - 150 at tt
      - uA
    * - Peak supply current at start-up
@@ -302,11 +303,13 @@ tables). The gate node carries about 0.2 pF more: the gate switch, the hold
 and pull-up drains, the driver and its load behind the switch, and the
 wiring.
 
-The first-stage pole lies at least 8 times above the 20 mA crossover on the
-schematic, but at 7.34 to 7.52 times at ss_cold with the core extracted
-(run T), a project row that is still open. The pass fingers' source
-resistors lowered the 20 mA crossover there and raised the ratio from 6.69.
-The phase margin at those points is 68.3 and 80.5 degrees.
+The first-stage pole lies 8.41 to 18.7 times above the 20 mA crossover
+with the blocks extracted, least at ss_cold and 100 mOhm (`signoff sim
+signoff/litos.toml loop --at iload=20e-3`, ss_cold on commit d321f45 and
+tt, ss_hot and ff_hot on commit f4336e5). It stood at 7.34 at ss_cold in
+run T. The amplifier's mirror, 12/3 um in place of 16/4 um, raised it, and
+the tail at its sized 80 uA would otherwise have lowered it (see the design
+failures). The phase margin at the ss_cold points is 70.6 and 81.5 degrees.
 
 Calibration
 -----------
@@ -738,14 +741,17 @@ Ground current
 --------------
 
 At tt and 1 mA, once calibration has ended and CLK has stopped, the
-regulator draws 139.3 uA beyond its load, against 150 uA. The error
-amplifier's tail is about two thirds of it. It runs at 96.8 uA rather
-than the 80 uA it is sized for, because the PMOS bias diode carries 6.1 uA
-from the 5 uA of IBIAS (see the design failures), and the second stage runs
-at 3.1 uA for the same reason. The current limiter and the power-good block
-add 10.3 uA together, 0.3 uA over the 10 uA planned for them, since the
-limiter's comparator sinks were widened to four times their first current
-to narrow the limit's spread (see the design failures).
+regulator draws 119.3 uA beyond its load, against 150 uA and the project's
+own aim of 125 uA (row ground_current_aim). The error amplifier's tail is
+about two thirds of it, at the 80 uA it is sized for. The NMOS that feeds
+the PMOS bias diode has a cascode whose gate sits on IBIAS, above a matched
+diode stacked on the IBIAS diode, so its drain sits at the IBIAS diode's
+voltage and the bias diode carries 5.00 to 5.01 uA for the 5 uA of IBIAS
+from 2.7 to 3.6 V and -40 to 125 C. Every PMOS mirror of pbias therefore runs at its
+sized current, among them the tail, the second stage (2.5 uA), the
+soft start's ramp current and the tails of the VIN-ok and power-good
+comparators. Before the cascode, the bias diode carried 6.12 uA at tt and
+the regulator drew 139.3 uA (see the design failures).
 
 Each line below is the current that its devices carry into ground, averaged
 over the window in which the startup bench reads its ground current (168 to
@@ -754,9 +760,10 @@ counted where it returns to ground. The tail appears as the mirror's share
 and the trim DAC's share, and the pass device's current beyond the load as
 the divider's 10 uA. The sense finger's current returns into VOUT, so it is
 load current and has no line. IBIAS is fed from VIN, so the IBIAS diode is
-part of the ground current. The bench lines are outside the regulator: the
-kit buffers that drive the trim and run inputs from VLOGIC, and the output
-capacitor.
+part of the ground current, and its cascode diode and the pbias cascode
+return through xmnd and xmnp. The bench lines are outside the regulator:
+the kit buffers that drive the trim and run inputs from VLOGIC, and the
+output capacitor.
 
 .. list-table::
    :header-rows: 1
@@ -772,7 +779,7 @@ capacitor.
    * - litos_bias
      - PMOS bias diode
      - ``xmnp``
-     - 6.12
+     - 5.00
    * - litos_bias
      - VIN-ok detector, VIN divider string
      - ``xrd*``
@@ -784,11 +791,11 @@ capacitor.
    * - litos_bias
      - VIN-ok detector, comparators
      - ``xmla xmma xmlb xmmb``
-     - 1.49
+     - 1.22
    * - litos_bias
      - VIN-ok detector, filter path
      - ``xmc* xmg* xmnn``
-     - 1.63
+     - 1.50
    * - litos_bias
      - VIN-ok detector, IBIAS and VLOGIC loss detectors
      - ``xmb* xml*``
@@ -800,15 +807,15 @@ capacitor.
    * - litos_erramp
      - amplifier tail, through the mirror
      - ``xmnb xmna``
-     - 92.93
+     - 75.37
    * - litos_erramp
      - second stage load
      - ``xmd``
-     - 3.12
+     - 2.56
    * - litos_erramp
      - slew-rate enhancer
      - ``xed xeis``
-     - 0.77
+     - 0.63
    * - litos_trimdac
      - trim DAC units, from the amplifier tail
      - ``xu*``
@@ -844,7 +851,7 @@ capacitor.
    * - litos_pgood
      - power-good comparator
      - ``xmnd xmnm xmsn``
-     - 1.69
+     - 1.39
    * - bench
      - kit buffers on VLOGIC
      - ``xb*``
@@ -852,7 +859,7 @@ capacitor.
    * - bench
      - output capacitor, still charging
      - ``cload``
-     - 0.00
+     - 0.02
 
 .. list-table::
    :header-rows: 1
@@ -860,9 +867,9 @@ capacitor.
    * - Block
      - Current (uA)
    * - litos_bias
-     - 18.16
+     - 16.66
    * - litos_erramp
-     - 96.83
+     - 78.56
    * - litos_trimdac
      - 3.85
    * - litos_downshift
@@ -874,33 +881,62 @@ capacitor.
    * - litos_ilimit
      - 8.07
    * - litos_pgood
-     - 2.21
+     - 1.91
    * - litos_core
-     - 0.00
+     - -0.00
    * - litos_pass
      - 0.00
    * - bench
-     - 0.00
+     - 0.02
    * - Sum of the lines
-     - 139.33
+     - 119.27
    * - Startup bench, iq_ua
-     - 139.34
+     - 119.27
    * - Difference
      - +0.00
 
-The tables are from `make budget` on commit 0f23c8e, with every block from
-its netlist. Run T's startup bench, with six blocks extracted, gives the
-same 139.3 uA.
+The tables are from `make budget` on commit f4336e5, with every block from
+its netlist. The startup bench with six blocks extracted gives 119.3 uA at
+tt, 116.3 uA at ss_cold and 124.0 uA at ff_hot (`signoff sim
+signoff/litos.toml startup --at iload=1e-3 --samples 0`, tt and ss_cold on
+commit d321f45, ff_hot on commit f4336e5).
 
-The branches below could shrink; the costs are hand estimates, not simulated. A cascode on the PMOS bias diode's NMOS, or a drain
-voltage matched to the IBIAS diode's, would bring it to the 80 uA it is
-sized for and save about 17 uA, at the cost of gm1, of the first-stage pole
-(already short of its 8 times the crossover at ss_cold) and of a new trim
-step. A tail of 40 uA would save another 40 uA, but the first-stage pole
-would fall to about half and the margin at 20 mA with it. The divider's
-10 uA could fall to 2.5 uA with 120 kOhm units, at four times the area for
-the same matching and a lower pole at fb. The VIN-ok detector (about 8 uA)
-and the protection blocks (10.3 uA) are small against these.
+The branches that are left could shrink further, at the costs below. These
+are hand estimates, not simulated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - Current (uA)
+     - Cut
+     - Cost
+   * - amplifier tail
+     - 79.2
+     - 40 uA saved with a 40 uA tail
+     - the first-stage pole falls to about half, and with it the pole
+       ratio and the margin at 20 mA
+   * - divider
+     - 10.0
+     - 7.5 uA saved with 120 kOhm units
+     - four times the area for the same matching, and a lower pole at fb
+   * - limiter comparator sinks
+     - 8.1
+     - 4 uA saved at half the current, with the trip string doubled
+     - the sinks' mismatch in weaker inversion widens the limit's spread,
+       which set their present current
+   * - IBIAS diode and pbias branch
+     - 10.0
+     - none
+     - the 5 uA of IBIAS and its one mirror are the reference of every bias
+   * - VIN-ok detector
+     - 6.7
+     - 1.4 uA with dividers of twice the resistance
+     - dividers of twice the length, and slower trip nodes
+   * - power good
+     - 1.9
+     - under 1 uA
+     - a slower comparator against the 5 us fall delay
 
 Curves
 ------

@@ -363,7 +363,7 @@ from their netlists); figures name it or another command.
      - medium
      - `make budget` tabulates the current of every device into ground from
        the startup bench's own transient window, by block and branch
-     - datasheet, section Ground current: 139.3 uA at tt and 1 mA, the lines within 0.01 uA of the bench's figure (`make budget` on commit 0f23c8e)
+     - datasheet, section Ground current: 119.3 uA at tt and 1 mA, the lines within 0.01 uA of the bench's figure (`make budget` on commit f4336e5); row ground_current_aim holds it at 125 uA
    * - R35
      - every regulator row is met on the schematic, the amplifier core aside
      - information

@@ -837,3 +837,22 @@ then gives a pole of 2.89 MHz, a crossover of 337 and 344 kHz and a ratio of
 8.57 and 8.41, with 70.6 and 81.5 degrees of phase margin. The mirror's
 area falls from 64 to 36 um2, so its share of the offset before trim rises
 by a third.
+
+Output above its band when IBIAS is lost on the soft-start ramp
+---------------------------------------------------------------
+
+The soft start's ramp current is a pbias mirror, so the bias cascode lowered
+it by 12% at ss_cold (2.7 V) and by about 20% at 3.3 and 3.6 V. The ramp
+capacitor was first scaled for 3.3 V, from 12 to 9.8 pF, and the ramp at
+ss_cold then ran about 6 us faster (enable to within 1% in 74.8 us at 1 mA,
+`signoff sim signoff/litos.toml startup --corner tt,ss_cold --at
+iload=1e-3 --samples 0` on commit d321f45). bias_loss_vout missed at
+ss_cold: 1.2138 V against at most 1.212 V (`signoff sim signoff/litos.toml
+bias_loss`). The bench removes IBIAS at 80 us, when the output is still on
+the ramp, and the gate stays where it was until vin_ok falls 3.5 us later,
+so the pass device keeps charging the output at the ramp's rate. The output
+was 1.158 V at the loss against 1.103 V on commit 4396d9c, and it rose by
+56 mV before the gate was held. The capacitor is now 10.5 pF, sized for the
+ramp current at 2.7 V, which gives 1.106 V at the loss and a peak of
+1.179 V (1.174 V on commit 4396d9c). The ramp at 3.3 and 3.6 V is then a
+few microseconds longer than before.

@@ -12,6 +12,7 @@ xmpr load_b ref tail vin sg13_hv_pmos w=80u l=0.7u ng=8
 xmpf load_a fbin tail vin sg13_hv_pmos w=80u l=0.7u ng=8
 
 * mirror load in strong inversion, so its gm and its share of the offset stay low
+* l=3u adds its gds to the pair's at load_a, for the pole at the sized 80 ua tail
 xmnb load_b load_b vss vss sg13_hv_nmos w=12u l=3u ng=2
 xmna load_a load_b vss vss sg13_hv_nmos w=12u l=3u ng=2
 

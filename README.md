@@ -119,11 +119,13 @@ The calibration logic has its own rows, with no process corner:
 These are from `signoff sim signoff/litos.toml logic flow --out build/p-lf`
 on the tree of commit 1fc81da.
 
-The first-stage pole ratio at ss_cold is the one row that the drawn core
-misses: three attempts are recorded in doc/attempts/ and in the design
-failures, and the row stays open in signoff/pending with its best figure,
-7.36 (run P), now 7.34 (run T). The phase margin at the same points is 68.3
-and 80.5 degrees.
+The first-stage pole ratio at ss_cold was the one row that the drawn core
+missed in run T (7.34), after three attempts recorded in doc/attempts/. With
+the bias cascode and the amplifier's mirror at 12/3 um it is 8.41 to 18.7
+over the four corners (`signoff sim signoff/litos.toml loop --at
+iload=20e-3`, ss_cold on commit d321f45, the others on commit f4336e5), and
+the row has left signoff/pending. The whole loop grid has not been run on
+this design yet.
 The 1 to 20 mA step at ss, 125 C and 2.7 V, a crossing of the ranges that
 no locked corner covers, undershoots by 95 mV, and stands open in
 signoff/pending.
