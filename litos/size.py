@@ -33,7 +33,7 @@ POLE_RATIO = 3.0
 TAIL = 80e-6
 STAGE2 = 2.5e-6
 PAIR = {"width": 80e-6, "length": 0.7e-6, "vds": 0.85}
-MIRROR = {"width": 16e-6, "length": 4e-6, "vds": 1.1}
+MIRROR = {"width": 12e-6, "length": 3e-6, "vds": 1.1}
 DRIVER = {"width": 1e-6, "length": 4e-6}
 LOAD = {"width": 2e-6, "length": 2e-6}
 
