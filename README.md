@@ -28,8 +28,8 @@ capacitance sits well above it, from 1 to 20 mA.
 | --- | --- | --- |
 | litos_pass | pass PMOS (55 fingers of 10/0.4 um), one sense finger of the same size, a 116 Ohm rppd unit in the source of each finger, Rz (rppd, about 50 kOhm) and Cc (fourteen 75 um squares of cap_cmim, 118 pF) from gate to vout | vin gate vout vss isense |
 | litos_ilimit | current limit: the sense node against a trip drop made from nbias in a common-gate comparator, a pull-up on the pass gate; soft start: a falling current into fb after run rises | vin vss pbias nbias isense gate fb runh runhb |
-| litos_erramp | PMOS pair (80/0.7 um) on an NMOS mirror (16/4 um), 80 uA tail, NMOS driver with PMOS load (2.5 uA), input mux, gate switch, hold PMOS, slew-rate enhancer | vin vss pbias nbias ref fb out2 gate load_a load_b run runb |
-| litos_bias | NMOS diode fed by IBIAS, PMOS bias diode, VIN-ok detector (VIN divider of 56 rppd units against REF with hysteresis, REF against a VLOGIC divider of 14 units of the same size, filter, VLOGIC reader) | vin vss vlogic ibias ref pbias nbias vin_ok |
+| litos_erramp | PMOS pair (80/0.7 um) on an NMOS mirror (12/3 um), 80 uA tail, NMOS driver with PMOS load (2.5 uA), input mux, gate switch, hold PMOS, slew-rate enhancer | vin vss pbias nbias ref fb out2 gate load_a load_b run runb |
+| litos_bias | two stacked NMOS diodes fed by IBIAS, PMOS bias diode on a cascoded NMOS branch, VIN-ok detector (VIN divider of 56 rppd units against REF with hysteresis, REF against a VLOGIC divider of 14 units of the same size, filter, VLOGIC reader) | vin vss vlogic ibias ref pbias nbias vin_ok |
 | litos_divider | four 30 kOhm rppd units, 1 um wide, a b b a between two dummies | vout fb vss |
 | litos_trimdac | 31 NMOS unit sinks (1.5/5.5 um) steered between load_a and load_b | vss nbias load_a load_b b4 b4b b3 b3b b2 b2b b1 b1b b0 b0b |
 | litos_upshift | VLOGIC to VIN shifter whose output is low without VLOGIC | vin vss vlogic in out outb |
@@ -119,11 +119,13 @@ The calibration logic has its own rows, with no process corner:
 These are from `signoff sim signoff/litos.toml logic flow --out build/p-lf`
 on the tree of commit 1fc81da.
 
-The first-stage pole ratio at ss_cold is the one row that the drawn core
-misses: three attempts are recorded in doc/attempts/ and in the design
-failures, and the row stays open in signoff/pending with its best figure,
-7.36 (run P), now 7.34 (run T). The phase margin at the same points is 68.3
-and 80.5 degrees.
+The first-stage pole ratio at ss_cold was the one row that the drawn core
+missed in run T (7.34), after three attempts recorded in doc/attempts/. With
+the bias cascode and the amplifier's mirror at 12/3 um it is 8.41 to 18.7
+over the four corners (`signoff sim signoff/litos.toml loop --at
+iload=20e-3`, ss_cold on commit d321f45, the others on commit f4336e5), and
+the row has left signoff/pending. The whole loop grid has not been run on
+this design yet.
 The 1 to 20 mA step at ss, 125 C and 2.7 V, a crossing of the ranges that
 no locked corner covers, undershoots by 95 mV, and stands open in
 signoff/pending.
