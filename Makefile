@@ -4,7 +4,7 @@ CORNER ?= tt
 PYTHON_EXE ?= /opt/eda/bin/python3
 CROSSING_CORNERS := ff_cold,tt_wcs,tt_bcs
 
-.PHONY: flow logic-bench model model-records range-case all size bench sweep cal check crossings gds layout layout-plot plots budget clean
+.PHONY: runtimes flow logic-bench model model-records range-case all size bench sweep cal check crossings gds layout layout-plot plots budget clean
 
 all: logic model
 
@@ -75,6 +75,11 @@ model-records: logic model
 # ground current at tt and 1 mA by block and branch, from the startup bench's transient
 budget: logic model
 	$(PYTHON) -m litos.budget
+
+# bench runs and CPU-minutes by corner, from a signoff out folder
+OUT ?= build/signoff/litos
+runtimes:
+	$(PYTHON) -m litos.runtimes $(OUT)
 
 # litos_cal through the stock OpenROAD flow, with routing violations and slack at the slow and fast corners
 flow:

@@ -815,3 +815,31 @@ step at 56 us, 5 us after the 20 mA step at 125 C, so
 accuracy_drift_mismatch had no value there. With the shunt of the loop
 benches (10 GOhm and 1 fF on every node) the same deck ran through and gave
 0.145%. The drift bench now uses it.
+
+Reg bench read the trim at ss_hot before the loop had settled
+-------------------------------------------------------------
+
+With the ss_hot corner added, `signoff sim signoff/litos.toml reg --corner
+ss_cold,ss_hot --samples 2 -j 2` on commit 4396d9c missed
+search_code_miss (4 on the nominal device, 5 and 6 on the two seeds) and
+offset_residual (2.9 to 3.8 mV) at ss_hot, while ss_cold gave 0 and 1 and at
+most 0.21 mV. The bench read the found code's offset from 115 to 120 us. At
+ss and 125 C the output first reaches 1.188 V some 111 us after enable,
+overshoots by 6 mV and rings at 1 mA for about 40 us more, so the read fell
+on the overshoot (offset_settle_mv 2.3 mV). The held-code power-ups read
+from 65 to 70 us, on the soft start's ramp at that corner. The bench now
+reads the found code 170 us after enable and after each line step waits
+40 us at 1 mA. The held codes are stepped in the same run at 20 mA, 25 us
+each, and the bench prints how far each held read moved over its last 10 us
+(held_settle_mv).
+
+Drift bench read the held start-up's ramp
+-----------------------------------------
+
+The drift bench powered up with the found code held and read the 1 mA
+output from 45 to 50 us, then stepped the load to 20 mA at 50 us. With run
+held high from the start, the output at ss and 125 C reaches 1.2 V near
+40 us, rings by 5 mV and settles only near 75 us, so the 1 mA read fell on
+the ringing and the 20 mA step came before the output had settled. The bench now steps the load at 120 us and reads 1 mA
+from 115 to 120 us and 20 mA from 170 to 175 us, and prints how far each read
+moved against the 5 us before it (settle_mv).

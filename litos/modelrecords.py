@@ -176,7 +176,7 @@ vvinok vin_ok 0 {{vlogic}}
 xcore vin 0 vlogic ibias ref vout vout t4 t3 t2 t1 t0 run cmp litos_core_trim
 rload vout 0 {{1.2/iload}}
 
-* enable at 2 us, 1 mhz clock until ready as in benches/logic.inc, without the kit buffers
+* enable at 2 us, 1 mhz clock until ready as in benches/cal.inc, without the kit buffers
 ven en 0 pwl(0 0 2u 0 2.01u {{vlogic}})
 vclock clock 0 pulse(0 {{vlogic}} 0.5u 5n 5n 495n 1u)
 aclock [clock en] [clock_d en_d] to_logic

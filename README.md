@@ -190,7 +190,7 @@ to within 1%. Further targets:
 | `make sweep P=cc` | the same against the number of 75 um squares in Cc, into doc/plots/cc_sweep.png |
 | `make logic` | builds the Verilator library of the calibration logic for d_cosim, once |
 | `make gds` | draws litos_erramp, litos_trimdac, litos_upshift, litos_downshift, litos_divider and litos_bias into build/gds/ with layout/litos_amp.py |
-| `make layout` | `make gds`, then the latch-up reach and wide-line spacing check (litos/layout_rules.py) on every cell, then the kit's DRC, Magic's extraction and LVS through `signoff run ... --only drc,lvs,pex` on litos_amp.toml, litos_downshift.toml, litos_divider.toml and litos_bias.toml |
+| `make layout` | for development: `make gds`, then the latch-up reach and wide-line spacing check (litos/layout_rules.py) on every cell, then the kit's DRC, Magic's extraction and LVS through `signoff run ... --only drc,lvs,pex` on litos_amp.toml, litos_downshift.toml, litos_divider.toml and litos_bias.toml |
 | `make layout-plot` | writes doc/plots/litos_layout.png, every drawn cell, from the GDS |
 | `make plots` | runs the loop, supply-rejection, start-up, load-step, current-limit and short benches at tt (CORNER= for another) and writes the datasheet's curves into doc/plots/ with litos/plots.py |
 | `make range-case` | plants an input offset beyond the trim range in a copy (tests/faults/pair_halved.patch), runs reg at tt and fails unless code_miss counts at least 2 |
@@ -198,6 +198,7 @@ to within 1%. Further targets:
 | `make model-records` | runs the model at tt: the search over untrimmed input offsets across and beyond the trim range with litos_cal in d_cosim, and the loop and supply rejection at 1, 4.5 and 20 mA; writes build/model-records/ and doc/plots/model_*.png (RECORDS= names another parameter file or sets a parameter) |
 | `make budget` | runs the startup bench at tt and 1 mA from netlists, runs its deck again with the current of every device into ground saved, and writes the ground current by block and branch into build/budget/budget.rst; fails unless the lines sum to the bench's iq_ua within 2 uA |
 | `make logic-bench` | runs the self-checking testbench of litos_cal around a model of the analog side, and the reset test, in Icarus (litos/logicbench.py; the bench `logic`) |
+| `make runtimes` | prints the runs and CPU-minutes of every bench by corner from a signoff out folder (OUT=, build/signoff/litos by default), taking each run's time from its run.log.cmd and run.log (litos/runtimes.py) |
 | `make flow` | takes litos_cal through the kit's stock OpenROAD flow and prints routing violations and the derated slack at the slow and fast corners (flow/run.py; the bench `flow`) |
 | `make crossings` | runs the block decks, then loop and startup, at the crossings of the ranges (benches/crossings.toml); the results are in doc/crossings.rst |
 
@@ -225,7 +226,7 @@ failed stands in signoff/pending. Python packages are in requirements.txt.
 | rtl/ | litos_cal, the synchroniser, search and sequencer, and its d_cosim wrapper |
 | flow/ | the OpenROAD flow script of litos_cal, its settings and constraints |
 | benches/ | ngspice decks, one for each figure group of the specification, and their shared parts; benches/logic/ holds the SystemVerilog testbenches of litos_cal |
-| litos/ | sizing, sweep, crossing, layout-rule, model-bench, model-record, logic-bench, ground-current budget and plot scripts, and the reader of ngspice data files |
+| litos/ | sizing, sweep, crossing, layout-rule, model-bench, model-record, logic-bench, ground-current budget, run-time and plot scripts, and the reader of ngspice data files |
 | model/ | the behavioural model in Verilog-A and its cores |
 | layout/ | the klayout.db script that draws every drawn cell, and its plot |
 | signoff/ | the configurations (litos.toml for the regulator, litos_amp.toml for the amplifier core, litos_divider.toml, litos_bias.toml and litos_downshift.toml for the other drawn blocks), the locked limits and the pending list |
