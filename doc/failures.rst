@@ -843,3 +843,20 @@ held high from the start, the output at ss and 125 C reaches 1.2 V near
 the ringing and the 20 mA step came before the output had settled. The bench now steps the load at 120 us and reads 1 mA
 from 115 to 120 us and 20 mA from 170 to 175 us, and prints how far each read
 moved against the 5 us before it (settle_mv).
+
+Sequence, short and bias-loss benches read the ss_hot start-up
+--------------------------------------------------------------
+
+`signoff sim signoff/litos.toml sequences sequences_dip sequences_order
+--corner ss_hot --samples 0` on the benches of commit 4396d9c missed
+en_tied_high_ramp (1.143 V), vin_dip_clock_stopped (1.094 V) and reenable
+(1.103 V), and met ref_late with 1.192 V. The output at ss and 125 C is
+within 1% some 110 us after enable and settled some 30 us later. After a
+dip or a re-enable the soft start first lets the charged output fall through
+the 1 mA load, at about 1 mV/us, and the output is back within 1% only some
+125 us after the event. The benches read the output at fixed times set for
+the other corners. The short bench began its short at 120 us, 100 us after
+enable, and the bias-loss bench removed IBIAS at 80 us, both while the soft
+start was still running at that corner. Every event and window was moved
+past these times with at least 10 us of margin at ss_hot, and the same
+command then met every sequence row (1.2000 to 1.2003 V).
