@@ -1,6 +1,6 @@
 LITOS power-up from enable, with the calibration logic in d_cosim
 
-.param iload=1m esr=0.01 hold=0 code=16 clock_pulses=0 rsupply=1m sink=0
+.param iload=1m esr=0.01 hold=0 code=16 clock_pulses=120 rsupply=1m sink=0
 * every block, since a configuration of one drawn block supplies that block alone
 .include spice/litos_core.sp
 .include spice/litos_pass.sp
@@ -42,17 +42,17 @@ ven en 0 pwl(0 0 20u 0 20.01u {vlogic})
 set num_threads=1
 save vout vin vvin#branch vvlogic#branch vsinkmeter#branch ready run en t4 t3 t2 t1 t0
 save pgood vlogic
-tran 10n 188u 0 50n
+tran 10n 208u 0 50n
 
 let band = abs(v(vout) - 1.2) - 0.012
 meas tran t_enable when v(en)=0.6 rise=1
 meas tran t_ready when v(ready)=0.6 rise=1
 meas tran t_band when band=0 cross=last
-meas tran vout_v avg v(vout) from=178u to=188u
-meas tran vout_peak max v(vout) from=20u to=188u
+meas tran vout_v avg v(vout) from=198u to=208u
+meas tran vout_peak max v(vout) from=20u to=208u
 let supply_ma = -i(vvin)*1000
-meas tran peak_supply_ma max supply_ma from=20u to=188u
-meas tran vin_min_v min v(vin) from=20u to=188u
+meas tran peak_supply_ma max supply_ma from=20u to=208u
+meas tran vin_min_v min v(vin) from=20u to=208u
 
 * ready rises once
 let high = v(ready) gt 0.6
@@ -61,15 +61,16 @@ let ready_rises = mean(high[1,count-1] gt high[0,count-2]) * (count - 1)
 
 * ground current with the clock stopped: supply less load, plus vlogic, late
 * enough that the output has settled after the soft start's tail, since the
-* capacitor's charge would count here
+* capacitor's charge would count here. at ss and 125 c the output rings at
+* 1 ma until some 155 us after enable
 let ground = -i(vvin) - v(vout)/@rload[resistance] - i(vsinkmeter) - i(vvlogic)
-meas tran ground_a avg ground from=168u to=188u
+meas tran ground_a avg ground from=188u to=208u
 
-meas tran bit4 find v(t4) at=183u
-meas tran bit3 find v(t3) at=183u
-meas tran bit2 find v(t2) at=183u
-meas tran bit1 find v(t1) at=183u
-meas tran bit0 find v(t0) at=183u
+meas tran bit4 find v(t4) at=203u
+meas tran bit3 find v(t3) at=203u
+meas tran bit2 find v(t2) at=203u
+meas tran bit1 find v(t1) at=203u
+meas tran bit0 find v(t0) at=203u
 let code = 16*(bit4 gt 0.6) + 8*(bit3 gt 0.6) + 4*(bit2 gt 0.6) + 2*(bit1 gt 0.6) + (bit0 gt 0.6)
 let t_settle_us = (t_band - t_enable)*1e6
 let t_ready_us = (t_ready - t_enable)*1e6
@@ -89,7 +90,7 @@ let search = (time ge t_enable) * (time le t_ready)
 let pgood_search = v(pgood) * search
 meas tran pgood_search_max_v max pgood_search
 let pgood_level = v(pgood) / v(vlogic)
-meas tran pgood_end_level min pgood_level from=178u to=188u
+meas tran pgood_end_level min pgood_level from=198u to=208u
 
 * curves for the datasheet, in the run folder
 set wr_singlescale
