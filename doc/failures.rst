@@ -860,3 +860,9 @@ enable, and the bias-loss bench removed IBIAS at 80 us, both while the soft
 start was still running at that corner. Every event and window was moved
 past these times with at least 10 us of margin at ss_hot, and the same
 command then met every sequence row (1.2000 to 1.2003 V).
+
+The startup bench read the ground current from 148 us after enable, while
+the output at ss_hot still rang at 1 mA, and the capacitor's current added
+some 18 uA: `signoff sim signoff/litos.toml startup --corner ss_hot
+--samples 0 --at iload=1e-3` gave 143.0 uA there, and 125.2 uA with every
+read moved 20 us later.
