@@ -1,5 +1,5 @@
 Design failures
-========
+===============
 
 Each entry is a failure met while the first transistor-level regulator was
 built, with its cause and the fix. Figures name the command that gave them.
@@ -856,3 +856,55 @@ was 1.158 V at the loss against 1.103 V on commit 4396d9c, and it rose by
 ramp current at 2.7 V, which gives 1.106 V at the loss and a peak of
 1.179 V (1.174 V on commit 4396d9c). The ramp at 3.3 and 3.6 V is then a
 few microseconds longer than before.
+
+
+Reg bench read the trim at ss_hot before the loop had settled
+-------------------------------------------------------------
+
+With the ss_hot corner added, `signoff sim signoff/litos.toml reg --corner
+ss_cold,ss_hot --samples 2 -j 2` on commit 4396d9c missed
+search_code_miss (4 on the nominal device, 5 and 6 on the two seeds) and
+offset_residual (2.9 to 3.8 mV) at ss_hot, while ss_cold gave 0 and 1 and at
+most 0.21 mV. The bench read the found code's offset from 115 to 120 us. At
+ss and 125 C the output first reaches 1.188 V some 111 us after enable,
+overshoots by 6 mV and rings at 1 mA for about 40 us more, so the read fell
+on the overshoot (offset_settle_mv 2.3 mV). The held-code power-ups read
+from 65 to 70 us, on the soft start's ramp at that corner. The bench now
+reads the found code 170 us after enable and after each line step waits
+40 us at 1 mA. The held codes are stepped in the same run at 20 mA, 25 us
+each, and the bench prints how far each held read moved over its last 10 us
+(held_settle_mv).
+
+Drift bench read the held start-up's ramp
+-----------------------------------------
+
+The drift bench powered up with the found code held and read the 1 mA
+output from 45 to 50 us, then stepped the load to 20 mA at 50 us. With run
+held high from the start, the output at ss and 125 C reaches 1.2 V near
+40 us, rings by 5 mV and settles only near 75 us, so the 1 mA read fell on
+the ringing and the 20 mA step came before the output had settled. The bench now steps the load at 120 us and reads 1 mA
+from 115 to 120 us and 20 mA from 170 to 175 us, and prints how far each read
+moved against the 5 us before it (settle_mv).
+
+Sequence, short and bias-loss benches read the ss_hot start-up
+--------------------------------------------------------------
+
+`signoff sim signoff/litos.toml sequences sequences_dip sequences_order
+--corner ss_hot --samples 0` on the benches of commit 4396d9c missed
+en_tied_high_ramp (1.143 V), vin_dip_clock_stopped (1.094 V) and reenable
+(1.103 V), and met ref_late with 1.192 V. The output at ss and 125 C is
+within 1% some 110 us after enable and settled some 30 us later. After a
+dip or a re-enable the soft start first lets the charged output fall through
+the 1 mA load, at about 1 mV/us, and the output is back within 1% only some
+125 us after the event. The benches read the output at fixed times set for
+the other corners. The short bench began its short at 120 us, 100 us after
+enable, and the bias-loss bench removed IBIAS at 80 us, both while the soft
+start was still running at that corner. Every event and window was moved
+past these times with at least 10 us of margin at ss_hot, and the same
+command then met every sequence row (1.2000 to 1.2003 V).
+
+The startup bench read the ground current from 148 us after enable, while
+the output at ss_hot still rang at 1 mA, and the capacitor's current added
+some 18 uA: `signoff sim signoff/litos.toml startup --corner ss_hot
+--samples 0 --at iload=1e-3` gave 143.0 uA there, and 125.2 uA with every
+read moved 20 us later.
