@@ -40,17 +40,22 @@ let op_ok = (abs(cap_op - vout_op) lt 1m) and (abs(vout_op - 1.2) lt 50m)
 echo "op_ok = $&op_ok"
 
 save vout n3
-tran 5n 60u 0 20n
+tran 5n 100u 0 20n
 meas tran before avg v(vout) from=3u to=5u
 meas tran low min v(vout) from=5u to=35u
-meas tran high max v(vout) from=35u to=60u
 meas tran settled avg v(vout) from=30u to=35u
 let undershoot_mv = (before - low)*1000
-let overshoot_mv = (high - settled)*1000
 let load_regulation_mv = (before - settled)*1000
 echo "undershoot_mv = $&undershoot_mv"
-echo "release_overshoot_mv = $&overshoot_mv"
 echo "load_regulation_mv = $&load_regulation_mv"
+
+* release, against the 1 ma level the output settles back to
+* at ss_hot and ff_hot the output dips below that level and comes back some
+* 45 us after the release, so the level is read over the last 10 us
+meas tran high max v(vout) from=35u to=100u
+meas tran released avg v(vout) from=90u to=100u
+let release_overshoot_mv = (high - released)*1000
+echo "release_overshoot_mv = $&release_overshoot_mv"
 
 * curves for the datasheet, in the run folder
 set wr_singlescale

@@ -763,9 +763,37 @@ At ss, 125 C and 2.7 V, a crossing that the locked corners do not cover,
 undershoot on the 1 to 20 mA step with fourteen squares of Cc, and 72 mV
 on a copy with nine. The amplifier's driver pulls the gate down through Cc
 at a few microamps there, so the gate needs some 25 us to fall from its
-1 mA to its 20 mA level. The slew-rate enhancer only lifts the gate. Not
-mended: a pull-down for the gate's fall belongs in the drawn amplifier, and
-the case stands open in signoff/pending.
+1 mA to its 20 mA level. The slew-rate enhancer only lifts the gate. A
+pull-down for the gate's fall was added to the drawn amplifier (next notes).
+
+Gate pull-down that tripped late at ss and 125 C
+------------------------------------------------
+
+The first pull-down for the gate's fall had its detector replica as two
+0.3/10 um NMOS in series on load_a, a fifteenth of the driver, against the
+0.6 uA pull-up from pbias. It fired only once the driver carried about four
+times its load. At ss, 125 C and 2.7 V the first stage lifts load_a from
+1.09 V to no more than 1.6 V, where the driver sinks 8.4 uA against its 2.3
+uA at balance, so the detector fired 3 us after the step. The undershoot was
+57 mV with a 20 uA sink and 62 mV with 40 uA, which then pulled the gate to
+0.13 V. These figures are from ngspice on the ss_hot deck of `signoff sim
+signoff/litos.toml loadstep --corner ss_hot --schematic`, with the
+amplifier's subcircuit swapped and the PMOS bias diode's sink at 16.3 um, the
+size the bias correction brings. The replica is now a single 0.3/10 um
+device, about an eighth of the driver, and trips near twice the driver's
+load current.
+
+Gate chatter with a 20 uA pull-down
+-----------------------------------
+
+With the early detector and a 20 uA sink, the same deck gave 5.5 mV of
+undershoot, but the gate swung between 0.55 and 1.7 V for about 3 us after
+the step. The pull-down's current steps the gate through Rz (about 1 V at
+20 uA) before Cc moves, so each trip overshot the 20 mA level and released
+the detector. With 10 uA the gate falls once, smoothly, and the undershoot is
+8.2 mV there. The pull-down's inverter also shared the starved node of the
+pull-up enhancer at first, which lifted the pull-down's gate to 0.36 V while
+the pull-up acted. It now has its own nbias sink.
 
 VIN-ok hysteresis grown by the comparator's output wiring
 ----------------------------------------------------------
