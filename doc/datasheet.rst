@@ -296,9 +296,18 @@ admittance of the gate node is taken with the loop open, and the pole is
 where it turns 45 degrees capacitive. At tt it lay at 3.25 MHz at 1 mA and
 2.98 MHz at 20 mA on commit 00a4b10 (3.05 to 3.20 MHz in run T), against 4.02 and 3.67 MHz from the kit's Rz (50.0 kOhm)
 and the pass device's own gate capacitance (0.79 and 0.87 pF, `make size`
-tables). The gate node carries about 0.2 pF more: the gate switch, the hold
-and pull-up drains, the driver and its load behind the switch, and the
-wiring.
+tables). The gate node carries about 0.2 pF more: the gate switch, the hold,
+pull-up and pull-down drains, the driver and its load behind the switch, and
+the wiring.
+
+On a load step the gate falls through the amplifier's gate pull-down. A
+replica of the second-stage driver on load_a, an eighth of its size, works
+against a pull-up from pbias, and once the driver carries about twice its
+load current an inverter turns on 10 uA from nbias between the gate and
+ground. Through Rz this steps the gate down by about 0.5 V at once, and Cc
+then follows. The pull-down is off at every operating point of the loop and
+while run is low, and in a short it draws a twentieth of what the current
+limiter can pull up at ss_hot.
 
 The first-stage pole lies at least 8 times above the 20 mA crossover on the
 schematic, but at 7.34 to 7.52 times at ss_cold with the core extracted
@@ -736,7 +745,7 @@ Ground current
 --------------
 
 At tt and 1 mA, once calibration has ended and CLK has stopped, the
-regulator draws 139.3 uA beyond its load, against 150 uA. The error
+regulator draws 139.7 uA beyond its load, against 150 uA. The error
 amplifier's tail is about two thirds of it. It runs at 96.8 uA rather
 than the 80 uA it is sized for, because the PMOS bias diode carries 6.1 uA
 from the 5 uA of IBIAS (see the design failures), and the second stage runs
@@ -807,6 +816,10 @@ capacitor.
      - slew-rate enhancer
      - ``xed xeis``
      - 0.77
+   * - litos_erramp
+     - gate pull-down, detector and sink
+     - ``xfd xfis xfk``
+     - 0.37
    * - litos_trimdac
      - trim DAC units, from the amplifier tail
      - ``xu*``
@@ -860,7 +873,7 @@ capacitor.
    * - litos_bias
      - 18.16
    * - litos_erramp
-     - 96.83
+     - 97.20
    * - litos_trimdac
      - 3.85
    * - litos_downshift
@@ -880,15 +893,15 @@ capacitor.
    * - bench
      - 0.00
    * - Sum of the lines
-     - 139.33
+     - 139.70
    * - Startup bench, iq_ua
-     - 139.34
+     - 139.70
    * - Difference
      - +0.00
 
-The tables are from `make budget` on commit 0f23c8e, with every block from
-its netlist. Run T's startup bench, with six blocks extracted, gives the
-same 139.3 uA.
+The tables are from `make budget` on commit 81e5fc9, with every block from
+its netlist. Run T's startup bench, on commit 0f23c8e with six blocks
+extracted and without the gate pull-down, gave 139.3 uA.
 
 The branches below could shrink; the costs are hand estimates, not simulated. A cascode on the PMOS bias diode's NMOS, or a drain
 voltage matched to the IBIAS diode's, would bring it to the 80 uA it is

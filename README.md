@@ -133,15 +133,17 @@ netlists.
 
 | Cell | Size (um) | Area (um2) | Wiring (fF) | Matching |
 | --- | --- | --- | --- | --- |
-| litos_erramp | 73.67 x 76.21 | 5614.4 | 319.1 | pair a common-centroid quad with dummies, mirror interdigitated |
+| litos_erramp | 76.77 x 99.55 | 7642.5 | 462.9 | pair a common-centroid quad with dummies, mirror interdigitated |
 | litos_trimdac | 73.84 x 90.98 | 6718.3 | 197.2 | one array, each binary group about the centre, dummy ring |
 | litos_upshift | 69.26 x 28.34 | 1963.2 | 80.7 | |
 | litos_downshift | 37.37 x 86.36 | 3227.3 | 264.1 | long stacks as upright 10 um segments |
 | litos_divider | 17.78 x 125.92 | 2238.9 | 124.5 | a b b a between dummies, one size, upright, in a substrate-tie ring |
 | litos_bias | 137.96 x 256.06 | 35326.7 | 1893 | IBIAS diode, pbias branch and nobias sink interleaved between dummies; pairs and loads between dummies; both dividers one array of equal units in a substrate-tie ring |
 
-The wiring column is the sum of each cell's extracted capacitors, those of
-the rppd bodies to the substrate included. litos_bias is mostly its two
+The litos_erramp row is from `signoff run signoff/litos_amp.toml` on commit
+81e5fc9, which added the gate pull-down in a row of its own. The wiring
+column is the sum of each cell's extracted capacitors, those of the rppd
+bodies to the substrate included. litos_bias is mostly its two
 dividers (70 units of 0.5/100 um) and its four capacitors. Power good has its
 own string in litos_pgood, so the divider carries no tap.
 
