@@ -795,6 +795,18 @@ the detector. With 10 uA the gate falls once, smoothly, and the undershoot is
 pull-up enhancer at first, which lifted the pull-down's gate to 0.36 V while
 the pull-up acted. It now has its own nbias sink.
 
+Current limit set by the pass device's drive at ss and 125 C
+------------------------------------------------------------
+
+At ss, 125 C and 2.7 V the output falls by 2% before the limiter's
+comparator trips, so the pass device's own drive and not the limiter sets
+the figure, and current_limit_by_limiter misses. `signoff sim
+signoff/litos.toml limit --corner ss_hot --samples 0` gave 44.8 mA with the
+gate at 0.156 V and the sense node 7.9 mV short of the trip on commit
+4396d9c, and 47.3 mA with the gate at 0.072 V and 2.3 mV short on commit
+81e5fc9, whose gate pull-down adds its 10 uA to the driver's pull on the gate.
+Not mended.
+
 VIN-ok hysteresis grown by the comparator's output wiring
 ----------------------------------------------------------
 
