@@ -28,7 +28,7 @@ capacitance sits well above it, from 1 to 20 mA.
 | --- | --- | --- |
 | litos_pass | pass PMOS (55 fingers of 10/0.4 um), one sense finger of the same size, a 116 Ohm rppd unit in the source of each finger, Rz (rppd, about 50 kOhm) and Cc (fourteen 75 um squares of cap_cmim, 118 pF) from gate to vout | vin gate vout vss isense |
 | litos_ilimit | current limit: the sense node against a trip drop made from nbias in a common-gate comparator, a pull-up on the pass gate; soft start: a falling current into fb after run rises | vin vss pbias nbias isense gate fb runh runhb |
-| litos_erramp | PMOS pair (80/0.7 um) on an NMOS mirror (12/3 um), 80 uA tail, NMOS driver with PMOS load (2.5 uA), input mux, gate switch, hold PMOS, slew-rate enhancer | vin vss pbias nbias ref fb out2 gate load_a load_b run runb |
+| litos_erramp | PMOS pair (80/0.7 um) on an NMOS mirror (12/3 um), 80 uA tail, NMOS driver with PMOS load (2.5 uA), input mux, gate switch, hold PMOS, slew-rate enhancer for the gate's rise, 10 uA pull-down for its fall | vin vss pbias nbias ref fb out2 gate load_a load_b run runb |
 | litos_bias | two stacked NMOS diodes fed by IBIAS, PMOS bias diode on a cascoded NMOS branch, VIN-ok detector (VIN divider of 56 rppd units against REF with hysteresis, REF against a VLOGIC divider of 14 units of the same size, filter, VLOGIC reader) | vin vss vlogic ibias ref pbias nbias vin_ok |
 | litos_divider | four 30 kOhm rppd units, 1 um wide, a b b a between two dummies | vout fb vss |
 | litos_trimdac | 31 NMOS unit sinks (1.5/5.5 um) steered between load_a and load_b | vss nbias load_a load_b b4 b4b b3 b3b b2 b2b b1 b1b b0 b0b |
@@ -126,9 +126,6 @@ over the four corners (`signoff sim signoff/litos.toml loop --at
 iload=20e-3`, ss_cold on commit d321f45, the others on commit f4336e5), and
 the row has left signoff/pending. The whole loop grid has not been run on
 this design yet.
-The 1 to 20 mA step at ss, 125 C and 2.7 V, a crossing of the ranges that
-no locked corner covers, undershoots by 95 mV, and stands open in
-signoff/pending.
 
 Six cells are drawn by layout/litos_amp.py. Each passes the kit's DRC with
 no error, matches in LVS and meets the project's own latch-up reach and
@@ -138,15 +135,17 @@ netlists.
 
 | Cell | Size (um) | Area (um2) | Wiring (fF) | Matching |
 | --- | --- | --- | --- | --- |
-| litos_erramp | 73.67 x 76.21 | 5614.4 | 319.1 | pair a common-centroid quad with dummies, mirror interdigitated |
+| litos_erramp | 76.77 x 99.55 | 7642.5 | 462.9 | pair a common-centroid quad with dummies, mirror interdigitated |
 | litos_trimdac | 73.84 x 90.98 | 6718.3 | 197.2 | one array, each binary group about the centre, dummy ring |
 | litos_upshift | 69.26 x 28.34 | 1963.2 | 80.7 | |
 | litos_downshift | 37.37 x 86.36 | 3227.3 | 264.1 | long stacks as upright 10 um segments |
 | litos_divider | 17.78 x 125.92 | 2238.9 | 124.5 | a b b a between dummies, one size, upright, in a substrate-tie ring |
 | litos_bias | 137.96 x 256.06 | 35326.7 | 1893 | IBIAS diode, pbias branch and nobias sink interleaved between dummies; pairs and loads between dummies; both dividers one array of equal units in a substrate-tie ring |
 
-The wiring column is the sum of each cell's extracted capacitors, those of
-the rppd bodies to the substrate included. litos_bias is mostly its two
+The litos_erramp row is from `signoff run signoff/litos_amp.toml` on commit
+81e5fc9, which added the gate pull-down in a row of its own. The wiring
+column is the sum of each cell's extracted capacitors, those of the rppd
+bodies to the substrate included. litos_bias is mostly its two
 dividers (70 units of 0.5/100 um) and its four capacitors. Power good has its
 own string in litos_pgood, so the divider carries no tap.
 
