@@ -64,4 +64,16 @@ xfis fall_starve nbias vss vss sg13_hv_nmos w=8u l=1u ng=1
 xfr gate run fall_switch vss sg13_hv_nmos w=10u l=0.45u ng=1
 xfp fall_switch fall_drive fall_source vss sg13_hv_nmos w=10u l=0.45u ng=1
 xfk fall_source nbias vss vss sg13_hv_nmos w=40u l=1u ng=4
+* bounded pull-up for the rise
+* the replica sinks twice the 0.6 ua pull-up at balance, so the detector trips
+* once the driver's current has halved, long before the enhancer above
+xrs rise_sense pbias vin vin sg13_hv_pmos w=2u l=4u ng=1
+xrd rise_sense load_a vss vss sg13_hv_nmos w=1u l=4u ng=1
+xrip rise_drive rise_sense vin vin sg13_hv_pmos w=1u l=0.4u ng=1
+xrin rise_drive rise_sense rise_starve vss sg13_hv_nmos w=1u l=0.45u ng=1
+xris rise_starve nbias vss vss sg13_hv_nmos w=8u l=1u ng=1
+
+* 10 ua from pbias, the pull-down's twin
+xrp gate rise_drive rise_source vin sg13_hv_pmos w=10u l=0.4u ng=1
+xrk rise_source pbias vin vin sg13_hv_pmos w=8u l=2u ng=1
 .ends litos_erramp
