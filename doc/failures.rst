@@ -948,3 +948,44 @@ the output at ss_hot still rang at 1 mA, and the capacitor's current added
 some 18 uA: `signoff sim signoff/litos.toml startup --corner ss_hot
 --samples 0 --at iload=1e-3` gave 143.0 uA there, and 125.2 uA with every
 read moved 20 us later.
+
+Release overshoot of the load step at ff_hot
+--------------------------------------------
+
+With the gate pull-down and the bias cascode merged, the 20 to 1 mA release
+of the load step overshot by 15.7 mV at ff_hot and 12.5 mV at ss_hot
+against the project's 12 mV (`signoff sim signoff/litos.toml loadstep
+--corner tt,ss_cold,ss_hot,ff_hot` on commit f3c4264), and by 10.7 and
+9.3 mV on the schematic. On the extracted ff_hot deck the gate rose only on
+the second stage's 2.5 uA load through Cc until load_a had fallen from
+1.0 V to 0.41 V, where the enhancer's detector (2/1 um, some thirty times
+its pull-up at balance) let go, about 1.4 us after the release began. A
+bounded pull-up now mirrors the pull-down: a replica of the driver, 1/4 um
+against a 1.25 uA pull-up from pbias, trips once the driver's current has
+halved and turns on 10 uA from pbias into the gate, which steps the gate up
+by about 0.5 V through Rz while the enhancer still takes the large swings.
+A first replica of half that size against 0.6 uA tripped too slowly on its
+own node (12.4 mV at ff_hot). The second, 1/4 um, gave 5.0 to 10.8 mV over
+the four corners, but its gate and wiring on load_a lowered the first-stage
+pole at ss_cold and 20 mA from 7.45 to 6.47 times the crossover (7.45 with
+the pull-down alone, 8.41 with neither). Every detector on load_a now has
+the least gate area for its ratio: the rise replica 0.5/2 um, the
+pull-down's 0.3/5 um against 1.25 uA, the enhancer's 1/0.5 um. The release
+overshoots by 11.1 mV at ff_hot and 8.6 mV at ss_hot, and the pole ratio is
+7.64 (`signoff sim signoff/litos.toml loadstep --corner ff_hot,ss_hot` and
+`loop --corner ss_cold --at iload=20e-3`, extracted).
+
+Current limit set by the pass device's drive at ss_hot
+------------------------------------------------------
+
+At ss, 125 C and 2.7 V the pass device reaches the limit of about 47 mA
+with its gate at 0.07 V (0.16 V before the gate pull-down), so its own
+drive and not the limiter sets the limit there, and
+current_limit_by_limiter (at least 0.2 V) misses at that corner (`signoff
+sim signoff/litos.toml limit --corner tt,ss_cold,ss_hot,ff_hot --samples 0`
+on commit f3c4264). The limit itself, 47.3 mA, lies in its window. One
+attempt: 60 pass fingers with the trip string scaled by 55/60 held the gate
+at 0.27 V at the limit (46.9 mA), but raised the 20 mA crossover at ss_cold
+so that the first-stage pole fell to 7.05 times it (8.41 before). The row
+stays open at ss_hot until the pass device is drawn and its fingers, the
+second stage and the first-stage pole are settled together.
