@@ -299,26 +299,25 @@ admittance of the gate node is taken with the loop open, and the pole is
 where it turns 45 degrees capacitive. At tt it lay at 3.25 MHz at 1 mA and
 2.98 MHz at 20 mA on commit 00a4b10 (3.05 to 3.20 MHz in run T), against 4.02 and 3.67 MHz from the kit's Rz (50.0 kOhm)
 and the pass device's own gate capacitance (0.79 and 0.87 pF, `make size`
-tables). The gate node carries about 0.2 pF more: the gate switch, the hold,
-pull-up and pull-down drains, the driver and its load behind the switch, and
-the wiring.
+tables). The gate node carries about 0.2 pF more: the gate switch, the hold
+and pull-up drains, the driver and its load behind the switch, and the
+wiring.
 
-On a load step the gate falls through the amplifier's gate pull-down. A
-replica of the second-stage driver on load_a, an eighth of its size, works
-against a pull-up from pbias, and once the driver carries about twice its
-load current an inverter turns on 10 uA from nbias between the gate and
-ground. Through Rz this steps the gate down by about 0.5 V at once, and Cc
-then follows. The pull-down is off at every operating point of the loop and
-while run is low, and in a short it draws a twentieth of what the current
-limiter can pull up at ss_hot.
+On a load step the gate falls on the second stage's 2.5 uA driver through
+Cc, and rises through the slew-rate enhancer once the output overshoots. At
+ss_hot the fall is slow enough that the 1 to 20 mA step undershoots by more
+than the specification allows, which stands open in signoff/pending. Two
+bounded paths on the gate, a 10 uA pull-down and a 10 uA pull-up behind
+replicas of the driver, met the undershoot and the release overshoot at
+every corner but switched on and off every 1.4 us during line steps, load
+steps and the soft start, so they are not in the design (see the design
+failures).
 
-The first-stage pole lies 8.41 to 18.7 times above the 20 mA crossover
-with the blocks extracted, least at ss_cold and 100 mOhm (`signoff sim
-signoff/litos.toml loop --at iload=20e-3`, ss_cold on commit d321f45 and
-tt, ss_hot and ff_hot on commit f4336e5). It stood at 7.34 at ss_cold in
-run T. The amplifier's mirror, 12/3 um in place of 16/4 um, raised it, and
-the tail at its sized 80 uA would otherwise have lowered it (see the design
-failures). The phase margin at the ss_cold points is 70.6 and 81.5 degrees.
+The first-stage pole lies FSP_RANGE times above the 20 mA crossover with
+the blocks extracted, least at ss_cold and 100 mOhm (run W). It stood at
+7.34 at ss_cold in run T. The amplifier's mirror, 12/3 um in place of
+16/4 um, raised it, and the tail at its sized 80 uA would otherwise have
+lowered it (see the design failures).
 
 Calibration
 -----------
@@ -825,10 +824,6 @@ output capacitor.
      - slew-rate enhancer
      - ``xed xeis``
      - 0.63
-   * - litos_erramp
-     - gate pull-down, detector and sink
-     - ``xfd xfis xfk``
-     - 0.37
    * - litos_trimdac
      - trim DAC units, from the amplifier tail
      - ``xu*``

@@ -779,9 +779,8 @@ uA at balance, so the detector fired 3 us after the step. The undershoot was
 0.13 V. These figures are from ngspice on the ss_hot deck of `signoff sim
 signoff/litos.toml loadstep --corner ss_hot --schematic`, with the
 amplifier's subcircuit swapped and the PMOS bias diode's sink at 16.3 um, the
-size the bias correction brings. The replica is now a single 0.3/10 um
-device, about an eighth of the driver, and trips near twice the driver's
-load current.
+size the bias correction brings. A single 0.3/10 um replica, about an
+eighth of the driver, then tripped near twice the driver's load current.
 
 Gate chatter with a 20 uA pull-down
 -----------------------------------
@@ -790,22 +789,10 @@ With the early detector and a 20 uA sink, the same deck gave 5.5 mV of
 undershoot, but the gate swung between 0.55 and 1.7 V for about 3 us after
 the step. The pull-down's current steps the gate through Rz (about 1 V at
 20 uA) before Cc moves, so each trip overshot the 20 mA level and released
-the detector. With 10 uA the gate falls once, smoothly, and the undershoot is
-8.2 mV there. The pull-down's inverter also shared the starved node of the
-pull-up enhancer at first, which lifted the pull-down's gate to 0.36 V while
-the pull-up acted. It now has its own nbias sink.
-
-Current limit set by the pass device's drive at ss and 125 C
-------------------------------------------------------------
-
-At ss, 125 C and 2.7 V the output falls by 2% before the limiter's
-comparator trips, so the pass device's own drive and not the limiter sets
-the figure, and current_limit_by_limiter misses. `signoff sim
-signoff/litos.toml limit --corner ss_hot --samples 0` gave 44.8 mA with the
-gate at 0.156 V and the sense node 7.9 mV short of the trip on commit
-4396d9c, and 47.3 mA with the gate at 0.072 V and 2.3 mV short on commit
-81e5fc9, whose gate pull-down adds its 10 uA to the driver's pull on the gate.
-Not mended.
+the detector. With 10 uA the gate fell once on that step, and the undershoot
+was 8.2 mV there. The pull-down's inverter also shared the starved node of
+the pull-up enhancer at first, which lifted the pull-down's gate to 0.36 V
+while the pull-up acted, and was given its own nbias sink.
 
 VIN-ok hysteresis grown by the comparator's output wiring
 ----------------------------------------------------------
@@ -963,29 +950,53 @@ its pull-up at balance) let go, about 1.4 us after the release began. A
 bounded pull-up now mirrors the pull-down: a replica of the driver, 1/4 um
 against a 1.25 uA pull-up from pbias, trips once the driver's current has
 halved and turns on 10 uA from pbias into the gate, which steps the gate up
-by about 0.5 V through Rz while the enhancer still takes the large swings.
+by about 0.5 V through Rz while the enhancer still took the large swings.
 A first replica of half that size against 0.6 uA tripped too slowly on its
 own node (12.4 mV at ff_hot). The second, 1/4 um, gave 5.0 to 10.8 mV over
 the four corners, but its gate and wiring on load_a lowered the first-stage
 pole at ss_cold and 20 mA from 7.45 to 6.47 times the crossover (7.45 with
 the pull-down alone, 8.41 with neither). Every detector on load_a now has
 the least gate area for its ratio: the rise replica 0.5/2 um, the
-pull-down's 0.3/5 um against 1.25 uA, the enhancer's 1/0.5 um. The release
-overshoots by 11.1 mV at ff_hot and 8.6 mV at ss_hot, and the pole ratio is
-7.64 (`signoff sim signoff/litos.toml loadstep --corner ff_hot,ss_hot` and
-`loop --corner ss_cold --at iload=20e-3`, extracted).
+pull-down's 0.3/5 um against 1.25 uA, the enhancer's 1/0.5 um. The
+release overshot by 11.1 mV at ff_hot and 8.6 mV at ss_hot, and the pole
+ratio was 7.64 (`signoff sim signoff/litos.toml loadstep --corner
+ff_hot,ss_hot` and `loop --corner ss_cold --at iload=20e-3` on commit
+f21aa74, extracted). Both bounded paths were then taken out again (next
+notes).
 
 Current limit set by the pass device's drive at ss_hot
 ------------------------------------------------------
 
-At ss, 125 C and 2.7 V the pass device reaches the limit of about 47 mA
-with its gate at 0.07 V (0.16 V before the gate pull-down), so its own
-drive and not the limiter sets the limit there, and
-current_limit_by_limiter (at least 0.2 V) misses at that corner (`signoff
-sim signoff/litos.toml limit --corner tt,ss_cold,ss_hot,ff_hot --samples 0`
-on commit f3c4264). The limit itself, 47.3 mA, lies in its window. One
+At ss, 125 C and 2.7 V the output falls by 2% before the limiter's
+comparator trips, so the pass device's own drive and not the limiter sets
+the limit there, and current_limit_by_limiter (at least 0.2 V) misses at
+that corner. `signoff sim signoff/litos.toml limit --corner ss_hot
+--samples 0` gave 44.8 mA with the gate at 0.156 V and the sense node
+7.9 mV short of the trip on commit 4396d9c, and 47.3 mA with the gate at
+0.072 V and 2.3 mV short on commit f3c4264, whose gate pull-down adds its
+10 uA to the driver's pull on the gate. The limit itself, 47.3 mA, lies in its window. One
 attempt: 60 pass fingers with the trip string scaled by 55/60 held the gate
 at 0.27 V at the limit (46.9 mA), but raised the 20 mA crossover at ss_cold
 so that the first-stage pole fell to 7.05 times it (8.41 before). The row
 stays open at ss_hot until the pass device is drawn and its fingers, the
 second stage and the first-stage pole are settled together.
+
+Bounded gate paths that chattered
+---------------------------------
+
+With both bounded paths in the amplifier (commit 83b6dc7), the whole CI run
+on a clean clone had finished 78 of the regulator's runs after 48 minutes,
+where about 290 were due, and was stopped. The reg bench at ss_hot took
+12289 time points and 181 s of CPU against 5721 points and 77 s for the
+same deck without the paths. On the reg deck at tt the pull-down switched 76
+times and the pull-up 31 times, in bursts with a period of about 1.4 us
+that lasted 10 to 15 us after every line step, the load step and the soft
+start's ramp. Each trip steps the gate by 0.5 V through Rz before Cc moves,
+the loop answers within a microsecond, the detector lets go and the gate
+steps back, so the paths run as a relaxation oscillator while the error
+stays near either threshold. A linear regulator must not switch its pass
+gate in bursts, and the run time of every bench with a step doubled, so
+both paths were taken out (litos_erramp as on commit 3788544). The gate's
+fall needs a path whose current grows smoothly with the error beyond a
+dead band, bounded below the limiter's reach, and the 1 to 20 mA undershoot
+at ss_hot stays open until it is built.

@@ -54,29 +54,16 @@ GATE_P = (20.0, 0.4)
 GATE_P_FINGERS = 2
 HOLD = (10.0, 0.4)
 SENSE_P = (1.0, 4.0)
-SENSE_N = (1.0, 0.5)
+SENSE_N = (2.0, 1.0)
 INVERTER_P = (1.0, 0.4)
 INVERTER_N = (1.0, 0.45)
 STARVE = (8.0, 1.0)
 PULLUP = (10.0, 0.4)
-FALL_SENSE_P = (2.0, 4.0)
-FALL_SENSE_N = (0.3, 5.0)
-FALL_STARVE = (8.0, 1.0)
-FALL_SWITCH = (10.0, 0.45)
-FALL_PULLDOWN = (10.0, 0.45)
-FALL_SINK = (40.0, 1.0)
-FALL_SINK_FINGERS = 4
-RISE_SENSE_P = (2.0, 4.0)
-RISE_SENSE_N = (0.5, 2.0)
-RISE_STARVE = (8.0, 1.0)
-RISE_PULLUP = (10.0, 0.4)
-RISE_SOURCE = (8.0, 2.0)
 
 # the gate swings about 250 times load_a, in antiphase, so the two are kept
 # apart with the quiet nets between them
 ERRAMP_ORDER = ['load_a', '', 'vss', '', 'load_b', '', 'ref', 'fbin', 'fb', 'tail', 'vin', 'pbias', 'nbias',
-                'run', 'runb', 'sense', 'senseb', 'starve', 'fall_sense', 'fall_drive', 'fall_starve', 'fall_source',
-                'fall_switch', 'rise_sense', 'rise_drive', 'rise_starve', 'rise_source', 'out2', 'gate']
+                'run', 'runb', 'sense', 'senseb', 'starve', 'out2', 'gate']
 
 DIVIDER_UNIT = (1.0, 116.5)
 
@@ -624,16 +611,6 @@ def erramp():
             + mos('n', 'out2', 'run', 'gate', 'vss', GATE_N)
             + mos('n', 'senseb', 'sense', 'starve', 'vss', INVERTER_N)
             + mos('n', 'starve', 'nbias', 'vss', 'vss', STARVE))),
-        dict(type='n', tap_net='vss', items=(
-            mos('n', 'fall_sense', 'load_a', 'vss', 'vss', FALL_SENSE_N)
-            + mos('n', 'fall_drive', 'fall_sense', 'fall_starve', 'vss', INVERTER_N)
-            + mos('n', 'fall_starve', 'nbias', 'vss', 'vss', FALL_STARVE)
-            + mos('n', 'gate', 'run', 'fall_switch', 'vss', FALL_SWITCH)
-            + mos('n', 'fall_switch', 'fall_drive', 'fall_source', 'vss', FALL_PULLDOWN)
-            + mos('n', 'fall_source', 'nbias', 'vss', 'vss', FALL_SINK, FALL_SINK_FINGERS, FALL_SINK_FINGERS)
-            + mos('n', 'rise_sense', 'load_a', 'vss', 'vss', RISE_SENSE_N)
-            + mos('n', 'rise_drive', 'rise_sense', 'rise_starve', 'vss', INVERTER_N)
-            + mos('n', 'rise_starve', 'nbias', 'vss', 'vss', RISE_STARVE))),
         # one tap at the centre keeps the mirror symmetric and the row within tie reach
         dict(type='n', tap_net='vss', spread_taps=False, items=(
             mirror_dummy + mirror[:middle] + [dict(kind='tap', net='vss')] + mirror[middle:] + mirror_dummy)),
@@ -646,15 +623,9 @@ def erramp():
             + mos('p', 'senseb', 'sense', 'vin', 'vin', INVERTER_P)
             + mos('p', 'gate', 'senseb', 'vin', 'vin', PULLUP)
             + mos('p', 'gate', 'run', 'vin', 'vin', HOLD)
-            + mos('p', 'out2', 'runb', 'gate', 'vin', GATE_P, GATE_P_FINGERS, GATE_P_FINGERS)
-            + mos('p', 'fall_sense', 'pbias', 'vin', 'vin', FALL_SENSE_P)
-            + mos('p', 'fall_drive', 'fall_sense', 'vin', 'vin', INVERTER_P)
-            + mos('p', 'rise_sense', 'pbias', 'vin', 'vin', RISE_SENSE_P)
-            + mos('p', 'rise_drive', 'rise_sense', 'vin', 'vin', INVERTER_P)
-            + mos('p', 'gate', 'rise_drive', 'rise_source', 'vin', RISE_PULLUP)
-            + mos('p', 'rise_source', 'pbias', 'vin', 'vin', RISE_SOURCE))),
+            + mos('p', 'out2', 'runb', 'gate', 'vin', GATE_P, GATE_P_FINGERS, GATE_P_FINGERS))),
     ]
-    ring = dict(type='n', net='vin', rows=[3])
+    ring = dict(type='n', net='vin', rows=[2])
     ports = ['vin', 'vss', 'pbias', 'nbias', 'ref', 'fb', 'out2', 'gate', 'load_a', 'load_b', 'run', 'runb']
     return draw('litos_erramp', rows, ports, [ring], ERRAMP_ORDER)
 

@@ -32,8 +32,6 @@ BRANCHES = (
     ("litos_erramp", "amplifier tail, through the mirror", "xmnb xmna"),
     ("litos_erramp", "second stage load", "xmd"),
     ("litos_erramp", "slew-rate enhancer", "xed xeis"),
-    ("litos_erramp", "gate pull-down, detector and sink", "xfd xfis xfk"),
-    ("litos_erramp", "gate pull-up for the rise, detector", "xrd xris"),
     ("litos_trimdac", "trim DAC units, from the amplifier tail", "xu*"),
     ("litos_downshift", "down-shifter", "*"),
     ("litos_upshift", "up-shifters", "*"),

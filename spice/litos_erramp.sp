@@ -35,11 +35,9 @@ xmh gate run vin vin sg13_hv_pmos w=10u l=0.4u ng=1
 
 * slew-rate enhancer
 * the detector sinks about 30 times the 0.6 ua pull-up at the balance point of
-* load_a, so it lets go only on a large fall of load_a; every detector on
-* load_a has the least gate area for its ratio, because load_a sets the
-* first-stage pole
+* load_a, so it lets go only when load_a falls about 0.1 v below balance
 xes sense pbias vin vin sg13_hv_pmos w=1u l=4u ng=1
-xed sense load_a vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+xed sense load_a vss vss sg13_hv_nmos w=2u l=1u ng=1
 
 * starved inverter, so a slow sense node draws no more than the nbias mirror
 xeip senseb sense vin vin sg13_hv_pmos w=1u l=0.4u ng=1
@@ -48,35 +46,4 @@ xeis starve nbias vss vss sg13_hv_nmos w=8u l=1u ng=1
 
 * pull-up, strong enough to lift the gate in about 100 ns
 xeu gate senseb vin vin sg13_hv_pmos w=10u l=0.4u ng=1
-
-* gate pull-down for the fall
-* the replica sinks about half the 1.25 ua pull-up at balance, so the detector
-* trips once the driver carries about twice its load, well before load_a
-* reaches its ceiling at 2.7 v
-xfs fall_sense pbias vin vin sg13_hv_pmos w=2u l=4u ng=1
-xfd fall_sense load_a vss vss sg13_hv_nmos w=0.3u l=5u ng=1
-xfip fall_drive fall_sense vin vin sg13_hv_pmos w=1u l=0.4u ng=1
-xfin fall_drive fall_sense fall_starve vss sg13_hv_nmos w=1u l=0.45u ng=1
-xfis fall_starve nbias vss vss sg13_hv_nmos w=8u l=1u ng=1
-
-* pull-down, off while run is low
-* 10 ua from nbias, a twentieth of what the current limiter can pull up at
-* ss_hot, so the limiter still holds the gate in a short; through rz it steps
-* the gate by about 0.5 v, and twice that made the gate chatter
-xfr gate run fall_switch vss sg13_hv_nmos w=10u l=0.45u ng=1
-xfp fall_switch fall_drive fall_source vss sg13_hv_nmos w=10u l=0.45u ng=1
-xfk fall_source nbias vss vss sg13_hv_nmos w=40u l=1u ng=4
-
-* bounded pull-up for the rise
-* the replica sinks twice the 1.25 ua pull-up at balance, so the detector trips
-* once the driver's current has halved, long before the enhancer above
-xrs rise_sense pbias vin vin sg13_hv_pmos w=2u l=4u ng=1
-xrd rise_sense load_a vss vss sg13_hv_nmos w=0.5u l=2u ng=1
-xrip rise_drive rise_sense vin vin sg13_hv_pmos w=1u l=0.4u ng=1
-xrin rise_drive rise_sense rise_starve vss sg13_hv_nmos w=1u l=0.45u ng=1
-xris rise_starve nbias vss vss sg13_hv_nmos w=8u l=1u ng=1
-
-* 10 ua from pbias, the pull-down's twin
-xrp gate rise_drive rise_source vin sg13_hv_pmos w=10u l=0.4u ng=1
-xrk rise_source pbias vin vin sg13_hv_pmos w=8u l=2u ng=1
 .ends litos_erramp
