@@ -36,8 +36,10 @@ bsink sinkin 0 i = isink*v(sinkin)/sqrt(v(sinkin)*v(sinkin) + 9e-4)
 * enable at 20 us, supplies and vin_ok settled
 ven en 0 pwl(0 0 20u 0 20.01u {vlogic})
 
-* a shunt on every node lets the detector's long stacks find their operating point
-.options method=gear rshunt=1e12
+* a shunt on every node lets the detector's long stacks find their operating point,
+* and a femtofarad on every node carries the search at tt with the amplifier from
+* its netlist and the bias cascode drawn, where it stopped on a too-small step
+.options method=gear rshunt=1e10 cshunt=1e-15
 .control
 set num_threads=1
 save vout vin vvin#branch vvlogic#branch vsinkmeter#branch ready run en t4 t3 t2 t1 t0
