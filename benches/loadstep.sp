@@ -39,7 +39,7 @@ echo "cap_op_v = $&cap_op"
 let op_ok = (abs(cap_op - vout_op) lt 1m) and (abs(vout_op - 1.2) lt 50m)
 echo "op_ok = $&op_ok"
 
-save vout n3
+save vout n3 xcore.gate
 tran 5n 100u 0 20n
 meas tran before avg v(vout) from=3u to=5u
 meas tran low min v(vout) from=5u to=35u
@@ -57,9 +57,9 @@ meas tran released avg v(vout) from=90u to=100u
 let release_overshoot_mv = (high - released)*1000
 echo "release_overshoot_mv = $&release_overshoot_mv"
 
-* curves for the datasheet, in the run folder
+* curves for the datasheet, and the gate for the bench's turn count, in the run folder
 set wr_singlescale
 set wr_vecnames
-wrdata loadstep_tran.txt v(vout)
+wrdata loadstep_tran.txt v(vout) v(xcore.gate)
 .endc
 .end

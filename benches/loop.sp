@@ -67,13 +67,15 @@ op
 let vout_v = v(vout)
 let cap_v = v(n3)
 let gate_v = v(xcore.gate)
-let sre_v = v(xcore.xamp.sense)
+let fall_clamp_v = v(xcore.xamp.fall)
+let rise_clamp_vsg = v(vin) - v(xcore.xamp.lift)
 echo "vout_op_v = $&vout_v"
 echo "cap_op_v = $&cap_v"
 let op_ok = (abs(cap_v - vout_v) lt 1m) and (abs(vout_v - 1.2) lt 50m)
 echo "op_ok = $&op_ok"
 echo "gate_v = $&gate_v"
-echo "sre_sense_v = $&sre_v"
+echo "fall_clamp_v = $&fall_clamp_v"
+echo "rise_clamp_vsg = $&rise_clamp_vsg"
 
 ac dec 40 1 100meg
 let loop = -v(vout)/v(sense)

@@ -303,15 +303,21 @@ tables). The gate node carries about 0.2 pF more: the gate switch, the hold
 and pull-up drains, the driver and its load behind the switch, and the
 wiring.
 
-On a load step the gate falls on the second stage's 2.5 uA driver through
-Cc, and rises through the slew-rate enhancer once the output overshoots. At
-ss_hot the fall is slow enough that the 1 to 20 mA step undershoots by more
-than the specification allows, which stands open in signoff/pending. Two
-bounded paths on the gate, a 10 uA pull-down and a 10 uA pull-up behind
-replicas of the driver, met the undershoot and the release overshoot at
-every corner but switched on and off every 1.4 us during line steps, load
-steps and the soft start, so they are not in the design (see the design
-failures).
+On a load step the first stage drives load_a far from its balance, and two
+clamps on load_a take over beyond dead bands that the loop's small signals
+never reach, so they leave the loop figures alone. Above balance, the fall
+clamp, a PMOS whose gate sits a PMOS drop below the input pair's tail,
+conducts as load_a nears the tail, where the pair's fb side would leave
+saturation (at tt it held load_a 0.60 V above balance on the step). The current it takes from the first stage is mirrored sixteen
+times onto out2 and bounded at 10 uA by a sink from nbias, which steps the
+gate by about 0.5 V through Rz. The bound keeps the pull-down near a
+twentieth of what the current limiter can pull up at ss_hot, so the
+limiter still holds the gate in a short. Below balance, the rise clamp, an
+NMOS whose gate is a replica of the second stage at balance lifted 0.2 V by
+a resistor, conducts once load_a falls far enough below balance that the
+driver is nearly off (0.47 V at tt on the release), and its current is mirrored 64 times onto out2 as
+pull-up. Both currents grow smoothly with the error, so the gate settles
+after a step without switching.
 
 The first-stage pole lies FSP_RANGE times above the 20 mA crossover with
 the blocks extracted, least at ss_cold and 100 mOhm (run W). It stood at
@@ -680,7 +686,7 @@ Soft start and inrush
 While run is low, the soft start puts about 24 uA into fb, four times the
 current of a replica branch. When run rises and the loop closes, that
 current holds VOUT near 0 V. A 0.2 uA current from pbias then charges a
-10.5 pF ramp capacitor, the injector's gate rises with it, and the injected
+10.3 pF ramp capacitor, the injector's gate rises with it, and the injected
 current falls linearly to nothing in about 60 us, so the closed loop takes
 VOUT up a ramp of about 20 mV/us and approaches 1.2 V without a step. The
 injector is off (its gate at VIN) once the ramp ends, so fb carries no DC
@@ -1031,8 +1037,8 @@ The search ran for 121 untrimmed input offsets from -15 to +15 mV in
 0.513 mV, at +0.25 mV), and beyond it every search ends at the end code,
 00000 or 11111. READY rose 11.5 us after EN at every offset. The residual
 is read from the operating point in regulation with the code found, because
-the model has no slew-rate enhancer and its start-up transient had not
-settled within 200 us.
+the model of that commit had no path that lifts the gate on an overshoot,
+and its start-up transient had not settled within 200 us.
 
 .. figure:: plots/model_code_offset.png
 

@@ -1000,3 +1000,59 @@ both paths were taken out (litos_erramp as on commit 3788544). The gate's
 fall needs a path whose current grows smoothly with the error beyond a
 dead band, bounded below the limiter's reach, and the 1 to 20 mA undershoot
 at ss_hot stays open until it is built.
+
+Slow gate fall at 2.7 V and 125 C with typical and fast transistors
+--------------------------------------------------------------------
+
+The 1 to 20 mA step undershot by 78.65 mV at tt and 67.99 mV at ff_hot with
+2.7 V and 125 C (`signoff sim signoff/litos.toml loadstep --corner tt,ff_hot
+--at vdd=2.7 --at temp=125` on commit d8c563d), and by 90.7 mV at ss_hot.
+The gate fell on the second stage's driver alone. Its gate, load_a, can rise
+no higher than the input pair's tail, which sits lowest at low VIN because
+the pair's wells are on VIN: at ss_hot load_a rose from 1.12 V only to
+1.64 V, and the gate took some 20 us to fall through Cc. A plain driver
+cannot do better there, so the amplifier now has a clamp on each side of
+load_a's balance, mirrored onto out2 (datasheet, section Electrical
+characteristics).
+
+The attempts below ran in ngspice on the load-step decks of `signoff sim
+signoff/litos.toml loadstep --corner tt,ss_hot,ff_hot --at vdd=2.7,3.6 --at
+temp=-40,125` on commit d8c563d, with litos_erramp's extraction swapped for
+each netlist, and are read at 2.7 V and 125 C with ss, tt and ff
+transistors.
+
+1. A fall clamp alone: a PMOS from load_a, its gate a PMOS drop below the
+   tail, into an NMOS mirror onto out2. A 1:1 mirror gave 60.7, 55.5 and
+   50.6 mV, and 1:4 gave 22 to 23 mV. In both, the slew-rate enhancer,
+   which switches the gate to VIN through an inverter, fired again and again
+   after the release (7 to 11 turns of the gate by more than 50 mV, against
+   3 without the clamp): it let go before Cc had charged, the gate fell back
+   below its 1 mA level and the output rose again.
+2. The enhancer replaced by a rise clamp, an NMOS from load_a with its gate
+   on load_b, into a PMOS mirror onto out2. Its dead band let the release
+   overshoot by 33 to 39 mV with a 1:4 mirror and by 11.5 to 13.1 mV with
+   1:32, against the project's 12 mV. The clamp's gate is now a replica of
+   the second stage at balance lifted 0.2 V by a resistor: 7.8 to 9.2 mV,
+   and the gate settles without bursts.
+3. With the pull-down unbounded, the short's first peak rose from 76 to
+   103 to 125 mA at tt and ff_hot (`signoff sim signoff/litos.toml short
+   --schematic --samples 0 --corner tt,ff_hot` on copies), against the
+   project's 100 mA, for every clamp size tried: the gate fell to 0.1 V
+   within 100 ns of the short, and the limiter answers after about 1 us. A
+   bound from nbias in the pull-down's source gave 82 to 88 mA at 10 uA, 90
+   to 92 mA at 15 uA and 96 to 97 mA at 20 uA, with 26 to 28, 23 to 24 and
+   21 to 22 mV of undershoot. The bound is 10 uA.
+4. The clamps' diffusions on load_a, 10 and 20 um wide, lowered the
+   first-stage pole ratio at ss_cold and 20 mA from 8.57 and 8.41 (10 and
+   100 mOhm, the layout of commit d8c563d) to 8.23 and 8.09 (`signoff sim
+   signoff/litos.toml loop --samples 0 --corner ss_cold --at
+   iload=20e-3`). With the clamps 4 and 6 um wide, load_a on their shared
+   diffusion and the mirror ratios raised to 16 and 64, it is 8.43 and 8.28.
+
+The loop now follows the soft start's ramp to its end at ss_hot, where the
+old amplifier lagged, caught up at the limit and crossed into the 1% band
+with a step. Enable to within 1% at ss_hot went from 104.67 and 105.46 us
+at 1 and 20 mA to 104.72 and 105.52 us, and into the 20 mA sink from 103.93
+to 105.27 us (`signoff sim signoff/litos.toml startup --corner ss_hot
+--samples 0` on both designs). The ramp capacitor is now 10.3 pF in place
+of 10.5 pF: 102.50 and 103.28 us, and 103.03 us into the sink.

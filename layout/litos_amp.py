@@ -53,17 +53,29 @@ GATE_N = (10.0, 0.45)
 GATE_P = (20.0, 0.4)
 GATE_P_FINGERS = 2
 HOLD = (10.0, 0.4)
-SENSE_P = (1.0, 4.0)
-SENSE_N = (2.0, 1.0)
-INVERTER_P = (1.0, 0.4)
-INVERTER_N = (1.0, 0.45)
-STARVE = (8.0, 1.0)
-PULLUP = (10.0, 0.4)
+FALL_REFERENCE = (1.0, 1.5)
+FALL_SINK = (4.0, 1.0)
+FALL_CLAMP = (4.0, 1.0)
+FALL_CLAMP_FINGERS = 2
+FALL_DIODE = (1.0, 1.0)
+FALL_PULLDOWN = (16.0, 1.0)
+FALL_PULLDOWN_FINGERS = 2
+FALL_BOUND = (40.0, 1.0)
+FALL_BOUND_FINGERS = 4
+RISE_LOAD = (2.0, 2.0)
+RISE_UNIT = (0.5, 19.25)
+RISE_UNITS = 8
+RISE_REPLICA = (1.0, 4.0)
+RISE_CLAMP = (6.0, 0.5)
+RISE_CLAMP_FINGERS = 2
+RISE_DIODE = (0.5, 1.0)
+RISE_PULLUP = (32.0, 1.0)
+RISE_PULLUP_FINGERS = 4
 
 # the gate swings about 250 times load_a, in antiphase, so the two are kept
 # apart with the quiet nets between them
-ERRAMP_ORDER = ['load_a', '', 'vss', '', 'load_b', '', 'ref', 'fbin', 'fb', 'tail', 'vin', 'pbias', 'nbias',
-                'run', 'runb', 'sense', 'senseb', 'starve', 'out2', 'gate']
+ERRAMP_ORDER = ['load_a', '', 'vss', '', 'load_b', '', 'ref', 'fbin', 'fb', 'tail', 'vk', 'vin', 'pbias', 'nbias',
+                'vq', 'vr', 'run', 'runb', 'bound', 'fall', 'lift', 'out2', 'gate']
 
 DIVIDER_UNIT = (1.0, 116.5)
 
@@ -602,30 +614,37 @@ def erramp():
     pair_ref = mos('p', 'load_b', 'ref', 'tail', 'vin', PAIR, PAIR_FINGERS, PAIR_SHARED)
     pair_fb = mos('p', 'load_a', 'fbin', 'tail', 'vin', PAIR, PAIR_FINGERS, PAIR_SHARED)
     pair_dummy = dummy('p', 'vin', (PAIR[0] / PAIR_FINGERS, PAIR[1]))
+    lift = ['vq'] + ['vq%d' % index for index in range(1, RISE_UNITS)] + ['vr']
     rows = [
+        dict(type='r', taps=False, items=string(lift, RISE_UNIT)),
         dict(type='n', tap_net='vss', items=(
             mos('n', 'out2', 'load_a', 'vss', 'vss', DRIVER)
-            + mos('n', 'sense', 'load_a', 'vss', 'vss', SENSE_N)
+            + mos('n', 'vr', 'vr', 'vss', 'vss', RISE_REPLICA)
+            + mos('n', 'load_a', 'vq', 'lift', 'vss', RISE_CLAMP, RISE_CLAMP_FINGERS, RISE_CLAMP_FINGERS)
             + mos('n', 'fbin', 'run', 'fb', 'vss', MUX)
             + mos('n', 'fbin', 'runb', 'ref', 'vss', MUX)
             + mos('n', 'out2', 'run', 'gate', 'vss', GATE_N)
-            + mos('n', 'senseb', 'sense', 'starve', 'vss', INVERTER_N)
-            + mos('n', 'starve', 'nbias', 'vss', 'vss', STARVE))),
+            + mos('n', 'vk', 'nbias', 'vss', 'vss', FALL_SINK)
+            + mos('n', 'fall', 'fall', 'vss', 'vss', FALL_DIODE)
+            + mos('n', 'out2', 'fall', 'bound', 'vss', FALL_PULLDOWN, FALL_PULLDOWN_FINGERS, FALL_PULLDOWN_FINGERS)
+            + mos('n', 'bound', 'nbias', 'vss', 'vss', FALL_BOUND, FALL_BOUND_FINGERS, FALL_BOUND_FINGERS))),
         # one tap at the centre keeps the mirror symmetric and the row within tie reach
         dict(type='n', tap_net='vss', spread_taps=False, items=(
             mirror_dummy + mirror[:middle] + [dict(kind='tap', net='vss')] + mirror[middle:] + mirror_dummy)),
         dict(type='p', tap_net='vin', taps=False, items=(
-            pair_dummy + interleave(pair_ref, pair_fb) + pair_dummy)),
+            pair_dummy + interleave(pair_ref, pair_fb) + pair_dummy
+            + mos('p', 'load_a', 'vk', 'fall', 'vin', FALL_CLAMP, FALL_CLAMP_FINGERS, FALL_CLAMP_FINGERS))),
         dict(type='p', tap_net='vin', items=(
             mos('p', 'tail', 'pbias', 'vin', 'vin', TAIL, TAIL_FINGERS, TAIL_FINGERS)
             + mos('p', 'out2', 'pbias', 'vin', 'vin', LOAD)
-            + mos('p', 'sense', 'pbias', 'vin', 'vin', SENSE_P)
-            + mos('p', 'senseb', 'sense', 'vin', 'vin', INVERTER_P)
-            + mos('p', 'gate', 'senseb', 'vin', 'vin', PULLUP)
+            + mos('p', 'vq', 'pbias', 'vin', 'vin', RISE_LOAD)
+            + mos('p', 'vk', 'vk', 'tail', 'vin', FALL_REFERENCE)
             + mos('p', 'gate', 'run', 'vin', 'vin', HOLD)
-            + mos('p', 'out2', 'runb', 'gate', 'vin', GATE_P, GATE_P_FINGERS, GATE_P_FINGERS))),
+            + mos('p', 'out2', 'runb', 'gate', 'vin', GATE_P, GATE_P_FINGERS, GATE_P_FINGERS)
+            + mos('p', 'lift', 'lift', 'vin', 'vin', RISE_DIODE)
+            + mos('p', 'out2', 'lift', 'vin', 'vin', RISE_PULLUP, RISE_PULLUP_FINGERS, RISE_PULLUP_FINGERS))),
     ]
-    ring = dict(type='n', net='vin', rows=[2])
+    ring = dict(type='n', net='vin', rows=[3])
     ports = ['vin', 'vss', 'pbias', 'nbias', 'ref', 'fb', 'out2', 'gate', 'load_a', 'load_b', 'run', 'runb']
     return draw('litos_erramp', rows, ports, [ring], ERRAMP_ORDER)
 

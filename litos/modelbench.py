@@ -91,7 +91,9 @@ iinjgate 0 xcore.gate dc 0 ac 0
 
 .nodeset v(vout)=1.2 v(sense)=1.2 v(pad)=1.2 v(n1)=1.2 v(n2)=1.2 v(n3)=1.2 v(xcore.fb)=0.6 v(vin_ok)={{vlogic}}
 + v(xcore.gate)={{vdd-0.8-40*iload}} v(xcore.out2)={{vdd-0.8-40*iload}}
-.options method=gear rshunt=1e12
+* as in the loop bench, a femtofarad on every node lets the transient operating
+* point step on; without it the point failed at tt once the slew clamps were in
+.options method=gear rshunt=1e10 cshunt=1e-15
 .control
 set num_threads=1
 set wr_singlescale

@@ -47,11 +47,25 @@ module litos_stage2(vin, load_a, gate, vss);
     parameter real vg0 = 2.4;
     parameter real gclamp = 1.0e-3 from (0:inf);
     parameter real vsoft = 25.0e-3 from (0:inf);
+    parameter real vfall = 0.58 from (0:inf);
+    parameter real nfall = 16.0 from (0:inf);
+    parameter real ibound = 10.0e-6 from (0:inf);
+    parameter real vrise = 0.45 from (0:inf);
+    parameter real nrise = 64.0 from (0:inf);
+
+    real ifall, irise;
 
     analog begin
         I(gate, vss) <+ i2*tanh(gm2*(V(load_a, vss) - vla0)/i2);
         I(gate, vss) <+ (V(gate, vss) - vg0)/r2;
         I(gate, vss) <+ c2*ddt(V(gate, vss));
+
+        // slew clamps: beyond their dead bands about vla0 they hold load_a and
+        // mirror the current they take onto the gate, the pull-down up to ibound
+        ifall = gclamp*`softplus(V(load_a, vss) - vla0 - vfall, vsoft);
+        irise = gclamp*`softplus(vla0 - vrise - V(load_a, vss), vsoft);
+        I(load_a, vss) <+ ifall - irise;
+        I(gate, vss) <+ ibound*tanh(nfall*ifall/ibound) - nrise*irise;
 
         // out2 stays between the rails
         I(gate, vin) <+ gclamp*`softplus(V(gate, vin), vsoft);

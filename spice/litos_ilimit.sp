@@ -38,7 +38,7 @@ xru vin pullsrc vss rppd w=1u l=19u
 
 * soft start: while run is low the ramp node sits on the replica's gate, so the
 * injector puts four times the replica's current into fb and the loop, once
-* closed, holds vout near 0; the ramp then rises at 0.2 ua into 10.5 pf and the
+* closed, holds vout near 0; the ramp then rises at 0.2 ua into 10.3 pf and the
 * injection falls to nothing, so vout follows a ramp of about 60 us to 1.2 v,
 * slow enough that 20 ma of load and the charging stay under the limit
 xmpre preset preset presrc vin sg13_hv_pmos w=2u l=1u ng=1
@@ -57,6 +57,8 @@ xmi4 fb ramp insrc vin sg13_hv_pmos w=2u l=1u ng=1
 xri vin insrc vss rppd w=2u l=300u
 
 * ramp current and capacitor
+* 10.3 pf, since the loop now follows the ramp to its end at ss_hot instead of
+* catching up at the limit
 xmc ramp pbias vin vin sg13_hv_pmos w=0.4u l=5u ng=1
-xcs ramp vin cap_cmim w=84u l=84u
+xcs ramp vin cap_cmim w=83u l=83u
 .ends litos_ilimit

@@ -28,7 +28,7 @@ capacitance sits well above it, from 1 to 20 mA.
 | --- | --- | --- |
 | litos_pass | pass PMOS (55 fingers of 10/0.4 um), one sense finger of the same size, a 116 Ohm rppd unit in the source of each finger, Rz (rppd, about 50 kOhm) and Cc (fourteen 75 um squares of cap_cmim, 118 pF) from gate to vout | vin gate vout vss isense |
 | litos_ilimit | current limit: the sense node against a trip drop made from nbias in a common-gate comparator, a pull-up on the pass gate; soft start: a falling current into fb after run rises | vin vss pbias nbias isense gate fb runh runhb |
-| litos_erramp | PMOS pair (80/0.7 um) on an NMOS mirror (12/3 um), 80 uA tail, NMOS driver with PMOS load (2.5 uA), input mux, gate switch, hold PMOS, slew-rate enhancer | vin vss pbias nbias ref fb out2 gate load_a load_b run runb |
+| litos_erramp | PMOS pair (80/0.7 um) on an NMOS mirror (12/3 um), 80 uA tail, NMOS driver with PMOS load (2.5 uA), input mux, gate switch, hold PMOS, fall and rise clamps on load_a mirrored onto out2 (pull-down bounded at 10 uA) | vin vss pbias nbias ref fb out2 gate load_a load_b run runb |
 | litos_bias | two stacked NMOS diodes fed by IBIAS, PMOS bias diode on a cascoded NMOS branch, VIN-ok detector (VIN divider of 56 rppd units against REF with hysteresis, REF against a VLOGIC divider of 14 units of the same size, filter, VLOGIC reader) | vin vss vlogic ibias ref pbias nbias vin_ok |
 | litos_divider | four 30 kOhm rppd units, 1 um wide, a b b a between two dummies | vout fb vss |
 | litos_trimdac | 31 NMOS unit sinks (1.5/5.5 um) steered between load_a and load_b | vss nbias load_a load_b b4 b4b b3 b3b b2 b2b b1 b1b b0 b0b |

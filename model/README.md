@@ -32,7 +32,13 @@ phase margins and their difference.
 | litos_comparator_model | vth, vwidth | litos_downshift alone, enabled, input swept at 1 mV steps |
 
 The tail current (itail, 80 uA) and the second-stage current (i2, 2.5 uA)
-only bound the stages in large signal and are taken from the schematic. The
+only bound the stages in large signal and are taken from the schematic, as
+are the slew clamps of litos_stage2. Their dead bands (vfall 0.58 V above
+vla0, vrise 0.45 V below it) are where the schematic's clamps held load_a in
+the load step at tt, their gains (nfall 16, nrise 64) are the mirror ratios
+of litos_erramp, and ibound is its 10 uA bound on the pull-down. Inside the
+dead bands the clamps carry a few picoamperes, so they leave the loop
+figures unchanged. The
 pass device's gm follows gm0*(id/ip0)^kgm, and its gds and gate capacitances
 follow power laws fitted over the three load currents. The comparator's
 width is the 10 to 90% input span of the down-shifter over 2 atanh(0.8).
