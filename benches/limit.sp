@@ -22,8 +22,10 @@ rshort pad 0 {shorted > 0.5 ? 0.1 : 1e12}
 iinjsense 0 xcore.isense dc 0 ac 0
 iinjgate 0 xcore.gate dc 0 ac 0
 
+* the bias diode's hint, as in the loop bench, keeps the sweep's first point
+* out of a failed transient operating point on ibias
 .nodeset v(vout)=1.2 v(pad)=1.2 v(n1)=1.2 v(n2)=1.2 v(n3)=1.2 v(xcore.fb)=0.6 v(vin_ok)={vlogic}
-+ v(xcore.gate)={vdd-0.8-40*iload} v(xcore.out2)={vdd-0.8-40*iload}
++ v(xcore.gate)={vdd-0.8-40*iload} v(xcore.out2)={vdd-0.8-40*iload} v(ibias)=0.6 v(xcore.nbias)=0.6
 * a shunt on every node lets the detector's long stacks find their operating point,
 * and a femtofarad on every node lets the transient operating point step on
 .options method=gear rshunt=1e10 cshunt=1e-15

@@ -59,7 +59,9 @@ set num_threads=1
 save vout ready t4 t3 t2 t1 t0 ref xcore.fb lower upper
 
 * search and regulation with the logic's code, then the held codes
-tran 10n 455u 0 500n
+* steps of at most 100 ns, because at 500 ns the run stopped with a too-small
+* time step where the selector switches the held code at tt
+tran 10n 455u 0 100n
 meas tran bit4 find v(t4) at=170u
 meas tran bit3 find v(t3) at=170u
 meas tran bit2 find v(t2) at=170u

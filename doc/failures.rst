@@ -1056,3 +1056,17 @@ at 1 and 20 mA to 104.72 and 105.52 us, and into the 20 mA sink from 103.93
 to 105.27 us (`signoff sim signoff/litos.toml startup --corner ss_hot
 --samples 0` on both designs). The ramp capacitor is now 10.3 pF in place
 of 10.5 pF: 102.50 and 103.28 us, and 103.03 us into the sink.
+
+Reg and limit benches stopped at tt with the slew clamps
+--------------------------------------------------------
+
+`.ci/run` on a clean clone of commit 44d322c lost the reg bench at tt on the
+nominal device and on seeds 2, 5 and 7, each with a too-small time step at
+the moment the selector switched the held code (355 and 430 us), and the
+limit bench on seed 9 at tt, whose sweep's first point failed in its
+transient operating point on ibias. Without those values the planted
+comparator fault could not be judged. The reg bench now takes steps of at
+most 100 ns in place of 500 ns, and the limit bench has the bias diode's
+nodeset of the loop bench. ngspice on the failed decks then completed them:
+reg at tt with code_miss 0 on the nominal device and seed 2, and the limit
+at 43.35 mA on seed 9.
