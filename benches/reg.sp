@@ -29,31 +29,45 @@ istep vout 0 pwl(0 0 265u 0 270u 19m)
 
 * held codes at 20 ma: from 355 us run stays high and the trim takes 16, 15 and
 * the found code's two neighbours, 25 us each. the found code is read from the
-* logic's own outputs, which keep it while the selector overrides them
+* logic's own outputs, which keep it while the selector overrides them. each
+* bit hands over 0.5 us after the one above it, as the search turns one bit
+* at a time, and within 1 ns: a handover of 100 ns put a kit buffer's input
+* through its threshold between two steps of the transient, and now and then
+* a run stopped there with a too-small time step; a 1 ns edge puts the
+* crossing at the breakpoint, where ngspice takes its shortest steps
 .func bit(c, w) {floor(c/w) - 2*floor(c/(2*w))}
 bfound found 0 v = 16*u(v(s4) - 0.5*vlogic) + 8*u(v(s3) - 0.5*vlogic) + 4*u(v(s2) - 0.5*vlogic)
 + + 2*u(v(s1) - 0.5*vlogic) + u(v(s0) - 0.5*vlogic)
 blower lower 0 v = max(v(found) - 1, 0)
 bupper upper 0 v = min(v(found) + 1, 31)
-vheld held 0 pwl(0 0 355u 0 355.1u 1)
-vmid mid 0 pwl(0 0 355u 0 355.1u 1 380u 1 380.1u 0)
-vbelow below 0 pwl(0 0 380u 0 380.1u 1 405u 1 405.1u 0)
-vlowside lowside 0 pwl(0 0 405u 0 405.1u 1 430u 1 430.1u 0)
-vupside upside 0 pwl(0 0 430u 0 430.1u 1)
-.func held_bit(w) {v(mid)*bit(16, w) + v(below)*bit(15, w) + v(lowside)*bit(v(lower), w) + v(upside)*bit(v(upper), w)}
+.subckt held_phases held mid below lowside upside d=0
+vheld held 0 pwl(0 0 {355u+d} 0 {355.001u+d} 1)
+vmid mid 0 pwl(0 0 {355u+d} 0 {355.001u+d} 1 {380u+d} 1 {380.001u+d} 0)
+vbelow below 0 pwl(0 0 {380u+d} 0 {380.001u+d} 1 {405u+d} 1 {405.001u+d} 0)
+vlowside lowside 0 pwl(0 0 {405u+d} 0 {405.001u+d} 1 {430u+d} 1 {430.001u+d} 0)
+vupside upside 0 pwl(0 0 {430u+d} 0 {430.001u+d} 1)
+.ends
+xph4 held4 mid4 below4 lowside4 upside4 held_phases d=0
+xph3 held3 mid3 below3 lowside3 upside3 held_phases d=0.5u
+xph2 held2 mid2 below2 lowside2 upside2 held_phases d=1u
+xph1 held1 mid1 below1 lowside1 upside1 held_phases d=1.5u
+xph0 held0 mid0 below0 lowside0 upside0 held_phases d=2u
+.func held_bit(m, b, l, p, w) {m*bit(16, w) + b*bit(15, w) + l*bit(v(lower), w) + p*bit(v(upper), w)}
 
 * selector ahead of the kit buffers
-bc4 c4 0 v = vlogic*v(held)*held_bit(16) + (1 - v(held))*v(s4)
-bc3 c3 0 v = vlogic*v(held)*held_bit(8) + (1 - v(held))*v(s3)
-bc2 c2 0 v = vlogic*v(held)*held_bit(4) + (1 - v(held))*v(s2)
-bc1 c1 0 v = vlogic*v(held)*held_bit(2) + (1 - v(held))*v(s1)
-bc0 c0 0 v = vlogic*v(held)*held_bit(1) + (1 - v(held))*v(s0)
-bcr cr 0 v = vlogic*v(held) + (1 - v(held))*v(sr)
+bc4 c4 0 v = vlogic*v(held4)*held_bit(v(mid4), v(below4), v(lowside4), v(upside4), 16) + (1 - v(held4))*v(s4)
+bc3 c3 0 v = vlogic*v(held3)*held_bit(v(mid3), v(below3), v(lowside3), v(upside3), 8) + (1 - v(held3))*v(s3)
+bc2 c2 0 v = vlogic*v(held2)*held_bit(v(mid2), v(below2), v(lowside2), v(upside2), 4) + (1 - v(held2))*v(s2)
+bc1 c1 0 v = vlogic*v(held1)*held_bit(v(mid1), v(below1), v(lowside1), v(upside1), 2) + (1 - v(held1))*v(s1)
+bc0 c0 0 v = vlogic*v(held0)*held_bit(v(mid0), v(below0), v(lowside0), v(upside0), 1) + (1 - v(held0))*v(s0)
+bcr cr 0 v = vlogic*v(held4) + (1 - v(held4))*v(sr)
 
 * every run powers up from vin at 0 v, because a lone operating point with the
 * supplies up can fail over to a transient one and stop; the shunt lets the
-* first time point start with vin at 0 v
-.options method=gear rshunt=1e12
+* first time point start with vin at 0 v. with the logic's d_cosim instance
+* in the deck ngspice cuts the truncation tolerance trtol from 7 to 1;
+* xtrtol keeps the usual 7
+.options method=gear rshunt=1e12 xtrtol=7
 .control
 set num_threads=1
 save vout ready t4 t3 t2 t1 t0 ref xcore.fb lower upper

@@ -586,8 +586,8 @@ same size but not at the same drain voltage. xmnd's drain is its gate at
 0.65 V, and xmnp's drain is pbias at 2.19 V (a DC operating point of
 litos_bias alone at tt with 5 uA into IBIAS), and at 1 um of length the
 difference shows as channel-length modulation. The ground current still
-meets its limit (129.1 uA against 150 uA at tt), and every figure of run W
-was taken with these currents, so this branch changes nothing in the
+meets its limit (129.1 uA against 150 uA at tt), and every figure documented
+then was taken with these currents, so this branch changes nothing in the
 design. A cascode on xmnp, or a drain voltage matched to xmnd's, would
 bring the tail to 80 uA and save about 20 uA. Because gm1, the first-stage
 pole and the trim step would move with it, the loop, reg and model benches
@@ -1070,3 +1070,43 @@ most 100 ns in place of 500 ns, and the limit bench has the bias diode's
 nodeset of the loop bench. ngspice on the failed decks then completed them:
 reg at tt with code_miss 0 on the nominal device and seed 2, and the limit
 at 43.35 mA on seed 9.
+
+The planted comparator fault and a divider fault unjudged on commit f0fae95
+---------------------------------------------------------------------------
+
+`.ci/run` on a clean clone of commit f0fae95 (run Y) ran every row of
+litos, but two planted faults could not be judged. With the comparator
+fault the search ends at code 31, and at ss_cold the reg bench stopped at
+355.03 us with a too-small time step on ibias, 32 ns into the selector's
+100 ns handover to code 16, where four trim bits turn at once. A 1 us
+handover completed that deck (code_miss 17, a catch) but stopped the
+nominal device and seeds 3 and 10 at tt at 380.4 us, in the turn from 16
+to 15, where all five bits turn (`signoff sim signoff/litos.toml reg
+--corner tt,ss_cold,ss_hot,ff_hot`). With each bit handed over 0.5 us
+after the one above it, the same command stopped the nominal device at
+ff_hot at 355.05 us, as bit 4 alone turned, and with gmin raised to 1e-11
+siemens as well, seed 5 at tt at 406.53 us. A held code turns a bit with
+the loop closed at 20 mA, which the search never does, since run is low
+while the code changes: the first stage swings and the rise clamp takes
+the gate to VIN within 100 ns (a copy of the ff_hot deck that saves the
+nodes). The decks carry the logic's d_cosim instance, for which ngspice
+cuts the truncation tolerance trtol from 7 to 1. With xtrtol=7, the usual
+tolerance, the ff_hot and seed 5 decks completed with the figures of run Y
+(error 0.0264% and code_miss 0 at ff_hot), but the whole command then
+stopped seed 8 at tt at 355.057 us and the fault's deck at tt at 356.03
+us. A copy of the seed 8 deck that saves the nodes stopped at the same
+time with nothing in the core moved yet: the selector's output was at 0.39
+V on its 100 ns ramp, where the kit buffer ahead of the up-shifter begins
+to switch. Each bit now hands over 0.5 us after the one above it within 1
+ns, so the buffer's input crosses its threshold at the breakpoint, where
+ngspice takes its shortest steps, and the bench keeps xtrtol=7. The same
+command then completed all 44 devices, and the fault's four decks, each
+with code_miss 17 to 19. 50 ns steps with 100 ns handovers stopped the
+nominal device at tt.
+
+In litos_divider, the two faults' layouts were built at the same
+moment, and the kit's PCell library, which writes each device's
+preprocessed source to the temp folder under a fixed name and deletes it
+after loading, lost one build's file to the other
+(`/tmp/rfnmos_code_pre.py`), so the divider_dummy build failed. The layout
+script now loads the library from a temp folder of its own.

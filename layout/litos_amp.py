@@ -6,8 +6,21 @@ os.environ.setdefault('KLAYOUT_PATH', kit)
 sys.path.append(os.path.join(kit, 'python'))
 sys.path.append(os.path.join(kit, 'python/pycell4klayout-api/source/python'))
 
+import shutil
+import tempfile
+
 import klayout.db as db
-import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+# the kit's PCell library writes each device's preprocessed source to the temp
+# folder under a fixed name and deletes it once loaded, so two builds at once
+# delete each other's files; each build loads it from a folder of its own
+_pcell_tmp = tempfile.mkdtemp(prefix='litos_pcells_')
+tempfile.tempdir = _pcell_tmp
+try:
+    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+finally:
+    tempfile.tempdir = None
+    shutil.rmtree(_pcell_tmp, ignore_errors=True)
 
 # device sizes (um) and finger counts, as in spice/
 UP_INPUT_P = (1.0, 0.4)
