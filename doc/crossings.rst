@@ -92,7 +92,10 @@ Loop and start-up
 `make crossings` on commit 800d2bf, whose small-signal benches take their
 fallback operating point in steps of at most 100 ns: 24 loop runs (three
 loads and two ESRs at each crossing) and 16 start-up runs (1 and 20 mA,
-each with and without 3 Ohm of supply resistance).
+each with and without 3 Ohm of supply resistance). That design had neither
+the soft start nor the current limit, so its start-up figures below are not
+those of the present design, whose start-up takes longer than 100 us at
+ss_hot (signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -116,7 +119,8 @@ each with and without 3 Ohm of supply resistance).
 
 Every loop run found its operating point (op_ok 1 in all 24) and its
 polarity, every phase margin lies above 45 degrees, every output within 1%
-and every start-up within 100 us, with ready rising once. The ground
+and, on that design before the soft start, every start-up within 100 us,
+with ready rising once. The ground
 current reaches 142.3 uA at ff_cold, against the 150 uA that the
 specification states at the typical corner.
 
@@ -129,3 +133,41 @@ enables at 20 us, as reg does. `signoff sim benches/crossings.toml startup
 1.2002 V, 40.2 us from enable to 1% and ready rising once; the other seven
 runs repeat the enable-to-1% figures above
 within 0.1 us.
+
+Load step
+---------
+
+`signoff sim signoff/litos.toml loadstep --corner tt,ss_hot,ff_hot --at
+vdd=2.7,3.6 --at temp=-40,125` on commit 44d322c, with the six blocks
+extracted and the slew clamps in litos_erramp: the 1 to 20 mA step at every
+crossing of the supply and temperature ranges with tt, ss and ff
+transistors (ss with worst-case and ff with best-case passives). The gate's
+turns are those of more than 50 mV after the step and after the release.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Transistors
+     - Undershoot (mV), 2.7 / 3.6 V at -40 C
+     - Undershoot (mV), 2.7 / 3.6 V at 125 C
+     - Release overshoot (mV)
+     - Gate turns, step / release
+   * - tt
+     - 9.7 / 8.2
+     - 25.6 / 18.9
+     - 8.4 to 8.8
+     - 0 to 1 / 1 to 3
+   * - ss
+     - 10.0 / 8.2
+     - 26.7 / 19.2
+     - 8.8 to 9.4
+     - 0 to 1 / 1 to 3
+   * - ff
+     - 9.5 / 8.2
+     - 24.7 / 18.7
+     - 7.9 to 8.3
+     - 0 to 1 / 1 to 3
+
+On commit d8c563d, before the clamps, the same command (with ss_cold added) gave 78.7, 90.7 and
+68.0 mV at 2.7 V and 125 C with tt, ss and ff transistors, and 35.1, 38.4
+and 32.2 mV at 3.6 V and 125 C.

@@ -22,15 +22,18 @@ lies above it.
                        litos_trimdac ◄─ litos_upshift × 5 ◄─ trim[4:0]
     CLK, EN, cmp, vin_ok ─► litos_cal (VLOGIC) ─► trim[4:0], run, READY
 
-Every figure below names the run that made it. Run T is `.ci/run` on a
-clean clone of commit 0f23c8e, whose `signoff run signoff/litos.toml` took
+Every figure below names the run that made it. Run Z is `.ci/run` on a
+clean clone of commit ec9a4ff, whose `signoff run signoff/litos.toml` took
 litos_erramp, litos_trimdac, litos_upshift, litos_downshift, litos_divider
 and litos_bias from their layout (capacitance only) and the pass device,
 litos_ilimit and litos_pgood from their netlists. Its corners are tt (3.3 V,
 27 C, VLOGIC 1.2 V), ss_cold (2.7 V, -40 C, worst-case passives, VLOGIC
-1.08 V) and ff_hot (3.6 V, 125 C, best-case passives, VLOGIC 1.32 V); the
-mismatch figures take the nominal device and 10 fixed seeds at each corner.
-Run P is the same on commit e499d0b, with only the amplifier core drawn. Figures of the behavioural model
+1.08 V), ss_hot (2.7 V, 125 C, worst-case passives, VLOGIC 1.08 V) and
+ff_hot (3.6 V, 125 C, best-case passives, VLOGIC 1.32 V). The mismatch
+figures take the nominal device and 10 fixed seeds at each corner. Run T is
+the same on commit 0f23c8e, at tt, ss_cold and ff_hot, before the bias
+cascode and the slew clamps, and run P on commit e499d0b, with only the
+amplifier core drawn. Figures of the behavioural model
 are marked as such in the section on the model.
 
 Pins
@@ -140,11 +143,12 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Min and max are taken over tt, ss_cold and ff_hot and, where a mismatch
-count is given, over 11 devices at each corner. Typ is the nominal device at
-tt. All are from run T (`.ci/run` on a clean clone of commit 0f23c8e), with
-six blocks extracted, except the ground current, which is from the runs
-named in the section Ground current, after the bias cascode.
+Min and max are taken over tt, ss_cold, ss_hot and ff_hot and, where a
+mismatch count is given, over 11 devices at each corner. Typ is the nominal
+device at tt, at the worst of its conditions. All are from run Z, with six
+blocks extracted. Enable to within 1% fails the specification's 100 us at
+ss and 125 C at both ends of the supply range, as listed in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -158,108 +162,108 @@ named in the section Ground current, after the bias cascode.
      - Limit
      - Unit
    * - Output error after calibration
-     - line 2.7 to 3.6 V, load 1 to 20 mA, 33 devices
+     - line 2.7 to 3.6 V, load 1 to 20 mA, 44 devices
      -
      - 0.02
-     - 0.37
+     - 0.20
      - 1
      - %
    * - Output error, code kept from 27 C
      - -40 and 125 C, 1 and 20 mA, 33 devices
      -
+     - 0.02
      - 0.24
-     - 0.44
      - 1
      - %
    * - Input offset before trim
-     - 33 devices
-     - -3.32
-     - -0.40
-     - 1.76
+     - 44 devices
+     - -3.55
+     - -0.45
+     - 1.15
      -
      - mV
    * - Input offset after trim
-     - 33 devices
+     - 44 devices
      -
-     - 0.08
-     - 0.55
+     - 0.13
+     - 0.48
      - 1 (stretch)
      - mV
    * - Trim step (LSB)
-     - 33 devices
-     - 0.27
-     - 0.50
-     - 0.79
+     - 44 devices
+     - 0.37
+     - 0.55
+     - 0.97
      -
      - mV
    * - Phase margin
      - 1 to 20 mA, ESR 10 and 100 mOhm
-     - 55.5
-     - 67.4
+     - 52.7
+     - 64.9
      -
      - 45 min (50, own row)
      - deg
    * - Loop crossover
      - 1 and 20 mA, tt
-     - 71.9
+     - 62.4
      -
-     - 293
+     - 250
      -
      - kHz
    * - Rz-Cc zero
      -
-     - 22.4
+     - 21.8
      - 26.9
      - 32.5
      -
      - kHz
    * - Pole of Rz with the gate capacitance
      - 1 to 20 mA, from the gate's admittance
-     - 2.87
-     - 3.20
-     - 3.45
+     - 2.80
+     - 3.05
+     - 3.44
      -
      - MHz
    * - Same pole over the crossover
      - 1 to 20 mA, ESR 10 and 100 mOhm
-     - 7.52
-     - 44.5
+     - 8.61
+     - 12.3
      -
      - 2 min (own row)
      -
    * - Supply rejection at 1 kHz
      - 20 mA
-     - 61.0
-     - 62.8
+     - 57.5
+     - 61.6
      -
      - 50 min
      - dB
    * - Supply rejection at 100 kHz
      - 20 mA
-     - 30.9
-     - 34.2
+     - 30.0
+     - 33.1
      -
      - 25 min
      - dB
    * - Undershoot
      - 1 to 20 mA in 1 us
      -
-     - 14.5
-     - 34.5
+     - 12.1
+     - 26.7
      - 50
      - mV
    * - Output noise
      - 10 Hz to 100 kHz, 1 and 20 mA, from .noise
      -
-     - 29.9
-     - 34.3
+     - 30.8
+     - 37.2
      - 60 (stretch)
      - uVrms
    * - Enable to output within 1%
      - calibration included, 1 and 20 mA, 0 and 3 Ohm of supply
-     - 78.2
-     - 78.5
-     - 81.3
+     - 78.1
+     - 82.1
+     - 103.3
      - 100
      - us
    * - Enable to READY
@@ -271,33 +275,33 @@ named in the section Ground current, after the bias cascode.
      - us
    * - Ground current
      - 1 mA, after calibration, CLK stopped
-     - 116.3
-     - 119.3
-     - 124.0
+     - 118.0
+     - 121.4
+     - 124.3
      - 150 at tt
      - uA
    * - Peak supply current at start-up
      - 1 and 20 mA, resistor or 20 mA sink
-     - 39.6
-     - 44.3
-     - 53.5
+     - 29.2
+     - 54.4
+     - 54.4
      - 60 (own row)
      - mA
    * - vin_ok hysteresis
-     - VIN ramp of 3 mV/us, 30 devices
+     - VIN ramp of 3 mV/us, 40 devices
      - 186
      -
-     - 196
+     - 199
      - 150 to 200
      - mV
 
 The least phase margin lies at ff_hot and 1 mA, where the crossover
-(48.0 kHz) is nearest the zero. The pole of Rz with the gate capacitance is
+(43.0 kHz, run Z) is nearest the zero. The pole of Rz with the gate capacitance is
 read on the transistors: a second AC run of the loop bench drives the gate,
 and the first run's response removes the second stage's answer, so the
 admittance of the gate node is taken with the loop open, and the pole is
 where it turns 45 degrees capacitive. At tt it lay at 3.25 MHz at 1 mA and
-2.98 MHz at 20 mA on commit 00a4b10 (3.05 to 3.20 MHz in run T), against 4.02 and 3.67 MHz from the kit's Rz (50.0 kOhm)
+2.98 MHz at 20 mA on commit 00a4b10 (3.05 to 3.20 MHz in run Z), against 4.02 and 3.67 MHz from the kit's Rz (50.0 kOhm)
 and the pass device's own gate capacitance (0.79 and 0.87 pF, `make size`
 tables). The gate node carries about 0.2 pF more: the gate switch, the hold
 and pull-up drains, the driver and its load behind the switch, and the
@@ -308,22 +312,23 @@ clamps on load_a take over beyond dead bands that the loop's small signals
 never reach, so they leave the loop figures alone. Above balance, the fall
 clamp, a PMOS whose gate sits a PMOS drop below the input pair's tail,
 conducts as load_a nears the tail, where the pair's fb side would leave
-saturation (at tt it held load_a 0.60 V above balance on the step). The current it takes from the first stage is mirrored sixteen
+saturation. The current it takes from the first stage is mirrored sixteen
 times onto out2 and bounded at 10 uA by a sink from nbias, which steps the
 gate by about 0.5 V through Rz. The bound keeps the pull-down near a
 twentieth of what the current limiter can pull up at ss_hot, so the
 limiter still holds the gate in a short. Below balance, the rise clamp, an
 NMOS whose gate is a replica of the second stage at balance lifted 0.2 V by
 a resistor, conducts once load_a falls far enough below balance that the
-driver is nearly off (0.47 V at tt on the release), and its current is mirrored 64 times onto out2 as
+driver is nearly off, and its current is mirrored 64 times onto out2 as
 pull-up. Both currents grow smoothly with the error, so the gate settles
 after a step without switching.
 
-The first-stage pole lies FSP_RANGE times above the 20 mA crossover with
-the blocks extracted, least at ss_cold and 100 mOhm (run W). It stood at
-7.34 at ss_cold in run T. The amplifier's mirror, 12/3 um in place of
+The first-stage pole lies 8.28 to 18.2 times above the 20 mA crossover
+with the blocks extracted, least at ss_cold and 100 mOhm (run Z). It stood
+at 7.34 at ss_cold in run T. The amplifier's mirror, 12/3 um in place of
 16/4 um, raised it, and the tail at its sized 80 uA would otherwise have
-lowered it (see the design failures).
+lowered it. The slew clamps' diffusions on load_a lower it from 8.41 to
+8.28 at ss_cold (see the design failures).
 
 Calibration
 -----------
@@ -369,7 +374,8 @@ READY rises with run and falls with it, asynchronously. CLK must run while
 EN is high and READY is low, and may stop once READY is high; it must start
 again after a brown-out for the search to repeat. At 1 MHz, READY rises
 11.5 us after EN at every corner, and the output is then within 1% after
-78 to 81 us in all, the soft start's ramp included (run T). The trim spans codes 00000 to 11111 about
+78.1 to 83.2 us at tt, ss_cold and ff_hot and after 102.4 to 103.3 us at
+ss_hot, the soft start's ramp included (run Z). The trim spans codes 00000 to 11111 about
 mid-scale 10000, so about 16 LSB either way, 5 to 13 mV of input offset over
 the corners. An offset beyond either end leaves the search at the end code.
 
@@ -412,7 +418,10 @@ supply resistance. Each case below is a row at every corner, from run T.
      - the logic starts from off; vin_ok rises 5.7 to 6.4 us after VLOGIC
        passes half its value, then the search runs
    * - VLOGIC absent
-     - the up-shifters hold run low and the output stays below 0.5 mV
+     - the up-shifters hold run low and the pass gate off, but VOUT is not
+       held at 0 V: the soft start's current into fb flows through the
+       divider into VOUT, so a light load lets VOUT rise toward its
+       regulated level while run is low
    * - REF late
      - vin_ok waits for REF, then the search runs and the output
        regulates (1.199 to 1.200 V)
@@ -575,9 +584,12 @@ through 0.1 Ohm, from two AC injections (the sense node, then the gate),
 whose transfers multiply to the loop gain (limit_loop bench, nominal
 device at each corner).
 
-Figures are from run T (`.ci/run` on a clean clone of commit 0f23c8e, six
-blocks extracted), over tt, ss_cold and ff_hot and, for the limit, 10 seeds
-at each corner. Typ is the nominal device at tt.
+Figures are from run Z, over tt, ss_cold, ss_hot and ff_hot and, for the
+limit, 10 seeds at each corner. Typ is the nominal device at tt; the limit
+bench runs the seeds alone, so its two rows have none. At ss_hot the pass
+gate reaches the limit at 0.05 to 0.16 V, under the project's 0.2 V, so the
+pass device's own drive and not the limiter sets the limit there (listed in
+signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -591,24 +603,24 @@ at each corner. Typ is the nominal device at tt.
      - Limit
      - Unit
    * - Current limit
-     - VOUT 2% low, 33 devices
-     - 42.0
-     - 47.0
-     - 50.0
+     - VOUT 2% low, 40 devices
+     - 41.4
+     -
+     - 50.4
      - 40 to 55
      - mA
    * - Pass gate at the limit
-     - 33 devices
-     - 0.37
-     - 1.08
-     - 1.46
+     - 40 devices
+     - 0.05
+     -
+     - 1.47
      - at least 0.2
      - V
    * - Limit loop phase margin
      - pin shorted through 0.1 Ohm
-     - 70.0
-     - 70.0
-     - 81.7
+     - 68.5
+     - 68.5
+     - 85.5
      - at least 45
      - deg
 
@@ -626,7 +638,7 @@ the trim code is kept, so the output recovers at the limit without a new
 search. PGOOD falls once VOUT passes its threshold and rises again after
 the recovery.
 
-From run T, at every corner.
+From run Z, at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -641,37 +653,37 @@ From run T, at every corner.
      - Unit
    * - Supply current in a short
      - mean of the last 50 us, 1 mA load
-     - 45.0
-     - 47.5
-     - 48.9
+     - 45.2
+     - 47.7
+     - 49.3
      - at most 60
      - mA
    * - Peak supply current
      - from the short's onset
-     - 57.1
-     - 74.6
-     - 74.6
+     - 50.2
+     - 86.6
+     - 86.6
      - at most 100
      - mA
    * - Ripple in a short
      - peak to peak against the mean
-     - 0
-     - 0
-     - 0
+     - 0.00
+     - 0.00
+     - 0.00
      - at most 10
      - %
    * - Recovery
      - release to VOUT within 1%
-     - 26.9
-     - 27.7
-     - 32.8
+     - 24.5
+     - 25.3
+     - 27.9
      - at most 50
      - us
    * - PGOOD fall
      - after VOUT passes 93.6%
-     - 0.16
-     - 0.16
      - 0.17
+     - 0.17
+     - 0.20
      - at most 5
      - us
 
@@ -697,7 +709,9 @@ pass the limit for a few microseconds while the limit loop settles. On the
 ramp itself, 20 mA of charging current and a 20 mA load stay under the
 limit, so the end of the ramp is the loop's and not the limit's.
 
-From run T, at every corner.
+From run Z, at every corner. Enable to within 1% fails the specification's
+100 us at ss and 125 C at both ends of the supply range, as listed in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -712,37 +726,37 @@ From run T, at every corner.
      - Unit
    * - Peak supply current
      - from enable, 1 and 20 mA in a resistor
-     - 39.6
-     - 44.3
-     - 47.2
+     - 29.2
+     - 32.7
+     - 37.3
      - at most 60
      - mA
    * - Peak supply current
      - 20 mA current sink
-     - 48.9
-     - 53.5
-     - 53.5
+     - 47.8
+     - 54.4
+     - 54.4
      - at most 60
      - mA
    * - Overshoot
      - 1 and 20 mA in a resistor
-     - 1.0
-     - 4.9
-     - 8.4
+     - 0.9
+     - 5.0
+     - 5.8
      - at most 12
      - mV
    * - Overshoot
      - 20 mA current sink
-     - 1.3
-     - 1.7
-     - 1.7
+     - 1.1
+     - 2.0
+     - 2.4
      - at most 12
      - mV
    * - Enable to VOUT within 1%
      - 1 and 20 mA, resistor or sink, with and without 3 Ohm of supply
-     - 78.2
-     - 78.5
-     - 81.3
+     - 78.1
+     - 82.1
+     - 103.3
      - at most 100
      - us
 
@@ -755,7 +769,7 @@ Ground current
 --------------
 
 At tt and 1 mA, once calibration has ended and CLK has stopped, the
-regulator draws 119.3 uA beyond its load, against 150 uA and the project's
+regulator draws 121.4 uA beyond its load, against 150 uA and the project's
 own aim of 125 uA (row ground_current_aim). The error amplifier's tail is
 about two thirds of it, at the 80 uA it is sized for. The NMOS that feeds
 the PMOS bias diode has a cascode whose gate sits on IBIAS, above a matched
@@ -797,7 +811,7 @@ output capacitor.
    * - litos_bias
      - VIN-ok detector, VIN divider string
      - ``xrd*``
-     - 1.16
+     - 1.15
    * - litos_bias
      - VIN-ok detector, REF threshold divider on VLOGIC
      - ``xrt*``
@@ -809,7 +823,7 @@ output capacitor.
    * - litos_bias
      - VIN-ok detector, filter path
      - ``xmc* xmg* xmnn``
-     - 1.50
+     - 1.49
    * - litos_bias
      - VIN-ok detector, IBIAS and VLOGIC loss detectors
      - ``xmb* xml*``
@@ -821,19 +835,27 @@ output capacitor.
    * - litos_erramp
      - amplifier tail, through the mirror
      - ``xmnb xmna``
-     - 75.37
+     - 74.29
+   * - litos_erramp
+     - amplifier tail, through the fall clamp's reference
+     - ``xcs``
+     - 1.00
    * - litos_erramp
      - second stage load
      - ``xmd``
-     - 2.56
+     - 2.58
    * - litos_erramp
-     - slew-rate enhancer
-     - ``xed xeis``
-     - 0.63
+     - rise clamp's replica of the second stage
+     - ``xqd``
+     - 2.57
+   * - litos_erramp
+     - slew clamps' mirrors, idle
+     - ``xcd xcb``
+     - 0.00
    * - litos_trimdac
      - trim DAC units, from the amplifier tail
      - ``xu*``
-     - 3.85
+     - 3.84
    * - litos_downshift
      - down-shifter
      - every device
@@ -853,7 +875,7 @@ output capacitor.
    * - litos_ilimit
      - limit comparator, sense-side sink
      - ``xns*``
-     - 4.12
+     - 4.11
    * - litos_ilimit
      - soft start, replica and injector
      - ``xmpre xnpre* xppre xmi* xmc``
@@ -865,7 +887,7 @@ output capacitor.
    * - litos_pgood
      - power-good comparator
      - ``xmnd xmnm xmsn``
-     - 1.39
+     - 1.38
    * - bench
      - kit buffers on VLOGIC
      - ``xb*``
@@ -873,7 +895,7 @@ output capacitor.
    * - bench
      - output capacitor, still charging
      - ``cload``
-     - 0.02
+     - -0.00
 
 .. list-table::
    :header-rows: 1
@@ -881,11 +903,11 @@ output capacitor.
    * - Block
      - Current (uA)
    * - litos_bias
-     - 16.66
+     - 16.63
    * - litos_erramp
-     - 78.56
+     - 80.44
    * - litos_trimdac
-     - 3.85
+     - 3.84
    * - litos_downshift
      - 0.04
    * - litos_upshift (6)
@@ -893,27 +915,27 @@ output capacitor.
    * - litos_divider
      - 10.00
    * - litos_ilimit
-     - 8.07
+     - 8.06
    * - litos_pgood
-     - 1.91
+     - 1.90
    * - litos_core
-     - -0.00
+     - 0.00
    * - litos_pass
      - 0.00
    * - bench
-     - 0.02
+     - 0.00
    * - Sum of the lines
-     - 119.27
+     - 121.07
    * - Startup bench, iq_ua
-     - 119.27
+     - 121.35
    * - Difference
-     - +0.00
+     - -0.28
 
-The tables are from `make budget` on commit f4336e5, with every block from
-its netlist. The startup bench with six blocks extracted gives 119.3 uA at
-tt, 116.3 uA at ss_cold and 124.0 uA at ff_hot (`signoff sim
-signoff/litos.toml startup --at iload=1e-3 --samples 0`, tt and ss_cold on
-commit d321f45, ff_hot on commit f4336e5).
+The tables are from `make budget` on commit 44d322c, with every block from
+its netlist. The slew clamps' mirrors carry nothing at rest, and the rise
+clamp's replica of the second stage adds 2.57 uA. The startup bench with
+six blocks extracted gives 121.4 uA at tt, 118.3 uA at ss_cold, 118.0 uA
+at ss_hot and 124.3 uA at ff_hot (run Z).
 
 The branches that are left could shrink further, at the costs below. These
 are hand estimates, not simulated.
@@ -926,7 +948,7 @@ are hand estimates, not simulated.
      - Cut
      - Cost
    * - amplifier tail
-     - 79.2
+     - 79.1
      - 40 uA saved with a 40 uA tail
      - the first-stage pole falls to about half, and with it the pole
        ratio and the margin at 20 mA
@@ -1018,8 +1040,8 @@ the same run.
      - 48.5, 48.5
 
 These are from the model bench on commit 00a4b10, before the source
-resistors and the protection blocks; run T gives 0.99, 1.63 and 0.57 degrees
-of difference at tt, ss_cold and ff_hot. The limit on the difference is
+resistors and the protection blocks; run Z gives 0.87, 1.29, 0.77 and 0.69
+degrees of difference at tt, ss_cold, ss_hot and ff_hot. The limit on the difference is
 5 degrees.
 
 Records from the model
@@ -1103,9 +1125,9 @@ of 10 um each, upright side by side.
      - Area (um2)
      - Wiring (fF)
    * - litos_erramp
-     - 73.67 x 76.21
-     - 5614.4
-     - 319.1
+     - 67.44 x 105.40
+     - 7108.2
+     - 440.1
    * - litos_trimdac
      - 73.84 x 90.98
      - 6718.3
@@ -1123,12 +1145,13 @@ of 10 um each, upright side by side.
      - 2238.9
      - 124.5
    * - litos_bias
-     - 137.96 x 256.06
-     - 35326.7
-     - 1893
+     - 139.20 x 257.93
+     - 35903
+     - 1931.6
 
-The wiring column is the sum of the extracted capacitors of each cell,
-including those of the rppd bodies to the substrate.
+The sizes are those that `make gds` prints, and the areas and the wiring,
+the sum of the extracted capacitors of each cell including those of the
+rppd bodies to the substrate, are from run Z.
 
 .. figure:: plots/litos_layout.png
 

@@ -78,18 +78,20 @@ Findings of the first review
      - a start state with a biased pull-up inside the loop leaves negative
        phase margin
      - high
-     - no start state; a slew-rate enhancer that conducts only out of the
+     - no start state; slew clamps on load_a that conduct only out of the
        linear range
-     - loop bench sre_sense_v: the enhancer's sense node at 4.2 to 6.8 mV at the three corners at the
-       operating point, so its pull-up is off. startup bench overshoot_mv:
-       at most 16.5 mV (ff_hot, 1 mA)
+     - loop bench fall_clamp_v and rise_clamp_vsg: the clamps' mirror nodes
+       0 to 0.11 V above ground and 0.28 to 0.65 V below VIN at the
+       operating point, so both are off. startup bench overshoot_mv: at
+       most 5.8 mV (run Z, named in the README)
    * - R9
      - start-up too slow at ss_cold, or overshoot at ff_hot and 1 mA
      - high
      - pass device sized for at least 60 mA at ss_cold with the gate at
-       0.2 V; slew-rate enhancer
-     - row startup_time at every corner: at most 35.0 us at tt, 43.1 us at ss_cold and 35.9 us at ff_hot, met. Overshoot and peak supply
-       current: overshoot at most 16.5 mV; peak supply current 63.7 mA at ss_cold and 107.8 mA at ff_hot
+       0.2 V; soft start on fb; current limit
+     - row startup_time: 78.1 to 83.2 us at tt, ss_cold and ff_hot, open
+       at ss_hot (102.4 to 103.3 us, signoff/pending). startup_overshoot
+       at most 5.8 mV, startup_inrush at most 37.3 mA (run Z)
    * - R10
      - en falling and rising again must return to off and search again
      - medium
@@ -424,6 +426,11 @@ from their netlists); figures name it or another command.
      - pgood bench over 33 devices: rows pgood_fall_threshold
        (93.22 to 93.76% of 1.2 V), pgood_hysteresis (2.21 to 2.26%), pgood_fall_delay (0.32 to 0.36 us);
        short bench: pgood_short_response 0.16 to 0.17 us after VOUT passes 93.6% (run T)
+   * - R54
+     - the 1 to 20 mA step undershot 78.7 mV at tt and 68.0 mV at ff_hot, at 2.7 V and 125 C
+     - high
+     - slew clamps on load_a, pull-down bounded at 10 uA
+     - row undershoot_low_supply_hot: 25.6 and 24.7 mV (run Z)
 
 Changes to the plan
 -------------------

@@ -385,7 +385,7 @@ every point of `signoff run signoff/litos.toml` on a clean clone of commit
 18d46f1.
 
 First-stage pole ratio on the drawn core (three attempts, not met)
------------------------------------------------------------------
+------------------------------------------------------------------
 
 Row first_stage_pole_ratio asks the first-stage pole at load_a to lie at
 least 8 times above the 20 mA crossover. With the core drawn it gave 5.32

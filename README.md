@@ -43,69 +43,70 @@ which injects its test signal there.
 
 ## Results
 
-Run T is `.ci/run` on a clean clone of commit 0f23c8e. Its `signoff run
+Run Z is `HOME= bash .ci/run` on a clean clone of commit ec9a4ff. Its `signoff run
 signoff/litos.toml` took litos_erramp, litos_trimdac, litos_upshift,
 litos_downshift, litos_divider and litos_bias from their extraction (Magic,
 capacitance only) and the pass device, litos_ilimit and litos_pgood from
 their netlists. The mismatch figures are over the nominal device and 10
-fixed seeds at each corner. Every configuration ended as it must: litos
-SIGNOFF OPEN with only first_stage_pole_ratio open, and litos_amp,
-litos_downshift, litos_divider and litos_bias SIGNOFF PASS, with the 7
-planted faults caught. The make plots and make budget runs shared its cores,
-so its 50 min 37 s is no measure of the CI's time (run V below). The
-schematic column repeats the first figures with the whole regulator from
-netlists.
+fixed seeds at each corner. Every configuration ended as it must, exit 0 after 93 min 40 s on 8 cores with the unit tests (283 passed) beside it: litos SIGNOFF OPEN with only the four rows of signoff/pending open (startup_time, startup_supply_resistance, startup_time_sink and current_limit_by_limiter, each at ss_hot), litos_amp, litos_bias, litos_divider and litos_downshift SIGNOFF PASS, and the 7 planted faults caught. The schematic column repeats the
+first figures with the whole regulator from netlists.
 
-| Figure | Limit | Schematic | Extracted, tt | Extracted, ss_cold | Extracted, ff_hot | Model, tt / ss_cold / ff_hot |
-| --- | --- | --- | --- | --- | --- | --- |
-| Output error over line and load, 11 devices (%) | at most 1 | at most 0.19 (reg A) | 0.02 to 0.17 | 0.02 to 0.20 | 0.19 to 0.37 | |
-| Output error at -40 and 125 C with the code found at 27 C, 11 devices (%) | at most 1 | | 0.17 to 0.44 | 0.07 to 0.26 | 0.13 to 0.36 | |
-| Input offset before trim, 11 devices (mV) | stretch, none | -2.95 to 1.96 (reg A) | -3.32 to 1.66 | -3.32 to 1.62 | -3.23 to 1.76 | |
-| Residual offset after trim, 11 devices (mV) | stretch, at most 1 | at most 0.74 (reg A) | at most 0.42 | at most 0.36 | at most 0.55 | |
-| Step at the MSB, 11 devices (mV) | at least 0 | 0.34 to 0.76 (reg A) | 0.34 to 0.67 | 0.27 to 0.59 | 0.45 to 0.79 | |
-| Codes between the one found and the best, 11 devices | at most 1 | at most 1 (reg A) | 0 to 1 | 0 to 1 | 0 to 1 | |
-| Divider ratio error, 10 seeds, litos_divider.toml (%) | -0.25 to 0.25 (own row) | | -0.11 to 0.13 | -0.11 to 0.13 | -0.11 to 0.13 | |
-| Phase margin, 1 to 20 mA, 10 and 100 mOhm (deg) | at least 45, and 50 (own row) | | 67.4 to 82.3 | 68.3 to 80.8 | 55.5 to 80.6 | 1.0 / 1.6 / 0.6 degrees from the transistors at 1 mA, 10 mOhm (row model_pm) |
-| Pole of Rz with the gate capacitance over crossover, 1 to 20 mA | at least 2 (own row) | | 10.4 to 44.5 | 7.52 to 29.8 | 17.3 to 71.8 | |
-| First-stage pole over crossover, 20 mA | at least 8 (own row) | | 10.8 to 10.9 | 7.34 and 7.52, open | 17.2 | |
-| Supply rejection at 1 kHz, 100 kHz (dB) | at least 50, 25 | | 62.8, 34.2 | 63.8, 36.8 | 61.0, 30.9 | |
-| Undershoot, 1 to 20 mA step (mV) | at most 50 | | 14.5 | 11.5 | 34.5 | |
-| Output noise at 1 and 20 mA (uVrms) | stretch, at most 60 | | 29.9 to 30.0 | 26.5 to 26.8 | 33.7 to 34.3 | |
-| Enable to within 1%, 1 and 20 mA, resistor or sink, with and without 3 Ohm of supply (us) | at most 100 | | 78.5 to 79.4 | 80.3 to 81.3 | 78.2 to 79.3 | |
-| Ground current at 1 mA (uA) | at most 150 at tt | | 139.3 | 128.5 | 143.8 | |
-| Peak supply current at start-up, resistor / 20 mA sink (mA) | at most 60 (own row) | | 41.3 to 44.3 / 53.5 | 39.6 to 42.2 / 48.9 | 44.0 to 47.2 / 49.8 | |
-| Overshoot at start-up, resistor / 20 mA sink (mV) | at most 12 (own row) | | 4.9 / 1.7 | 3.5 / 1.6 | 8.4 / 1.3 | |
-| Current limit, 2% drop, 11 devices (mA) | 40 to 55 (own row) | | 44.8 to 48.8 | 42.0 to 46.3 | 46.7 to 50.0 | |
-| Pass gate at the limit, 11 devices (V) | at least 0.2 (own row) | | 1.05 to 1.13 | 0.37 to 0.47 | 1.39 to 1.46 | |
-| Limit loop phase margin, pin shorted (deg) | at least 45 (own row) | | 70.0 | 81.7 | 73.3 | |
-| Short at the pin through 0.1 Ohm: mean, peak (mA) | at most 60, 100 (own rows) | | 47.5, 74.6 | 45.0, 57.1 | 48.9, 57.2 | |
-| Recovery after the short to within 1% (us) | at most 50 (own row) | | 27.7 | 26.9 | 32.8 | |
-| PGOOD falling threshold, 11 devices (% of 1.2 V) | 92 to 95 (own row) | | 93.24 to 93.76 | 93.26 to 93.75 | 93.22 to 93.76 | |
-| PGOOD hysteresis, 11 devices (%) | 1 to 3 (own row) | | 2.22 to 2.25 | 2.23 to 2.26 | 2.21 to 2.24 | |
-| PGOOD fall after VOUT drops, block bench / in the short (us) | at most 5 (own rows) | | 0.33 to 0.34 / 0.16 | 0.35 to 0.36 / 0.17 | 0.32 to 0.33 / 0.16 | |
-| VIN-ok hysteresis, 10 seeds (mV) | 150 to 200 | 179 to 182 (bias deck) | 186 to 191 | 189 to 196 | 187 to 191 | |
-| vin_ok low after IBIAS is lost (us) | at most 5 | | 1.81 | 3.39 | 1.42 | |
-| VIN at which ready first rises on a slow ramp (V) | 2.3 to 2.7 | | 2.483 | 2.488 | 2.488 | |
+| Figure | Limit | Schematic | Extracted, tt | Extracted, ss_cold | Extracted, ss_hot | Extracted, ff_hot | Model, tt / ss_cold / ss_hot / ff_hot |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| Output error over line and load, 11 devices (%) | at most 1 | at most 0.19 (reg A) | 0.02 to 0.16 | 0.02 to 0.13 | 0.02 to 0.20 | 0.02 to 0.19 |  |
+| Output error at -40 and 125 C with the code found at 27 C, 11 devices (%) | at most 1 |  | 0.02 to 0.23 | 0.02 to 0.24 | no run | 0.02 to 0.23 |  |
+| Input offset before trim, 11 devices (mV) | stretch, none | -2.95 to 1.96 (reg A) | -3.33 to 1.15 | -3.31 to 1.11 | -3.55 to 0.92 | -3.55 to 1.03 |  |
+| Residual offset after trim, 11 devices (mV) | stretch, at most 1 | at most 0.74 (reg A) | at most 0.46 | at most 0.41 | at most 0.48 | at most 0.43 |  |
+| Step at the MSB, 11 devices (mV) | at least 0 | 0.34 to 0.76 (reg A) | 0.44 to 0.73 | 0.37 to 0.66 | 0.62 to 0.97 | 0.59 to 0.88 |  |
+| Codes between the one found and the best, 11 devices | at most 1 | at most 1 (reg A) | 0 to 1 | 0 to 1 | 0 to 1 | 0 to 1 |  |
+| Divider ratio error, 10 seeds, litos_divider.toml (%) | -0.25 to 0.25 (own row) |  | -0.11 to 0.13 | -0.11 to 0.13 | -0.11 to 0.13 | -0.11 to 0.13 |  |
+| Phase margin, 1 to 20 mA, 10 and 100 mOhm (deg) | at least 45, and 50 (own row) |  | 64.9 to 82.0 | 70.4 to 81.2 | 62.8 to 81.7 | 52.7 to 79.5 | 0.87 / 1.29 / 0.77 / 0.69 degrees from the transistors at 1 mA, 10 mOhm (row model_pm) |
+| Pole of Rz with the gate capacitance over crossover, 1 to 20 mA | at least 2 (own row) |  | 12.3 to 51.3 | 8.6 to 33.9 | 17.6 to 67.5 | 19.9 to 80.0 |  |
+| First-stage pole over crossover, 20 mA | at least 8 (own row) |  | 11.87 and 11.95 | 8.28 and 8.43 | 16.56 and 16.58 | 18.21 and 18.22 |  |
+| Supply rejection at 1 kHz, 100 kHz (dB) | at least 50, 25 |  | 61.6, 33.1 | 62.8, 35.9 | 57.5, 31.4 | 59.8, 30.0 |  |
+| Undershoot, 1 to 20 mA step (mV) | at most 50 |  | 12.1 | 10.0 | 26.7 | 18.7 |  |
+| Undershoot at 2.7 V and 125 C (mV) | at most 50 (own row) |  | 25.6 | no run | no run | 24.7 |  |
+| Overshoot on the 20 to 1 mA release (mV) | at most 12 (own row) |  | 8.7 | 8.8 | 9.4 | 8.2 |  |
+| Gate turns after the step / the release | at most 4 (own rows) |  | 1 / 3 | 0 / 3 | 1 / 1 | 1 / 1 |  |
+| Output noise at 1 and 20 mA (uVrms) | stretch, at most 60 |  | 30.6 to 30.8 | 27.4 to 27.6 | 35.8 to 37.2 | 34.3 to 35.2 |  |
+| Enable to within 1%, 1 and 20 mA, resistor or sink, with and without 3 Ohm of supply (us) | at most 100 |  | 81.6 to 82.1 | 78.1 to 78.5 | 102.4 to 103.3, open | 82.6 to 83.2 |  |
+| Ground current at 1 mA (uA) | at most 150 at tt |  | 121.4 | 118.3 | 118.0 | 124.3 |  |
+| Peak supply current at start-up, resistor / 20 mA sink (mA) | at most 60 (own row) |  | 31.4 to 32.7 / 54.4 | 34.5 to 36.1 / 50.6 | 29.2 to 31.5 / 47.8 | 35.6 to 37.3 / 51.5 |  |
+| Overshoot at start-up, resistor / 20 mA sink (mV) | at most 12 (own row) |  | 5.0 / 2.0 | 5.8 / 2.4 | 4.0 / 1.3 | 3.2 / 1.1 |  |
+| Current limit, 2% drop, 10 seeds (mA) | 40 to 55 (own row) |  | 43.4 to 48.6 | 41.4 to 46.1 | 44.5 to 48.5 | 45.3 to 50.4 |  |
+| Pass gate at the limit, 10 seeds (V) | at least 0.2 (own row) |  | 1.05 to 1.15 | 0.38 to 0.48 | 0.05 to 0.16, open | 1.38 to 1.47 |  |
+| Limit loop phase margin, pin shorted (deg) | at least 45 (own row) |  | 68.5 | 80.7 | 85.5 | 71.2 |  |
+| Short at the pin through 0.1 Ohm: mean, peak (mA) | at most 60, 100 (own rows) |  | 47.7, 86.6 | 45.2, 62.9 | 47.8, 50.2 | 49.3, 80.6 |  |
+| Recovery after the short to within 1% (us) | at most 50 (own row) |  | 25.3 | 26.7 | 27.9 | 24.5 |  |
+| PGOOD falling threshold, 10 seeds (% of 1.2 V) | 92 to 95 (own row) |  | 93.43 to 93.84 | 93.45 to 93.84 | 93.40 to 93.82 | 93.41 to 93.82 |  |
+| PGOOD hysteresis, 10 seeds (%) | 1 to 3 (own row) |  | 2.24 to 2.27 | 2.24 to 2.27 | 2.26 to 2.28 | 2.23 to 2.26 |  |
+| PGOOD fall after VOUT drops, block bench over 10 seeds / in the short (us) | at most 5 (own rows) |  | 0.35 to 0.36 / 0.17 | 0.36 to 0.37 / 0.17 | 0.39 to 0.40 / 0.20 | 0.34 to 0.35 / 0.17 |  |
+| VIN-ok hysteresis, 10 seeds (mV) | 150 to 200 | 179 to 182 (bias deck) | 186 to 191 | 190 to 196 | 194 to 199 | 187 to 191 |  |
+| vin_ok low after IBIAS is lost (us) | at most 5 |  | 1.88 | 3.51 | 3.56 | 1.50 |  |
+| VIN at which ready first rises on a slow ramp (V) | 2.3 to 2.7 |  | 2.488 | 2.488 | 2.493 | 2.488 |  |
 
-- Run T: named above; each figure is the range of the values that its runs printed (build/signoff/litos/spec/values.csv, and build/signoff/litos_divider/spec/values.csv for the divider).
+- Run Z: named above; each figure is the range of the values that its runs printed (build/signoff/litos/spec/values.csv, and build/signoff/litos_divider/spec/values.csv for the divider), and the ground current at each corner is the startup bench's iq_ua at 1 mA. The offset and MSB-step rows add the nominal device's figures from its reg run.log to the 10 seeds. "no run": the drift bench and the row undershoot_low_supply_hot do not run at that corner.
+- Run X: `HOME= bash .ci/run` on a clean clone of commit 44d322c, 77 min 55 s, exit 1. The reg bench lost the nominal device and seeds 2, 5 and 7 at tt to a too-small time step where the held code switches, and the limit bench lost seed 9 at tt in its operating point, so litos ended SIGNOFF FAIL and the comparator fault could not be judged (design failures).
+- Run Y: `HOME= bash .ci/run` on a clean clone of commit f0fae95, 57 min 38 s, exit 1. Every row of litos was measured, but the planted comparator fault stopped the reg bench at ss_cold with a too-small time step as the held code turned four bits at once, and litos_divider's two fault layouts, built at the same moment, lost a file of the kit's PCell library to each other, so two faults could not be judged (design failures). The rows that do not come from the reg bench are those of run Z.
+- Run T: `.ci/run` on a clean clone of commit 0f23c8e, at tt, ss_cold and ff_hot, before the bias cascode and the slew clamps (50 min 37 s with the plots and the budget on the same cores).
 - Run R: `.ci/run` on a clean clone of commit e7e1a21, the first whole run with the six blocks extracted (45 min 7 s). It missed current_limit on one seed (55.1 mA at tt, 56.7 mA at ff_hot) and lost a drift seed to a too-small time step. The limiter's sinks and the drift bench's shunt were changed for them (design failures), and the limit sweep and the limit loop's AC runs were made coarser for time.
 - Run U: `.ci/run` on a clean clone of commit de38433, 48 min 15 s. It ran the four drawn-block configurations side by side, two of them built IHP's PCells at once, and the divider fault's `make gds` failed on a missing PCell source, so litos_divider ended SIGNOFF FAIL. Every row held as in run T.
 - Run V: `HOME= bash .ci/run` on a clean clone of commit a257d10, 40 min 21 s on 8 cores, exit 0. The unit tests (262 passed) and then the drawn blocks' configurations, one at a time, run beside the regulator's, and the limit loop has a bench of its own that runs on the nominal devices only. litos: 235 bench runs, SIGNOFF OPEN with only first_stage_pole_ratio open; litos_amp, litos_bias, litos_divider and litos_downshift: SIGNOFF PASS; faults 7 of 7 caught. Every figure of the table is the same as in run T.
 - reg A: `signoff sim signoff/litos.toml reg --corner ss_cold,ff_hot --samples 10 --schematic` on commit 6696c88, before the detector took its REF threshold from VLOGIC.
 - bias deck: `python3 tests/blockrun.py tests/cases/bias_tb.sp CORNER` on commit e30ed25.
 
-Against run Q (commit 168dbe9, only the amplifier core extracted), these
-rows moved by more than the few hundredths that separate two runs of one
-tree. The mismatch rows (output error with seeds, offsets, MSB step) moved
-because the extracted blocks bring other device instances, so every seed
-draws anew. The current-limit rows, the ground current (133.3 to 139.3 uA at
-tt) and the start-up and short currents moved with the limiter's wider
-sinks. The VIN-ok hysteresis (175 to 183 mV before) and its headroom, the
-time vin_ok stays low after VLOGIC returns late (4.1 to 5.5 us before, 5.7 to
-6.4 us now) and the time vin_ok takes to fall when IBIAS is lost (0.85 to
-1.81 us before) moved with the wiring of the drawn bias block, whose slow
-nodes carry microamps or less. The first-stage pole ratio at ss_cold fell
-from 7.36 to 7.34.
+Against run T, the load step, the start-up and the short moved with the
+slew clamps. On commit d8c563d, just before them, the 1 to 20 mA step
+undershot by 90.7 mV at ss_hot and the release overshot by 14.9 mV at
+ff_hot (`signoff sim signoff/litos.toml loadstep --corner
+tt,ss_hot,ff_hot,ss_cold --at vdd=2.7,3.6 --at temp=-40,125`, read at the
+locked corners' supply and temperature); run Z gives 26.7 and 8.2 mV there. The short's
+first peak at tt rose from 74.6 mA in run T to 86.6 mA, with the
+pull-down's 10 uA bound. The start-up follows the soft start's ramp to its
+end, whose capacitor went from 10.5 to 10.3 pF. The ground current at tt
+fell from 139.3 to 121.4 uA, with the bias cascode and the rise clamp's
+2.6 uA replica. The mismatch rows moved because the amplifier's new devices
+renumber the instances, so every seed draws anew.
 
 The calibration logic has its own rows, with no process corner:
 
@@ -121,31 +122,27 @@ on the tree of commit 1fc81da.
 
 The first-stage pole ratio at ss_cold was the one row that the drawn core
 missed in run T (7.34), after three attempts recorded in doc/attempts/. With
-the bias cascode and the amplifier's mirror at 12/3 um it is 8.41 to 18.7
-over the four corners (`signoff sim signoff/litos.toml loop --at
-iload=20e-3`, ss_cold on commit d321f45, the others on commit f4336e5), and
-the row has left signoff/pending. The whole loop grid has not been run on
-this design yet.
+the bias cascode and the amplifier's mirror at 12/3 um it rose above 8, and
+with the slew clamps it is 8.28 to 18.2 over the four corners (run Z).
 
 Six cells are drawn by layout/litos_amp.py. Each passes the kit's DRC with
 no error, matches in LVS and meets the project's own latch-up reach and
-wide-line spacing check (`make layout`, and every configuration of run T).
+wide-line spacing check (`make layout`, and every configuration of run Z).
 The pass device, litos_ilimit and litos_pgood are still simulated from their
 netlists.
 
 | Cell | Size (um) | Area (um2) | Wiring (fF) | Matching |
 | --- | --- | --- | --- | --- |
-| litos_erramp | 76.77 x 99.55 | 7642.5 | 462.9 | pair a common-centroid quad with dummies, mirror interdigitated |
+| litos_erramp | 67.44 x 105.40 | 7108.2 | 440.1 | pair a common-centroid quad with dummies, mirror interdigitated, the rise clamp's resistor as eight upright units |
 | litos_trimdac | 73.84 x 90.98 | 6718.3 | 197.2 | one array, each binary group about the centre, dummy ring |
 | litos_upshift | 69.26 x 28.34 | 1963.2 | 80.7 | |
 | litos_downshift | 37.37 x 86.36 | 3227.3 | 264.1 | long stacks as upright 10 um segments |
 | litos_divider | 17.78 x 125.92 | 2238.9 | 124.5 | a b b a between dummies, one size, upright, in a substrate-tie ring |
-| litos_bias | 137.96 x 256.06 | 35326.7 | 1893 | IBIAS diode, pbias branch and nobias sink interleaved between dummies; pairs and loads between dummies; both dividers one array of equal units in a substrate-tie ring |
+| litos_bias | 139.20 x 257.93 | 35903 | 1931.6 | IBIAS diodes, pbias branch with its cascode and nobias sink interleaved between dummies; pairs and loads between dummies; both dividers one array of equal units in a substrate-tie ring |
 
-The litos_erramp row is from `signoff run signoff/litos_amp.toml` on commit
-81e5fc9, which added the gate pull-down in a row of its own. The wiring
-column is the sum of each cell's extracted capacitors, those of the rppd
-bodies to the substrate included. litos_bias is mostly its two
+The sizes are those that `make gds` prints, and the areas and the wiring
+are from run Z. The wiring column is the sum of each cell's extracted
+capacitors, those of the rppd bodies to the substrate included. litos_bias is mostly its two
 dividers (70 units of 0.5/100 um) and its four capacitors. Power good has its
 own string in litos_pgood, so the divider carries no tap.
 
@@ -257,7 +254,9 @@ falls once VIN drops under 2.23 V, which leaves about 190 mV of hysteresis
 against the regulator's own inrush through the supply's resistance. A VLOGIC
 dropout empties the filter, so vin_ok stays low for at least 3 us after
 VLOGIC returns and litos_cal starts again from off. With VLOGIC at 0 V the
-up-shifters hold run low and the output stays off.
+up-shifters hold run low and the pass gate off, but VOUT is not held at 0 V:
+the soft start's current into fb flows through the divider into VOUT, so a
+light load lets VOUT rise toward its regulated level while run is low.
 
 IBIAS lost while the regulator runs empties the filter as well: a weak
 pull-up from VIN, held down by a sink mirrored from nbias, rises once the bias
