@@ -48,7 +48,7 @@ signoff/litos.toml` took litos_erramp, litos_trimdac, litos_upshift,
 litos_downshift, litos_divider and litos_bias from their extraction (Magic,
 capacitance only) and the pass device, litos_ilimit and litos_pgood from
 their netlists. The mismatch figures are over the nominal device and 10
-fixed seeds at each corner. Every configuration ended as it must, exit 0 after 93 min 40 s on 8 cores with the unit tests (283 passed) beside it: litos SIGNOFF OPEN with only the four rows of signoff/pending open (startup_time, startup_supply_resistance, startup_time_sink and current_limit_by_limiter, each at ss_hot), litos_amp, litos_bias, litos_divider and litos_downshift SIGNOFF PASS, and the 7 planted faults caught. The schematic column repeats the
+fixed seeds at each corner. Every configuration ended as it must, exit 0 after 93 min 40 s on 8 cores with the unit tests (283 passed) beside it: litos SIGNOFF OPEN with only the four rows of signoff/pending open (startup_time, startup_supply_resistance, startup_time_sink and current_limit_by_limiter, each at ss_hot), litos_amp, litos_bias, litos_divider and litos_downshift SIGNOFF PASS, and the 7 planted faults caught. The specification's CI aims at 30 minutes; run Z took 93 min 40 s and run Y 57 min 38 s, so that aim is missed: the regulator's 303 bench runs fill the 8 cores for the whole time. The schematic column repeats the
 first figures with the whole regulator from netlists.
 
 | Figure | Limit | Schematic | Extracted, tt | Extracted, ss_cold | Extracted, ss_hot | Extracted, ff_hot | Model, tt / ss_cold / ss_hot / ff_hot |
